@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan (the pixcount architecture) was reviewed before any design work by reviewers who had only the requirements and the plan, and each finding was checked against the layout rules, the kit's files or the help of ``signoff`` before the plan was changed. The table below keeps the result. Row R2-1 comes from a second review of the tap rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - DR1
+     - A tapless cell alone in the kit's LVS deck leaves NWell and substrate on unnamed nets while the reference ties them to VDD and VSS. Every S/D variant fails, and the PMOS-on-VSS variant fails for the bulk rather than its source, while run_lvs.py exits 1 for a mismatch and a bad input alike.
+     - high
+     - The study places the cell between two TAP cells and needs the unflipped reference to match in the same run. The expected failure counts only when the compare report names the PMOS source net, and the exit code alone is never read as a verdict.
+     - S/D study on INV_X1 and NAND2_X1, with a test that a garbled variant is reported as an error and not as a mismatch.
+     - open
+   * - DR2
+     - With about 24 devices, TFFR_X1 has 2^24 (16.8 million) S/D variants, about 485 days of kit LVS at 2.5 s each.
+     - high
+     - CI runs the full sets of INV_X1 (4), NAND2_X1 (16), EBUFN_X2 (256) and TAP (1). For TFFR_X1 it runs the reference, every single flip and a strength-2 covering array (about 33), and the full set is listed in signoff/pending.
+     - S/D study for TFFR_X1, and its row in signoff/pending.
+     - open
+   * - DR3
+     - The width model charged 0.31 um between uncontacted gates, but every gate carries a 0.30 um pad on the single contact row, so two different gates need 0.48 um. The solvers and the enumerator shared the rule and would agree on a width that cannot be drawn (EBUFN_X2, MUX2_X1).
+     - high
+     - Every width function places each gate pad, and 0.31 um holds only between two gates of one net. The minimum placements of INV_X1, NAND2_X1 and MUX2_X1 are drawn at the model's width and must pass the kit's DRC.
+     - Unit case with three contacted gates at minimum pitch, and DRC of each enumerated minimum.
+     - open
+   * - DR4
+     - Enumerating every order and flip of MUX2_X1 is about 3.7e12 placements, 10 hours on one core, and it runs again in the copy for the solver fault.
+     - high
+     - pixenum enumerates every column order, finds the flips of each order exactly by dynamic programming over neighbouring flip states, and drops an order whose prefix is already too wide.
+     - pixenum on MUX2_X1 inside its CI step, with its run time printed.
+     - open
+   * - DR5
+     - On two cores, characterisation alone (about 3,400 runs at 1.1 s) takes 32 minutes and CI about 70 minutes, against the 60-minute limit.
+     - high
+     - The budget is set for two cores. One transient per grid point covers both edges and every output, constraints use a secant search of about 6 runs, a fault that touches C++ configures a fresh build folder, and .ci/run prints the time of each step.
+     - reports/ci_times.md with measured step times from a CI run on two cores.
+     - open
+   * - DR6
+     - PMOS Activ may reach y = 2.67 um while NWell and pSD stopped at the top edge, 0.27 um away, so a cell checked alone or a pair of rows fails NW.c (0.31) and pSD.i (0.30).
+     - high
+     - NWell extends 0.24 um and pSD 0.08 um past the top edge.
+     - signoff run, drc and abutment on INV_X1 and TAP (CI run, see reports/ci_times.md).
+     - closed
+   * - DR7
+     - A Via1 landing on Metal1 track 1 reaches down to y = 0.315 um and a 0.29 um rail up to 0.145 um, a gap of 0.17 um against M1.b 0.18. Track 6 is the same, and a third of the access points were illegal.
+     - medium
+     - Rails are 0.26 um wide, which leaves 0.185 um, and a Via1 on track 1 or 6 keeps its Metal1 end caps along x.
+     - The routed block's DRC, where the router lands vias on tracks 1 and 6. INV_X1 passes signoff drc with the 0.26 um rails, but it holds no Via1, so no track 1 or 6 landing has been through the kit's DRC yet.
+     - open
+   * - DR8
+     - pSD ended 0.07 um past a cell side and PMOS Activ may sit 0.105 um inside it, which gives 0.175 um against pSD.c 0.18 beside TAP, where no neighbouring pSD helps.
+     - medium
+     - pSD extends 0.08 um past the sides. The N+ tie of TAP keeps 0.11 um from its sides and top edge (pSD.d1 0.03).
+     - signoff run, drc and abutment on INV_X1 and TAP (CI run, see reports/ci_times.md), which places INV_X1 beside TAP in every flip.
+     - closed
+   * - DR9
+     - The planned HITLATCH_X1 put an inverter on n1, so with HIT and RST both high Q = 1 and the hit wins, against the Verilog model. The interim NAND latch had the same fault and was set by an idle low HIT.
+     - medium
+     - The output stage is Q = NOR(RST, n1), 12 devices. The interim latch is set through NAND2(HIT, RST_N) and reset by RST_N.
+     - signoff logic on HITLATCH_X1 with every input vector, and the block testbench with a hit during reset.
+     - open
+   * - DR10
+     - The first block needs MUX2_X1, which is not a central cell, so the block cannot be built before the central cells pass. Changing the count/shift mode while a clock is high gives bit 0 a false edge.
+     - high
+     - The first select is NAND2(NAND2(A1, S), NAND2(A0, S_N)) with S_N from INV_X1. The mode changes only while both clock sources are low, and the block testbench keeps that order.
+     - The first routed block with central cells only, and its testbench.
+     - open
+   * - DR11
+     - ``signoff extract`` writes build/extracted/CELL.spice by default, so two sizing candidates run in parallel overwrite each other's netlist and the loop ranks mislabelled figures.
+     - medium
+     - Each candidate extracts with --to and --out into its own run folder, and its extracted W and ng are checked against the candidate. The chosen cell is extracted again by the normal flow.
+     - Sizing test that runs two candidates in parallel and checks the widths in each netlist.
+     - open
+   * - R2-1
+     - With a TAP every 36 um from the left end, a 60 um row has TAPs at 0 and 36 um, and its right end is about 22 um from a tie, beyond the 20 um of LU.a and LU.b.
+     - high
+     - A TAP at both ends of every row and row segment, and at most 36 um between neighbouring TAPs.
+     - The tap script of the block, and a DRC run of a row whose length leaves a remainder above 20 um.
+     - open, because the block is not built

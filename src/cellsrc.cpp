@@ -1,0 +1,131 @@
+#include "cellsrc.hpp"
+
+#include <set>
+#include <stdexcept>
+
+#include <toml++/toml.hpp>
+
+namespace pix {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& path, const std::string& what) {
+    throw std::runtime_error(path + ": " + what);
+}
+
+std::string text(const toml::node_view<const toml::node>& node, const std::string& path, const std::string& key) {
+    if (!node) fail(path, key + " is missing");
+    auto value = node.value_exact<std::string>();
+    if (!value) fail(path, key + " is not a string");
+    return *value;
+}
+
+int integer(const toml::node_view<const toml::node>& node, const std::string& path, const std::string& key) {
+    if (!node) fail(path, key + " is missing");
+    auto value = node.value_exact<int64_t>();
+    if (!value) fail(path, key + " is not an integer");
+    return static_cast<int>(*value);
+}
+
+bool flag(const toml::node_view<const toml::node>& node, const std::string& path, const std::string& key) {
+    if (!node) return false;
+    auto value = node.value_exact<bool>();
+    if (!value) fail(path, key + " is not true or false");
+    return *value;
+}
+
+void only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& path,
+               const std::string& where) {
+    for (const auto& [key, node] : table) {
+        (void)node;
+        if (!allowed.count(std::string(key.str())))
+            fail(path, "unknown key " + where + std::string(key.str()));
+    }
+}
+
+}  // namespace
+
+const PinSource* CellSource::pin(const std::string& pin_name) const {
+    for (const auto& p : pins)
+        if (p.name == pin_name) return &p;
+    return nullptr;
+}
+
+CellSource load_cell_source(const std::string& path) {
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        fail(path, std::string(error.description()));
+    }
+    const toml::table& top = root;
+    only_keys(top, {"cell", "pins", "column", "bar"}, path, "");
+
+    CellSource cell;
+    cell.path = path;
+    const toml::node_view<const toml::node> view{top};
+    cell.name = text(view["cell"]["name"], path, "cell.name");
+    cell.kind = text(view["cell"]["kind"], path, "cell.kind");
+    if (cell.kind != "logic" && cell.kind != "tap") fail(path, "cell.kind must be logic or tap");
+    cell.sites = integer(view["cell"]["sites"], path, "cell.sites");
+    if (cell.sites < 1) fail(path, "cell.sites must be positive");
+    if (const toml::table* section = top["cell"].as_table()) only_keys(*section, {"name", "kind", "sites"}, path, "cell.");
+
+    // PINS
+    const toml::table* pins = top["pins"].as_table();
+    if (!pins) fail(path, "[pins] is missing");
+    for (const auto& [key, node] : *pins) {
+        const std::string name(key.str());
+        auto kind = node.value_exact<std::string>();
+        static const std::set<std::string> kinds{"input", "output", "inout", "power", "ground"};
+        if (!kind || !kinds.count(*kind)) fail(path, "pins." + name + " must be input, output, inout, power or ground");
+        cell.pins.push_back({name, *kind});
+    }
+
+    // FIXED PLACEMENT
+    if (const toml::array* columns = top["column"].as_array()) {
+        for (size_t i = 0; i < columns->size(); ++i) {
+            const toml::table* entry = (*columns)[i].as_table();
+            const std::string where = "column[" + std::to_string(i) + "]";
+            if (!entry) fail(path, where + " is not a table");
+            only_keys(*entry, {"nmos", "pmos", "flip_nmos", "flip_pmos", "pad_track"}, path, where + ".");
+            const toml::node_view<const toml::node> c{*entry};
+            GateColumn column;
+            if (c["nmos"]) column.nmos = text(c["nmos"], path, where + ".nmos");
+            if (c["pmos"]) column.pmos = text(c["pmos"], path, where + ".pmos");
+            if (column.nmos.empty() && column.pmos.empty()) fail(path, where + " holds no device");
+            column.flip_nmos = flag(c["flip_nmos"], path, where + ".flip_nmos");
+            column.flip_pmos = flag(c["flip_pmos"], path, where + ".flip_pmos");
+            column.pad_track = integer(c["pad_track"], path, where + ".pad_track");
+            cell.columns.push_back(column);
+        }
+    } else if (top.contains("column")) {
+        fail(path, "column must be an array of tables");
+    }
+
+    // FIXED ROUTING
+    if (const toml::array* bars = top["bar"].as_array()) {
+        for (size_t i = 0; i < bars->size(); ++i) {
+            const toml::table* entry = (*bars)[i].as_table();
+            const std::string where = "bar[" + std::to_string(i) + "]";
+            if (!entry) fail(path, where + " is not a table");
+            only_keys(*entry, {"net", "track", "from", "to"}, path, where + ".");
+            const toml::node_view<const toml::node> b{*entry};
+            Bar bar;
+            bar.net = text(b["net"], path, where + ".net");
+            bar.track = integer(b["track"], path, where + ".track");
+            bar.from = integer(b["from"], path, where + ".from");
+            bar.to = integer(b["to"], path, where + ".to");
+            if (bar.to < bar.from) fail(path, where + " runs backwards");
+            cell.bars.push_back(bar);
+        }
+    } else if (top.contains("bar")) {
+        fail(path, "bar must be an array of tables");
+    }
+
+    if (cell.kind == "tap" && (!cell.columns.empty() || !cell.bars.empty()))
+        fail(path, "a tap cell holds no columns or bars");
+    return cell;
+}
+
+}  // namespace pix

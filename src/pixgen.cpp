@@ -1,0 +1,101 @@
+#include <cstdio>
+#include <exception>
+#include <filesystem>
+#include <iostream>
+#include <string>
+
+#include "cdl.hpp"
+#include "cellsrc.hpp"
+#include "dump.hpp"
+#include "gds.hpp"
+#include "layout.hpp"
+#include "lef.hpp"
+#include "tmpl.hpp"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+void usage() {
+    std::cerr << "usage: pixgen --template tech/template.toml --cell cells/NAME [--gds FILE] [--lef FILE] [--dump FILE]\n";
+}
+
+void make_parent(const std::string& path) {
+    const fs::path parent = fs::path(path).parent_path();
+    if (!parent.empty()) fs::create_directories(parent);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string template_path, cell_dir, gds_path, lef_path, dump_path;
+    for (int i = 1; i < argc; ++i) {
+        const std::string arg = argv[i];
+        auto value = [&](std::string& target) {
+            if (i + 1 >= argc) {
+                usage();
+                std::exit(2);
+            }
+            target = argv[++i];
+        };
+        if (arg == "--template") value(template_path);
+        else if (arg == "--cell") value(cell_dir);
+        else if (arg == "--gds") value(gds_path);
+        else if (arg == "--lef") value(lef_path);
+        else if (arg == "--dump") value(dump_path);
+        else {
+            usage();
+            return 2;
+        }
+    }
+    if (template_path.empty() || cell_dir.empty()) {
+        usage();
+        return 2;
+    }
+
+    try {
+        const pix::Template tmpl = pix::load_template(template_path);
+        const std::string name = fs::path(cell_dir).filename().string();
+        const std::string base = (fs::path(cell_dir) / name).string();
+
+        pix::CdlLimits limits;
+        limits.nmos_model = tmpl.nmos_model;
+        limits.pmos_model = tmpl.pmos_model;
+        limits.gate_length = pix::to_um(tmpl.gate_length);
+        limits.nmos_finger_max = pix::to_um(tmpl.nmos_finger_max());
+        limits.pmos_finger_max = pix::to_um(tmpl.pmos_finger_max());
+        const pix::Subckt schematic = pix::read_cdl(base + ".cdl", limits);
+        const pix::CellSource source = pix::load_cell_source(base + ".cell.toml");
+
+        // Everything is built before the first file is written, so a failed cell leaves no views.
+        const pix::CellLayout cell = pix::build_layout(tmpl, schematic, source);
+
+        std::printf("%s: %d sites, %.3f x %.3f um, %.4f um2\n", cell.name.c_str(),
+                    static_cast<int>(cell.width / tmpl.site_width), pix::to_um(cell.width), pix::to_um(cell.height),
+                    pix::to_um(cell.width) * pix::to_um(cell.height));
+        for (const pix::Pin& pin : cell.pins) {
+            if (pin.use != "SIGNAL") continue;
+            std::printf("  pin %s: %zu access points", pin.name.c_str(), pin.access.size());
+            for (const pix::AccessPoint& point : pin.access)
+                std::printf(" (%.3f, %.3f)", pix::to_um(point.x), pix::to_um(point.y));
+            std::printf("\n");
+        }
+
+        if (!gds_path.empty()) {
+            make_parent(gds_path);
+            pix::write_gds(cell, tmpl.layers, gds_path);
+        }
+        if (!lef_path.empty()) {
+            make_parent(lef_path);
+            pix::write_lef(cell, lef_path);
+        }
+        if (!dump_path.empty()) {
+            make_parent(dump_path);
+            pix::write_dump(cell, tmpl.layers, dump_path);
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "pixgen: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,250 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+
+#include "access.hpp"
+#include "cdl.hpp"
+#include "cellsrc.hpp"
+#include "layout.hpp"
+#include "tmpl.hpp"
+
+namespace fs = std::filesystem;
+using namespace pix;
+
+namespace {
+
+const std::string root = PIX_SOURCE_DIR;
+
+Template tmpl() { return load_template(root + "/tech/template.toml"); }
+
+CdlLimits limits(const Template& t) {
+    return {t.nmos_model, t.pmos_model, to_um(t.gate_length), to_um(t.nmos_finger_max()), to_um(t.pmos_finger_max())};
+}
+
+Subckt schematic(const Template& t, const std::string& cell) {
+    return read_cdl(root + "/cells/" + cell + "/" + cell + ".cdl", limits(t));
+}
+
+CellSource source(const std::string& cell) {
+    return load_cell_source(root + "/cells/" + cell + "/" + cell + ".cell.toml");
+}
+
+std::string scratch_file(const std::string& name, const std::string& text) {
+    const fs::path dir = fs::temp_directory_path() / ("pixtests_" + std::to_string(::getpid()));
+    fs::create_directories(dir);
+    const fs::path path = dir / name;
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+std::string template_with(const std::string& from, const std::string& to) {
+    std::ifstream in(root + "/tech/template.toml");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    const size_t at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    text.replace(at, from.size(), to);
+    return scratch_file("template.toml", text);
+}
+
+const Pin& pin(const CellLayout& cell, const std::string& name) {
+    for (const Pin& p : cell.pins)
+        if (p.name == name) return p;
+    throw std::runtime_error("no pin " + name);
+}
+
+}  // namespace
+
+// GEOMETRY
+TEST(Geometry, GapIsSymmetricAndEuclidean) {
+    const Rect a{0, 0, 100, 100}, b{130, 140, 200, 200};
+    EXPECT_DOUBLE_EQ(gap(a, b), 50.0);
+    EXPECT_DOUBLE_EQ(gap(b, a), 50.0);
+    EXPECT_DOUBLE_EQ(gap(a, Rect{50, 50, 60, 60}), 0.0);
+}
+
+TEST(Geometry, CoveredNeedsTheWholeUnion) {
+    const Rect inner{0, 0, 100, 100};
+    const Rect left{-10, -10, 50, 110}, right{50, -10, 110, 110}, short_right{50, -10, 110, 99};
+    EXPECT_TRUE(covered(inner, {left, right}));
+    EXPECT_TRUE(covered(inner, {right, left}));
+    EXPECT_FALSE(covered(inner, {left, short_right}));
+    EXPECT_FALSE(covered(inner, {short_right, left}));
+    EXPECT_FALSE(covered(inner, {}));
+}
+
+// TEMPLATE
+TEST(Template, ReadsTheNumbersInNanometres) {
+    const Template t = tmpl();
+    EXPECT_EQ(t.height, 2940);
+    EXPECT_EQ(t.site_width, 480);
+    EXPECT_EQ(t.rail_width, 260);
+    EXPECT_EQ(t.nmos_finger_max(), 720);
+    EXPECT_EQ(t.pmos_finger_max(), 1060);
+    ASSERT_EQ(t.metal1_tracks.size(), 6u);
+    EXPECT_EQ(t.metal1_tracks.front(), 420);
+    EXPECT_EQ(t.metal1_tracks.back(), 2520);
+    EXPECT_EQ(t.metal2_track(2), 1200);
+    EXPECT_EQ(t.layers.at("prBoundary").layer, 189);
+    EXPECT_EQ(t.layers.at("prBoundary").datatype, 4);
+}
+
+TEST(Template, RejectsOffGridGarbledAndMissing) {
+    EXPECT_THROW(load_template(template_with("width = 0.26", "width = 0.262")), std::runtime_error);
+    EXPECT_NO_THROW(load_template(template_with("width = 0.26", "width = 0.265")));
+    EXPECT_THROW(load_template(template_with("width = 0.26", "width = \"wide\"")), std::runtime_error);
+    EXPECT_THROW(load_template(template_with("[rails]\nwidth = 0.26", "[rails]")), std::runtime_error);
+    EXPECT_THROW(load_template(template_with("[layers]", "[layers\n")), std::runtime_error);
+    EXPECT_THROW(load_template(root + "/tech/no_such_template.toml"), std::runtime_error);
+}
+
+// CELL SOURCE
+TEST(CellSource, RejectsUnknownKeysAndBadPins) {
+    EXPECT_THROW(load_cell_source(scratch_file("a.cell.toml",
+                                               "[cell]\nname='X'\nkind='logic'\nsites=3\ncolour='red'\n[pins]\n")),
+                 std::runtime_error);
+    EXPECT_THROW(load_cell_source(scratch_file("b.cell.toml", "[cell]\nname='X'\nkind='logic'\nsites=3\n[pins]\nA='in'\n")),
+                 std::runtime_error);
+    EXPECT_THROW(load_cell_source(scratch_file("c.cell.toml", "[cell]\nname='X'\nkind='logic'\n[pins]\n")),
+                 std::runtime_error);
+    EXPECT_THROW(load_cell_source(scratch_file("d.cell.toml", "[cell]\nname='X'\nkind='analog'\nsites=3\n[pins]\n")),
+                 std::runtime_error);
+    EXPECT_THROW(load_cell_source(root + "/cells/NO_SUCH/NO_SUCH.cell.toml"), std::runtime_error);
+}
+
+// INV_X1
+TEST(Layout, InverterIsThreeSitesWithAccessOnEveryPin) {
+    const Template t = tmpl();
+    const CellLayout cell = build_layout(t, schematic(t, "INV_X1"), source("INV_X1"));
+    EXPECT_EQ(cell.width, 1440);
+    EXPECT_EQ(cell.height, 2940);
+    EXPECT_EQ(cell.lef_class, "CORE");
+    ASSERT_EQ(cell.pins.size(), 4u);
+    EXPECT_EQ(cell.pins[0].name, "A");
+
+    // A lands on tracks 1 and 2 of the contact row, Y on track 0 of rows 2 to 5
+    const Pin& a = pin(cell, "A");
+    ASSERT_EQ(a.access.size(), 2u);
+    EXPECT_EQ(a.access[0].x, 720);
+    EXPECT_EQ(a.access[1].x, 1200);
+    EXPECT_EQ(a.access[0].y, 1260);
+    const Pin& y = pin(cell, "Y");
+    ASSERT_EQ(y.access.size(), 4u);
+    for (const AccessPoint& p : y.access) EXPECT_EQ(p.x, 240);
+    EXPECT_EQ(y.access.front().y, 840);
+    EXPECT_EQ(y.access.back().y, 2100);
+}
+
+TEST(Layout, SameInputGivesSameShapes) {
+    const Template t = tmpl();
+    const CellLayout one = build_layout(t, schematic(t, "INV_X1"), source("INV_X1"));
+    const CellLayout two = build_layout(t, schematic(t, "INV_X1"), source("INV_X1"));
+    ASSERT_EQ(one.shapes.size(), two.shapes.size());
+    for (size_t i = 0; i < one.shapes.size(); ++i) {
+        EXPECT_EQ(one.shapes[i].layer, two.shapes[i].layer);
+        EXPECT_TRUE(one.shapes[i].box == two.shapes[i].box);
+    }
+}
+
+TEST(Layout, OneAccessPointIsTooFew) {
+    const Template t = tmpl();
+    CellSource src = source("INV_X1");
+    src.bars[0].to = 1;
+    try {
+        build_layout(t, schematic(t, "INV_X1"), src);
+        FAIL() << "a pin with one access point was accepted";
+    } catch (const LayoutError& error) {
+        EXPECT_NE(std::string(error.what()).find("pin A has 1 Metal2 access points, fewer than 2"), std::string::npos)
+            << error.what();
+    }
+}
+
+TEST(Layout, PadFartherThanTheOffsetLimitFails) {
+    const Template t = tmpl();
+    CellSource src = source("INV_X1");
+    src.columns[0].pad_track = 0;  // 0.27 from the gate centre, against 0.215
+    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), src), LayoutError);
+}
+
+TEST(Layout, PlacementFaultsFail) {
+    const Template t = tmpl();
+    CellSource swapped = source("INV_X1");
+    std::swap(swapped.columns[0].nmos, swapped.columns[0].pmos);
+    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), swapped), LayoutError);
+
+    CellSource missing = source("INV_X1");
+    missing.columns[0].pmos = "MP9";
+    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), missing), LayoutError);
+
+    CellSource narrow = source("INV_X1");
+    narrow.sites = 2;
+    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), narrow), LayoutError);
+
+    CellSource unrouted = source("INV_X1");
+    unrouted.bars.clear();
+    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), unrouted), LayoutError);
+}
+
+// TAP
+TEST(Layout, TapHasTiesAndNoSignalPins) {
+    const Template t = tmpl();
+    const CellLayout cell = build_layout(t, schematic(t, "TAP"), source("TAP"));
+    EXPECT_EQ(cell.width, 960);
+    EXPECT_EQ(cell.lef_class, "CORE WELLTAP");
+    int activ = 0, psd = 0;
+    for (const Shape& s : cell.shapes) {
+        activ += s.layer == "Activ";
+        psd += s.layer == "pSD";
+        if (s.layer == "Activ") {
+            EXPECT_GE(s.box.x0, t.edge_activ);
+            EXPECT_LE(s.box.x1, cell.width - t.edge_activ);
+        }
+    }
+    EXPECT_EQ(activ, 2);
+    EXPECT_EQ(psd, 1);
+    for (const Pin& p : cell.pins) EXPECT_NE(p.use, "SIGNAL");
+}
+
+// ACCESS POINTS
+TEST(Access, ForeignMetalJustInsideM1bRemovesThePoint) {
+    const Template t = tmpl();
+    auto count = [&](Coord right_x0, Coord top_y0) {
+        CellLayout cell;
+        cell.width = 1440;
+        cell.height = 2940;
+        cell.shapes.push_back({"Metal1", {625, 1165, 815, 1355}, "A"});
+        cell.shapes.push_back({"Metal1", {right_x0, 1000, right_x0 + 200, 1500}, "B"});
+        cell.shapes.push_back({"Metal1", {500, top_y0, 900, top_y0 + 200}, "B"});
+        return access_points(cell, t, "A").size();
+    };
+    // enclosure ends at x 865 (along x) and y 1405 (along y)
+    EXPECT_EQ(count(865 + 180, 1405 + 180), 1u);
+    EXPECT_EQ(count(865 + 179, 1405 + 180), 1u);
+    EXPECT_EQ(count(865 + 180, 1405 + 179), 1u);
+    EXPECT_EQ(count(865 + 179, 1405 + 179), 0u);
+}
+
+TEST(Access, ForeignMetal2WithinM2bRemovesThePoint) {
+    const Template t = tmpl();
+    auto count = [&](Coord x0) {
+        CellLayout cell;
+        cell.width = 1440;
+        cell.height = 2940;
+        cell.shapes.push_back({"Metal1", {575, 1155, 865, 1365}, "A"});
+        cell.shapes.push_back({"Metal2", {x0, 0, x0 + 200, 2940}, "B"});
+        return access_points(cell, t, "A").size();
+    };
+    // the narrower Metal2 enclosure ends at x 820
+    EXPECT_EQ(count(820 + 210), 1u);
+    EXPECT_EQ(count(820 + 209), 0u);
+}
+
+TEST(Layout, FingerWidthOffTheGridFails) {
+    const Template t = tmpl();
+    Subckt sch = schematic(t, "INV_X1");
+    sch.devices[0].w = 0.712;
+    EXPECT_THROW(build_layout(t, sch, source("INV_X1")), LayoutError);
+    sch.devices[0].w = 0.715;
+    EXPECT_NO_THROW(build_layout(t, sch, source("INV_X1")));
+}

@@ -1,0 +1,62 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "gds.hpp"
+#include "geom.hpp"
+
+namespace pix {
+
+struct Rules {
+    Coord act_b, gat_b, gat_c;
+    Coord cnt_a, cnt_b, cnt_c, cnt_d, cnt_e, cnt_f;
+    Coord m1_a, m1_b, m1_c1;
+    Coord v1_a, v1_b, v1_c, v1_c1;
+    Coord m2_b, m2_c, m2_c1;
+};
+
+struct TapRules {
+    int sites;
+    Coord pitch;
+    Coord ntie_side, ntie_top, ntie_height;
+    Coord psd_inset, psd_top, psd_c1;
+};
+
+struct Template {
+    std::string path;
+    Coord grid;
+
+    std::string site_name;
+    std::string site_symmetry;
+    Coord site_width, height;
+    Coord rail_width;
+
+    std::vector<Coord> metal1_tracks;  // y of tracks 1 to n
+    Coord metal2_pitch, metal2_offset, metal2_width;
+
+    std::string nmos_model, pmos_model;
+    Coord gate_length;
+    Coord nmos_activ_bottom, nmos_activ_top_max;
+    Coord pmos_activ_bottom_min, pmos_activ_top;
+
+    Coord well_split, nwell_overhang, psd_overhang;
+    Coord contact_row_y, pad, pad_offset_max;
+    Coord edge_activ, edge_gatpoly, edge_metal1;
+
+    Rules rules;
+    TapRules tap;
+    int min_access_points;
+    LayerMap layers;
+
+    Coord nmos_finger_max() const { return nmos_activ_top_max - nmos_activ_bottom; }
+    Coord pmos_finger_max() const { return pmos_activ_top - pmos_activ_bottom_min; }
+    Coord metal2_track(int index) const { return metal2_offset + index * metal2_pitch; }
+};
+
+// Lengths in um become nm; a length off the manufacturing grid is an error
+Template load_template(const std::string& path);
+
+double to_um(Coord value);
+
+}  // namespace pix

@@ -1,0 +1,104 @@
+# PixSite template
+
+Every pixcount cell sits on the PixSite template, which is 2.94 um high (7 Metal1 tracks of 0.42 um) and 0.48 um per site. The power rails and every pin are Metal1. Rows alternate in orientation and share their rails, so the VSS edge of one row meets the VSS edge of the mirrored row, and two rows that share VDD merge their NWell into one well.
+
+The template is kept in tech/template.toml, where each binding number names the layout rule that sets it. The generator reads it directly. The site LEF (tech/pixcount_site.lef) and the OpenROAD track script (tech/make_tracks.tcl) are written from it by tech/make_tech.py, and `python3 tech/make_tech.py --check` fails when either committed file is out of date.
+
+## Numbers
+
+All values are in um. Rule names are those of the SG13G2 layout rules.
+
+| item | value | rule |
+|---|---|---|
+| cell height | 2.94, 7 Metal1 tracks of 0.42 | two Via1 landings (0.21 high) on neighbouring tracks keep M1.b 0.18 |
+| site PixSite | 0.48 x 2.94, CLASS CORE, SYMMETRY Y | one Metal2 pitch, and two 0.30 gate pads need 0.48 (Gat.b 0.18) |
+| rails | Metal1, 0.26 wide, full cell width, centred on y = 0 (VSS) and y = 2.94 (VDD) | a Via1 landing on track 1 or 6 keeps 0.185 from the rail (M1.b 0.18) |
+| Metal1 tracks | horizontal, y = 0.42 k for k = 1 to 6 | M1.a 0.16, M1.b 0.18 |
+| Metal2 tracks | vertical, x = 0.24 + 0.48 k (site centres) | M2.a 0.20, M2.b 0.21 |
+| gate length | 0.13 | Gat.a |
+| NMOS Activ | y = 0.27 up to at most 0.99, so at most 0.72 per finger | Gat.c 0.18 plus half of Gat.b 0.18 across the mirrored VSS edge, and NW.d 0.31 below the split |
+| PMOS Activ | y = 2.67 down to at least 1.61, so at most 1.06 per finger | NW.c 0.31 above the split, and Gat.c plus half of Gat.b below the VDD edge |
+| split | y = 1.30, where NWell and pSD begin | |
+| NWell | from the split to 0.24 past the top, left and right edges | NW.c and NW.d 0.31 hold for a cell checked alone |
+| pSD | from the split to 0.08 past the top, left and right edges | pSD.c 0.18 beside TAP, pSD.i and pSD.j 0.30 |
+| gate contact row | y = 1.26, the only row for gate contacts | Cnt.e 0.14 from both diffusions |
+| poly pad | 0.30 wide, centre at most 0.215 from the gate centre | Cnt.a 0.16 plus Cnt.d 0.07 on each side |
+| Activ to left or right edge | at least 0.105 | half of Act.b 0.21 |
+| GatPoly to left or right edge | at least 0.09 | half of Gat.b 0.18 |
+| Metal1 to left or right edge | at least 0.09, rails excepted | half of M1.b 0.18 |
+| DigiBnd (16/0) | the whole cell | Cnt.c is 0.05 inside DigiBnd, though the generator keeps 0.07 |
+| prBoundary (189/4) | the cell outline | the kit's cells mark their outline the same way |
+| TAP | two sites, 0.96 x 2.94 | |
+| NWell tie in TAP | N+ Activ kept 0.11 from TAP's sides and top | pSD.d1 0.03 from a neighbour's 0.08 pSD overhang |
+| pSD in TAP | 0.155 inside TAP's sides and bottom, up to y = 0.99 | half of pSD.b 0.31, and pSD.b below the next cell's pSD at the split |
+| substrate tie in TAP | P+ Activ with 0.03 of pSD around it | pSD.c1 |
+| tie distance | at most 20 from P+ Activ in NWell to an NWell tie, and from N+ Activ in PWell to a substrate tie | LU.a, LU.b |
+| TAP spacing | at both ends of every row and row segment, at most 36 apart | LU.a and LU.b, less the TAP width and the placement grid |
+| Via1 | 0.19 square | V1.a |
+| Via1 enclosure in Metal1 | 0.01 on two opposite sides, 0.05 on the other two | V1.c, V1.c1 |
+| Via1 enclosure in Metal2 | 0.005 on two opposite sides, 0.05 on the other two | M2.c, M2.c1 |
+| access points | at least 2 per signal pin | the specification's routing requirement |
+
+A few of these are less obvious than they look:
+
+- The pSD overhang of 0.08 together with the 0.105 Activ clearance gives 0.185 of pSD around a PMOS next to a side. That meets pSD.c where the neighbour is TAP, whose own pSD is kept inside it and does not help.
+- NWell and pSD also extend past the top edge, because a PMOS reaching y = 2.67 is only 0.27 from that edge, short of NW.c and pSD.i.
+- The NMOS and PMOS limits are set at the VSS and VDD edges by the gate end cap plus half the poly space, because the mirrored row places its gates at the same distance on the far side of the shared rail.
+
+Two details matter when drawing inside the template. Metal1 in a diffusion band must end 0.18 short of a Via1 landing on the contact row, which spans y = 1.155 to 1.365. A contact at the end of a Metal1 strap needs 0.05 of Metal1 beyond it (M1.c1).
+
+## Section view
+
+The drawing shows a cell from y = -0.13 to 3.18. It is to scale in neither direction. The outer `|` is NWell, `:` and `.` are pSD, the inner `|` are the cell's left and right edges and `#` is rail Metal1.
+
+```
+ y (um)
+  3.18    +-------------------------------------------+   NWell top
+  3.07    |   #####################################   |   VDD rail top
+  3.02    | ..#####################################.. |   pSD top
+  2.94    | : ##################################### : |   top edge, VDD rail centre
+  2.81    | : ##################################### : |   VDD rail bottom
+  2.67    | : |     +-----------------------+     | : |   PMOS Activ top
+          | : |     |  PMOS, up to 1.06     |     | : |
+  1.61    | : |     +-----------------------+     | : |   PMOS Activ bottom, lowest
+          | : |                                   | : |
+  1.30    +-+-+-----------------------------------+-+-+   split, NWell and pSD bottom
+  1.26        |       [pad]   [pad]   [pad]       |       gate contact row
+  0.99        |     +-----------------------+     |       NMOS Activ top, highest
+              |     |  NMOS, up to 0.72     |     |
+  0.27        |     +-----------------------+     |       NMOS Activ bottom
+              |                                   |
+  0.13        #####################################       VSS rail top
+  0.00        #####################################       bottom edge, VSS rail centre
+ -0.13        #####################################       VSS rail bottom
+```
+
+## Tap policy
+
+The cells are tapless. TAP holds both ties of a row:
+
+- an NWell tie, which is N+ Activ in NWell contacted to VDD,
+- a substrate tie, which is P+ Activ under its own pSD contacted to VSS.
+
+The NWell tie is kept 0.11 from TAP's sides and top, so the 0.08 pSD overhang of a neighbour, or of the mirrored row above, stays pSD.d1 (0.03) away. TAP's own pSD is kept 0.155 inside its sides and bottom, half of pSD.b, so two TAPs placed side by side or mirrored across VSS still keep pSD.b between their pSD. It ends at y = 0.99, pSD.b below the pSD of the next cell, which starts at the split.
+
+LU.a and LU.b allow at most 20 um from any P+ Activ in NWell to an NWell tie and from any N+ Activ in PWell to a substrate tie. We place TAPs as follows:
+
+- a TAP at both ends of every row and of every row segment, where a segment is a stretch of row broken by a macro or a blockage,
+- at most 36 um between neighbouring TAPs in a row.
+
+Both ends matter. With TAPs placed only every 36 um from the left end, a 60 um row gets TAPs at 0 and 36 um, and a cell ending at 59 um is about 22 um from the nearest tie, beyond LU.a and LU.b. A 53 um row passes under the same faulty rule, so a clean 4 x 4 block does not show the fault. A test of the rule needs a row whose length leaves a remainder above 20 um.
+
+The rule is held by the block flow's tap script, which is not built yet, so no block has been placed under it so far.
+
+## Access points
+
+An access point of a pin is a pair of a Metal2 track x and a Metal1 track y where a Via1 can land on the pin. It counts only if all of the following hold:
+
+- the via cut lies on the pin's own Metal1,
+- its Metal1 enclosure, in either orientation, keeps M1.b from every Metal1 of another net and 0.09 from the cell's left and right sides,
+- its Metal2 enclosure keeps M2.b from any Metal2 of another net in the cell.
+
+On tracks 1 and 6 only the orientation with the 0.05 end caps along x fits, because the other one comes within 0.145 of the rail.
+
+pixgen counts the access points of every pin, prints the counts, and fails when a signal pin has fewer than 2. A router may find more than pixgen counts, because it can also extend Metal1 past the pin.
