@@ -1,5 +1,7 @@
 #include "dump.hpp"
 
+#include "fileio.hpp"
+
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -80,24 +82,7 @@ std::string dump_json(const CellLayout& cell, const LayerMap& layers) {
 void write_dump(const CellLayout& cell, const LayerMap& layers, const std::string& path) {
     std::string text = dump_json(cell, layers);
 
-    // Write next to the target and rename, so a failed run never leaves a partial file.
-    std::string temporary = path + ".tmp" + std::to_string(::getpid());
-    {
-        std::ofstream file(temporary, std::ios::trunc);
-        if (file)
-            file << text;
-        file.close();
-        if (!file) {
-            std::remove(temporary.c_str());
-            throw std::runtime_error("dump: cannot write " + path);
-        }
-    }
-    std::error_code error;
-    std::filesystem::rename(temporary, path, error);
-    if (error) {
-        std::remove(temporary.c_str());
-        throw std::runtime_error("dump: cannot rename to " + path + ": " + error.message());
-    }
+    write_file(path, text, "dump");
 }
 
 }  // namespace pix

@@ -1,5 +1,7 @@
 #include "gds.hpp"
 
+#include "fileio.hpp"
+
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -198,24 +200,7 @@ std::string stream_bytes(const CellLayout& cell, const LayerMap& layers) {
 void write_gds(const CellLayout& cell, const LayerMap& layers, const std::string& path) {
     std::string bytes = stream_bytes(cell, layers);
 
-    // Write next to the target and rename, so a failed run never leaves a partial stream.
-    std::string temporary = path + ".tmp" + std::to_string(::getpid());
-    {
-        std::ofstream file(temporary, std::ios::binary | std::ios::trunc);
-        if (file)
-            file.write(bytes.data(), static_cast<std::streamsize>(bytes.size()));
-        file.close();
-        if (!file) {
-            std::remove(temporary.c_str());
-            throw std::runtime_error("gds: cannot write " + path);
-        }
-    }
-    std::error_code error;
-    std::filesystem::rename(temporary, path, error);
-    if (error) {
-        std::remove(temporary.c_str());
-        throw std::runtime_error("gds: cannot rename to " + path + ": " + error.message());
-    }
+    write_file(path, bytes, "gds");
 }
 
 }  // namespace pix

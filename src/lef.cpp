@@ -1,5 +1,7 @@
 #include "lef.hpp"
 
+#include "fileio.hpp"
+
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -152,24 +154,7 @@ std::string lef_text(const CellLayout& cell) {
 void write_lef(const CellLayout& cell, const std::string& path) {
     std::string text = lef_text(cell);
 
-    // Write next to the target and rename, so a failed run never leaves a partial file.
-    std::string temporary = path + ".tmp" + std::to_string(::getpid());
-    {
-        std::ofstream file(temporary, std::ios::trunc);
-        if (file)
-            file << text;
-        file.close();
-        if (!file) {
-            std::remove(temporary.c_str());
-            throw std::runtime_error("lef: cannot write " + path);
-        }
-    }
-    std::error_code error;
-    std::filesystem::rename(temporary, path, error);
-    if (error) {
-        std::remove(temporary.c_str());
-        throw std::runtime_error("lef: cannot rename to " + path + ": " + error.message());
-    }
+    write_file(path, text, "lef");
 }
 
 }  // namespace pix
