@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (the pixcount architecture) was reviewed before any design work by reviewers who had only the requirements and the plan, and each finding was checked against the layout rules, the kit's files or the help of ``signoff`` before the plan was changed. The table below keeps the result. Row R2-1 comes from a second review of the tap rule.
+The rows DR1 to DR11 are the findings of the design review of the plan (the pixcount architecture), which worked concrete cases through it before any design work. Each finding was checked against the layout rules, the kit's files or the help of ``signoff`` before the plan was changed, and the table keeps the result. Row R2-1 is a case from a second reading of the plan, on the tap rule.
 
 .. list-table::
    :header-rows: 1
@@ -83,5 +83,5 @@ The plan (the pixcount architecture) was reviewed before any design work by revi
      - With a TAP every 36 um from the left end, a 60 um row has TAPs at 0 and 36 um, and its right end is about 22 um from a tie, beyond the 20 um of LU.a and LU.b.
      - high
      - A TAP at both ends of every row and row segment, and at most 36 um between neighbouring TAPs.
-     - The tap script of the block, and a DRC run of a row whose length leaves a remainder above 20 um.
-     - open, because the block is not built
+     - The row study in tests/test_tap_row.py, where the kit's DRC flags LU.a and LU.b at the right end of a 60 um row under the old rule and finds nothing under the new one. The tap script of the block must hold the same rule.
+     - rule shown by the row study, block open

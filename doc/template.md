@@ -89,7 +89,15 @@ LU.a and LU.b allow at most 20 um from any P+ Activ in NWell to an NWell tie and
 
 Both ends matter. With TAPs placed only every 36 um from the left end, a 60 um row gets TAPs at 0 and 36 um, and a cell ending at 59 um is about 22 um from the nearest tie, beyond LU.a and LU.b. A 53 um row passes under the same faulty rule, so a clean 4 x 4 block does not show the fault. A test of the rule needs a row whose length leaves a remainder above 20 um.
 
-The rule is held by the block flow's tap script, which is not built yet, so no block has been placed under it so far.
+The row study in tests/test_tap_row.py shows the case with the kit's DRC. It builds a 60 um row of INV_X1 and its mirror across VSS, with TAPs placed by each rule, and runs the FEOL, Metal1 and extra rule sets on them. The figures below come from that test as `make check` runs it.
+
+| row | TAPs at (um) | LU.a markers | LU.b markers |
+|---|---|---|---|
+| 60 um, TAP every 36 um from the left end | 0, 36 | 4 | 4 |
+| 60 um, TAP at both ends, at most 36 um apart | 0, 29.28, 59.04 | 0 | 0 |
+| 52.8 um, TAP every 36 um from the left end | 0, 36 | 0 | 0 |
+
+The markers of the first row sit on the last two INV_X1 cells, whose P+ Activ starts 20.375 um from the NWell tie. The rule is held in a block by the block flow's tap script, which is not built yet, so no block has been placed under it so far.
 
 ## Access points
 
