@@ -1,4 +1,5 @@
 #include <cstdio>
+#include <cstdlib>
 #include <exception>
 #include <filesystem>
 #include <iostream>
@@ -17,7 +18,8 @@ namespace fs = std::filesystem;
 namespace {
 
 void usage() {
-    std::cerr << "usage: pixgen --template tech/template.toml --cell cells/NAME [--gds FILE] [--lef FILE] [--dump FILE]\n";
+    std::cerr << "usage: pixgen --template tech/template.toml --cell cells/NAME [--gds FILE] [--lef FILE] [--dump FILE]\n"
+                 "              [--writer own|klayout]\n";
 }
 
 void make_parent(const std::string& path) {
@@ -25,10 +27,29 @@ void make_parent(const std::string& path) {
     if (!parent.empty()) fs::create_directories(parent);
 }
 
+std::string quoted(const std::string& text) {
+    std::string out = "'";
+    for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return out + "'";
+}
+
+// The klayout.db writer takes the shape dump, so the dump is written first.
+void write_gds_through_klayout(const pix::CellLayout& cell, const pix::LayerMap& layers, const std::string& path) {
+    const char* python = std::getenv("PYTHON_EXE");
+    if (!python || !*python) throw std::runtime_error("--writer klayout needs PYTHON_EXE");
+    const std::string dump = path + ".dump.json";
+    pix::write_dump(cell, layers, dump);
+    const std::string script = std::string(PIX_SOURCE_DIR) + "/src/gds_klayout.py";
+    const std::string command = quoted(python) + " " + quoted(script) + " " + quoted(dump) + " " + quoted(path);
+    const int status = std::system(command.c_str());
+    fs::remove(dump);
+    if (status != 0) throw std::runtime_error("gds_klayout.py failed for " + path);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string template_path, cell_dir, gds_path, lef_path, dump_path;
+    std::string template_path, cell_dir, gds_path, lef_path, dump_path, writer = "own";
     for (int i = 1; i < argc; ++i) {
         const std::string arg = argv[i];
         auto value = [&](std::string& target) {
@@ -43,12 +64,13 @@ int main(int argc, char** argv) {
         else if (arg == "--gds") value(gds_path);
         else if (arg == "--lef") value(lef_path);
         else if (arg == "--dump") value(dump_path);
+        else if (arg == "--writer") value(writer);
         else {
             usage();
             return 2;
         }
     }
-    if (template_path.empty() || cell_dir.empty()) {
+    if (template_path.empty() || cell_dir.empty() || (writer != "own" && writer != "klayout")) {
         usage();
         return 2;
     }
@@ -83,7 +105,8 @@ int main(int argc, char** argv) {
 
         if (!gds_path.empty()) {
             make_parent(gds_path);
-            pix::write_gds(cell, tmpl.layers, gds_path);
+            if (writer == "own") pix::write_gds(cell, tmpl.layers, gds_path);
+            else write_gds_through_klayout(cell, tmpl.layers, gds_path);
         }
         if (!lef_path.empty()) {
             make_parent(lef_path);

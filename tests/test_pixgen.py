@@ -4,18 +4,20 @@ from pathlib import Path
 
 import pytest
 
+from test_gds_xor import compare_layouts
+
 ROOT = Path(__file__).resolve().parent.parent
 PIXGEN = ROOT / "build" / "cmake" / "pixgen"
 TEMPLATE = ROOT / "tech" / "template.toml"
 CELLS = ["INV_X1", "TAP"]
 
 
-def run_pixgen(cell_dir, out):
+def run_pixgen(cell_dir, out, *extra):
     if not PIXGEN.is_file():
         pytest.fail(f"{PIXGEN} is missing, run make pixgen first")
     return subprocess.run(
         [str(PIXGEN), "--template", str(TEMPLATE), "--cell", str(cell_dir),
-         "--gds", str(out / "cell.gds"), "--lef", str(out / "cell.lef"), "--dump", str(out / "cell.json")],
+         "--gds", str(out / "cell.gds"), "--lef", str(out / "cell.lef"), "--dump", str(out / "cell.json"), *extra],
         capture_output=True, text=True)
 
 
@@ -54,3 +56,19 @@ def test_a_missing_cell_fails(tmp_path):
     result = run_pixgen(tmp_path / "NO_SUCH", tmp_path / "out")
     assert result.returncode == 1
     assert "NO_SUCH.cdl" in result.stderr
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_klayout_writer_gives_the_same_layout(cell, tmp_path):
+    own, reference = tmp_path / "own", tmp_path / "klayout"
+    assert run_pixgen(ROOT / "cells" / cell, own).returncode == 0
+    result = run_pixgen(ROOT / "cells" / cell, reference, "--writer", "klayout")
+    assert result.returncode == 0, result.stderr
+    assert compare_layouts(own / "cell.gds", reference / "cell.gds") == []
+    assert not list(reference.glob("*.dump.json"))
+
+
+def test_unknown_writer_is_refused(tmp_path):
+    result = run_pixgen(ROOT / "cells" / "INV_X1", tmp_path, "--writer", "gdstk")
+    assert result.returncode == 2
+    assert not (tmp_path / "cell.gds").exists()

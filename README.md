@@ -11,7 +11,7 @@ So far the repository contains:
 - the GDS and LEF of INV_X1 and TAP,
 - the sign-off configuration.
 
-GDS is generated into build/ and never committed.
+GDS is generated into build/ and never committed. pixgen writes it with its own stream writer, and `--writer klayout` writes the same shapes through klayout.db instead, as a fallback. A test requires an empty XOR between the two.
 
 ## Build and test
 
