@@ -47,11 +47,46 @@ def run_make_rows(*arguments):
 
 
 # RESULT DATABASE
-COORDINATE = re.compile(r"(-?\d+(?:\.\d+)?(?:[eE]-?\d+)?),(-?\d+(?:\.\d+)?(?:[eE]-?\d+)?)")
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE]-?\d+)?"
+COORDINATE = re.compile(f"({NUMBER}),({NUMBER})")
+TRANSFORM = re.compile(f"[rm]\\d+ \\*{NUMBER} {NUMBER},{NUMBER}")
+
+
+def cell_references(root):
+    references = {}
+    for cell in root.iterfind("cells/cell"):
+        name = cell.findtext("name", "").strip()
+        variant = cell.findtext("variant", "").strip()
+        references[f"{name}:{variant}" if variant else name] = [
+            (ref.findtext("parent", "").strip(), ref.findtext("trans", "").strip())
+            for ref in cell.iterfind("references/ref")]
+    return references
+
+
+def top_transform(references, top, cell, report):
+    """Transformation of the cell a marker is reported in into the top cell of the report."""
+    trans = db.DCplxTrans()
+    chain = [cell]
+    while chain[-1] != top:
+        places = references.get(chain[-1])
+        if not places:
+            raise DrcError(f"{report} has a marker in cell '{chain[-1]}', which is not placed in {top}")
+
+        # A cell placed more than once holds one marker for several places, which no single row pair owns.
+        if len(places) != 1:
+            raise DrcError(f"{report} lists cell {chain[-1]} at {len(places)} places")
+        parent, text = places[0]
+        if not TRANSFORM.fullmatch(text):
+            raise DrcError(f"{report} has a garbled placement '{text}' of cell {chain[-1]}")
+        if parent in chain:
+            raise DrcError(f"{report} places cell {chain[-1]} inside itself")
+        trans = db.DCplxTrans.from_s(text) * trans
+        chain.append(parent)
+    return trans
 
 
 def read_markers(report, required=LATCHUP_RULES):
-    """Markers of a DRC report as {rule: [(x_min, x_max), ...]}, every category listed."""
+    """Markers of a DRC report as {rule: [(x_min, x_max, y_min, y_max), ...]} in top cell coordinates."""
     report = pathlib.Path(report)
     if not report.is_file():
         raise DrcError(f"no DRC report at {report}")
@@ -68,17 +103,25 @@ def read_markers(report, required=LATCHUP_RULES):
     for rule in required:
         if rule not in markers:
             raise DrcError(f"{report} has no category {rule}, so the rule did not run")
+    top = root.findtext("top-cell", "").strip()
+    if not top:
+        raise DrcError(f"{report} names no top cell")
+    references = cell_references(root)
 
     for item in root.iterfind("items/item"):
         category = item.findtext("category", "").strip().strip("'")
         if category not in markers:
             raise DrcError(f"{report} has a marker of unlisted category '{category}'")
-        xs = []
+        trans = top_transform(references, top, item.findtext("cell", "").strip(), report)
+        points = []
         for value in item.iterfind("values/value"):
-            xs += [float(x) for x, _ in COORDINATE.findall(value.text or "")]
-        if not xs:
+            points += [trans * db.DPoint(float(x), float(y))
+                       for x, y in COORDINATE.findall(value.text or "")]
+        if not points:
             raise DrcError(f"{report} has a {category} marker without coordinates")
-        markers[category].append((min(xs), max(xs)))
+        xs = [point.x for point in points]
+        ys = [point.y for point in points]
+        markers[category].append((min(xs), max(xs), min(ys), max(ys)))
     return markers
 
 
@@ -103,12 +146,34 @@ def check_parts(run_dir, prefix, required):
 
 
 def leftmost(markers, rules):
-    xs = [x_min for rule in rules for x_min, _ in markers.get(rule, [])]
+    xs = [box[0] for rule in rules for box in markers.get(rule, [])]
     return min(xs) if xs else None
 
 
 def counts(markers):
     return {rule: len(found) for rule, found in markers.items() if found}
+
+
+# ROW PAIR BANDS
+BAND_TOLERANCE = 0.0005                           # half a database unit
+
+
+def split_by_band(markers, bands):
+    """Markers of the stacked layout as {case: {rule: [box, ...]}}, by the row pair band holding each."""
+    ordered = sorted(bands.items(), key=lambda band: band[1])
+    for (lower, (_, top)), (upper, (bottom, _)) in zip(ordered, ordered[1:]):
+        if bottom <= top:
+            raise DrcError(f"bands of {lower} and {upper} overlap")
+
+    split = {case: {rule: [] for rule in markers} for case in bands}
+    for rule, boxes in markers.items():
+        for box in boxes:
+            holders = [case for case, (bottom, top) in bands.items()
+                       if bottom - BAND_TOLERANCE <= box[2] and box[3] <= top + BAND_TOLERANCE]
+            if not holders:
+                raise DrcError(f"{rule} marker at y {box[2]} to {box[3]} lies in no row pair band")
+            split[holders[0]][rule].append(box)
+    return split
 
 
 # DRC RUNS
@@ -160,36 +225,32 @@ def run_drc(gds, top, run_dir, call):
     return markers
 
 
+# KLayout start-up dominates each rule deck part, so the row pairs share one stacked layout and one pair of
+# runner calls, and every marker goes back to its pair by its y position.
 @pytest.fixture(scope="module")
 def drc_runs(tmp_path_factory):
     cells = cell_gds()
-
     base = tmp_path_factory.mktemp("tap_row")
-    jobs = {}
-    for case, (policy, sites) in CASES.items():
-        top = f"ROW_{policy}_{sites}"
-        gds = base / f"{top}.gds"
-        made = run_make_rows(sites, policy, *cells, gds)
-        assert made.returncode == 0, made.stderr
-        taps = [int(site) for site in re.search(r"^TAP sites: (.*)$", made.stdout, re.M).group(1).split()]
-        run_dir = base / case
-        jobs[case] = (gds, top, run_dir, taps)
+    try:
+        layout, top, pairs = make_rows.build_stack([(sites, policy) for policy, sites in CASES.values()], *cells)
+    except make_rows.RowError as error:
+        pytest.fail(f"cannot stack the row pairs: {error}")
+    gds = base / f"{top.name}.gds"
+    layout.write(str(gds))
+    bands = {case: (pair.y_min, pair.y_max) for case, pair in zip(CASES, pairs)}
 
-    runs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs) * len(RUNNER_CALLS)) as pool:
-        futures = {(case, call): pool.submit(run_drc, gds, top, run_dir / call, call)
-                   for case, (gds, top, run_dir, _) in jobs.items() for call in RUNNER_CALLS}
-        for case, (_, _, run_dir, taps) in jobs.items():
-            markers = collections.defaultdict(list)
-            for call in RUNNER_CALLS:
-                try:
-                    found = futures[(case, call)].result()
-                except DrcError as error:
-                    pytest.fail(f"{case} {call}: {error}")
+    markers = {case: collections.defaultdict(list) for case in CASES}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUNNER_CALLS)) as pool:
+        futures = {call: pool.submit(run_drc, gds, top.name, base / call, call) for call in RUNNER_CALLS}
+        for call, future in futures.items():
+            try:
+                split = split_by_band(future.result(), bands)
+            except DrcError as error:
+                pytest.fail(f"{call}: {error}")
+            for case, found in split.items():
                 for rule, places in found.items():
-                    markers[rule] += places
-            runs[case] = DrcRun(taps, dict(markers), run_dir)
-    return runs
+                    markers[case][rule] += places
+    return {case: DrcRun(pair.taps, dict(markers[case]), base) for case, pair in zip(CASES, pairs)}
 
 
 # DRC RESULTS
@@ -320,14 +381,77 @@ def test_short_length_fails(cells, tmp_path):
     assert "shorter than a TAP" in made.stderr
 
 
+# STACKED LAYOUT
+STACK = [(125, "left"), (110, "left"), (125, "both")]
+
+
+@pytest.mark.parametrize("pairs", [STACK, STACK[::-1]], ids=["forward", "reverse"])
+def test_stack_bands_follow_pair_order(cells, pairs):
+    layout, top, placed = make_rows.build_stack(pairs, *cells)
+    assert top.name == make_rows.STACK_NAME and len(layout.top_cells()) == 1
+    assert [pair.name for pair in placed] == [f"ROW_{policy}_{sites}" for sites, policy in pairs]
+    assert [pair.taps for pair in placed] == [make_rows.tap_sites(sites, policy) for sites, policy in pairs]
+    for lower, upper in zip(placed, placed[1:]):
+        assert upper.y_min - lower.y_max == pytest.approx(make_rows.PAIR_GAP)
+
+    boxes = {inst.cell.name: inst.dbbox() for inst in top.each_inst()}
+    assert len(boxes) == len(pairs)
+    for pair in placed:
+        assert (boxes[pair.name].bottom, boxes[pair.name].top) == pytest.approx((pair.y_min, pair.y_max))
+    for lower, upper in zip(placed, placed[1:]):
+        gap = db.Region(db.DBox(-10, lower.y_max, 100, upper.y_min).to_itype(layout.dbu))
+        for layer in layout.layer_indexes():
+            assert (db.Region(top.begin_shapes_rec(layer)) & gap).is_empty()
+
+    bands = {pair.name: (pair.y_min, pair.y_max) for pair in placed}
+    markers = {"NW.b": [(box.left, box.right, box.bottom, box.top) for box in boxes.values()]}
+    split = split_by_band(markers, bands)
+    for name, box in boxes.items():
+        assert split[name]["NW.b"] == [(box.left, box.right, box.bottom, box.top)]
+
+
+def test_stack_gap_limit(cells):
+    with pytest.raises(make_rows.RowError, match="latch-up reach"):
+        make_rows.build_stack(STACK, *cells, gap=make_rows.LATCHUP_REACH)
+    _, _, placed = make_rows.build_stack(STACK, *cells, gap=make_rows.LATCHUP_REACH + 0.001)
+    assert placed[1].y_min - placed[0].y_max == pytest.approx(make_rows.LATCHUP_REACH + 0.001)
+
+
+def test_empty_stack_fails(cells):
+    with pytest.raises(make_rows.RowError, match="no row pair"):
+        make_rows.build_stack([], *cells)
+
+
+def test_repeated_pair_fails(cells):
+    with pytest.raises(make_rows.RowError, match="given twice"):
+        make_rows.build_stack([(125, "left"), (110, "left"), (125, "left")], *cells)
+
+
+def test_stack_with_missing_gds_fails(cells, tmp_path):
+    with pytest.raises(make_rows.RowError, match="no GDS"):
+        make_rows.build_stack(STACK, tmp_path / "INV_X1.gds", cells[1])
+
+
+def test_stack_with_unknown_policy_fails(cells):
+    with pytest.raises(make_rows.RowError, match="unknown policy"):
+        make_rows.build_stack([(125, "left"), (125, "right")], *cells)
+
+
 # REPORT READING
-def write_report(path, categories, items):
+def write_report(path, categories, items, cells=()):
     category_text = "".join(f"<category><name>{name}</name><categories/></category>" for name in categories)
+    cell_text = "".join(
+        f"<cell><name>{name}</name><variant/><references>"
+        + "".join(f"<ref><parent>{parent}</parent><trans>{trans}</trans></ref>" for parent, trans in places)
+        + "</references></cell>"
+        for name, places in [("TOP", []), *cells])
     item_text = "".join(
-        f"<item><category>'{rule}'</category><cell>TOP</cell><values><value>{value}</value></values></item>"
-        for rule, value in items)
-    path.write_text(f"<?xml version='1.0' encoding='utf-8'?><report-database><categories>{category_text}"
-                    f"</categories><cells/><items>{item_text}</items></report-database>")
+        f"<item><category>'{item[0]}'</category><cell>{item[2] if len(item) > 2 else 'TOP'}</cell>"
+        f"<values><value>{item[1]}</value></values></item>"
+        for item in items)
+    path.write_text(f"<?xml version='1.0' encoding='utf-8'?><report-database><top-cell>TOP</top-cell>"
+                    f"<categories>{category_text}</categories><cells>{cell_text}</cells>"
+                    f"<items>{item_text}</items></report-database>")
     return path
 
 
@@ -343,7 +467,7 @@ def test_leftmost_marker_in_either_order(tmp_path):
 def test_edge_pair_marker(tmp_path):
     item = ("M1.b", "edge-pair: (1.5,0.2;1.5,0.9)|(1.6,0.9;1.6,0.2)")
     markers = read_markers(write_report(tmp_path / "pair.lyrdb", [*LATCHUP_RULES, "M1.b"], [item]))
-    assert markers["M1.b"] == [(1.5, 1.6)]
+    assert markers["M1.b"] == [(1.5, 1.6, 0.2, 0.9)]
 
 
 def test_missing_report_fails(tmp_path):
@@ -374,6 +498,92 @@ def test_marker_of_unlisted_rule_fails(tmp_path):
     report = write_report(tmp_path / "unlisted.lyrdb", LATCHUP_RULES, [("M9.z", "box: (0,0;1,1)")])
     with pytest.raises(DrcError, match="unlisted"):
         read_markers(report)
+
+
+def test_report_without_top_cell_fails(tmp_path):
+    report = write_report(tmp_path / "headless.lyrdb", LATCHUP_RULES, [])
+    report.write_text(report.read_text().replace("<top-cell>TOP</top-cell>", ""))
+    with pytest.raises(DrcError, match="no top cell"):
+        read_markers(report)
+
+
+def test_marker_in_placed_cell_moves_to_top(tmp_path):
+    cells = [("PAIR", [("MID", "r0 *1 0,40")]), ("MID", [("TOP", "m0 *1 5,2")])]
+    item = ("LU.a", "polygon: (57.2,1.61;57.2,2.67;58.0,2.67;58.0,1.61)", "PAIR")
+    markers = read_markers(write_report(tmp_path / "placed.lyrdb", LATCHUP_RULES, [item], cells))
+    assert markers["LU.a"] == [pytest.approx((62.2, 63.0, -40.67, -39.61))]
+
+
+def test_marker_in_unplaced_cell_fails(tmp_path):
+    item = ("LU.a", "box: (0,0;1,1)", "PAIR")
+    for cells in ([], [("PAIR", [])]):
+        report = write_report(tmp_path / "unplaced.lyrdb", LATCHUP_RULES, [item], cells)
+        with pytest.raises(DrcError, match="not placed"):
+            read_markers(report)
+
+
+def test_marker_in_repeated_cell_fails(tmp_path):
+    cells = [("INV_X1", [("TOP", "r0 *1 0,0"), ("TOP", "r0 *1 0,40")])]
+    report = write_report(tmp_path / "repeated.lyrdb", LATCHUP_RULES, [("LU.a", "box: (0,0;1,1)", "INV_X1")], cells)
+    with pytest.raises(DrcError, match="2 places"):
+        read_markers(report)
+
+
+def test_garbled_placement_fails(tmp_path):
+    for trans in ("r0 *1 0,40 junk", "r0 *1 0", ""):
+        cells = [("PAIR", [("TOP", trans)])]
+        report = write_report(tmp_path / "garbled.lyrdb", LATCHUP_RULES, [("LU.a", "box: (0,0;1,1)", "PAIR")], cells)
+        with pytest.raises(DrcError, match="garbled placement"):
+            read_markers(report)
+
+
+def test_looping_placement_fails(tmp_path):
+    cells = [("PAIR", [("MID", "r0 *1 0,0")]), ("MID", [("PAIR", "r0 *1 0,0")])]
+    report = write_report(tmp_path / "loop.lyrdb", LATCHUP_RULES, [("LU.a", "box: (0,0;1,1)", "PAIR")], cells)
+    with pytest.raises(DrcError, match="inside itself"):
+        read_markers(report)
+
+
+# MARKER BANDS
+BANDS = {"low": (0.0, 6.36), "high": (36.36, 42.72)}
+
+
+def test_markers_split_by_band_in_either_order():
+    low = (57.2, 58.0, 1.61, 2.67)
+    high = (57.2, 58.0, 37.97, 39.03)
+    markers = {"LU.a": [low, high], "LU.b": [high]}
+    for bands in (BANDS, dict(reversed(BANDS.items()))):
+        split = split_by_band(markers, bands)
+        assert split["low"] == {"LU.a": [low], "LU.b": []}
+        assert split["high"] == {"LU.a": [high], "LU.b": [high]}
+
+
+def test_marker_on_band_edge_passes():
+    edges = [(0.0, 1.0, -0.0004, 1.0), (0.0, 1.0, 5.0, 6.3604), (0.0, 1.0, 36.36, 37.0), (0.0, 1.0, 42.0, 42.72)]
+    split = split_by_band({"NW.b": edges}, BANDS)
+    assert [len(split[case]["NW.b"]) for case in BANDS] == [2, 2]
+
+
+def test_marker_past_band_edge_fails():
+    for box in [(0.0, 1.0, -0.001, 1.0), (0.0, 1.0, 5.0, 6.361), (0.0, 1.0, 36.359, 37.0), (0.0, 1.0, 42.0, 42.721)]:
+        with pytest.raises(DrcError, match="no row pair band"):
+            split_by_band({"NW.b": [box]}, BANDS)
+
+
+def test_marker_in_gap_fails():
+    with pytest.raises(DrcError, match="no row pair band"):
+        split_by_band({"NW.b": [(0.0, 1.0, 20.0, 21.0)]}, BANDS)
+
+
+def test_marker_across_gap_fails():
+    with pytest.raises(DrcError, match="no row pair band"):
+        split_by_band({"NW.b": [(0.0, 1.0, 5.0, 37.0)]}, BANDS)
+
+
+def test_overlapping_bands_fail():
+    for bands in ({"low": (0.0, 6.36), "high": (6.36, 12.72)}, {"high": (5.0, 11.36), "low": (0.0, 6.36)}):
+        with pytest.raises(DrcError, match="overlap"):
+            split_by_band({}, bands)
 
 
 # PART LOGS
@@ -426,7 +636,8 @@ if "--crash" not in sys.argv:
     (run_dir / "drc_run_1.log").write_text("INFO | done\\n")
     categories = "".join(f"<category><name>{rule}</name></category>" for rule in ("LU.a", "LU.b"))
     (run_dir / f"{prefix}_full.lyrdb").write_text(
-        f"<report-database><categories>{categories}</categories><items/></report-database>")
+        f"<report-database><top-cell>{options['topcell']}</top-cell><categories>{categories}</categories>"
+        "<items/></report-database>")
 sys.exit(int(options["code"]))
 """
 

@@ -1,4 +1,5 @@
 import argparse
+import collections
 import pathlib
 import sys
 
@@ -10,7 +11,10 @@ TAP_SITES = 2
 INV_SITES = 3
 TAP_PITCH = 75                         # 36 um between TAP origins
 FILL_NAME = "TAPROW_FILL"
+STACK_NAME = "TAPROW_STACK"
 POLICIES = ("left", "both")
+LATCHUP_REACH = 20.0                   # LU.a and LU.b
+PAIR_GAP = 30.0                        # empty space between stacked row pairs
 
 # LAYERS
 METAL1 = (8, 0)
@@ -103,8 +107,10 @@ def make_filler(layout):
 
 
 # ROW ASSEMBLY
-def build_rows(length, policy, inv_gds, tap_gds):
-    slots = row_slots(length, policy)
+Pair = collections.namedtuple("Pair", "name taps y_min y_max")
+
+
+def new_layout(inv_gds, tap_gds):
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {
@@ -112,7 +118,15 @@ def build_rows(length, policy, inv_gds, tap_gds):
         "tap": load_cell(layout, tap_gds, "TAP", TAP_SITES),
         "fill": make_filler(layout),
     }
-    top = layout.create_cell(f"ROW_{policy}_{length}")
+    return layout, cells
+
+
+def place_pair(layout, cells, length, policy):
+    slots = row_slots(length, policy)
+    name = f"ROW_{policy}_{length}"
+    if layout.has_cell(name):
+        raise RowError(f"row pair {name} is given twice")
+    top = layout.create_cell(name)
 
     # The second row is mirrored across VSS, as rows sharing a rail sit in a block.
     for mirror in (False, True):
@@ -122,7 +136,35 @@ def build_rows(length, policy, inv_gds, tap_gds):
                 shift = db.DVector((site + offset) * SITE, 0)
                 trans = db.DCplxTrans(1.0, 0.0, mirror, shift)
                 top.insert(db.DCellInstArray(cells[kind].cell_index(), trans))
-    return layout, top, [site for site, kind, _ in slots if kind == "tap"]
+    return top, [site for site, kind, _ in slots if kind == "tap"]
+
+
+def build_rows(length, policy, inv_gds, tap_gds):
+    layout, cells = new_layout(inv_gds, tap_gds)
+    top, taps = place_pair(layout, cells, length, policy)
+    return layout, top, taps
+
+
+# STACKED PAIRS
+def build_stack(pairs, inv_gds, tap_gds, gap=PAIR_GAP):
+    if not pairs:
+        raise RowError("no row pair to stack")
+    if gap <= LATCHUP_REACH:
+        raise RowError(f"gap of {gap} um between row pairs is within the {LATCHUP_REACH} um latch-up reach")
+
+    layout, cells = new_layout(inv_gds, tap_gds)
+    top = layout.create_cell(STACK_NAME)
+    spacing = round(gap / layout.dbu)
+    bottom = 0
+    placed = []
+    for length, policy in pairs:
+        cell, taps = place_pair(layout, cells, length, policy)
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, bottom - box.bottom)))
+        band = (round(bottom * layout.dbu, 6), round((bottom + box.height()) * layout.dbu, 6))
+        placed.append(Pair(cell.name, taps, *band))
+        bottom += box.height() + spacing
+    return layout, top, placed
 
 
 def main(argv=None):

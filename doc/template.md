@@ -89,7 +89,7 @@ LU.a and LU.b allow at most 20 um from any P+ Activ in NWell to an NWell tie and
 
 Both ends matter. With TAPs placed only every 36 um from the left end, a 60 um row gets TAPs at 0 and 36 um, and a cell ending at 59 um is about 22 um from the nearest tie, beyond LU.a and LU.b. A 53 um row passes under the same faulty rule, so a clean 4 x 4 block does not show the fault. A test of the rule needs a row whose length leaves a remainder above 20 um.
 
-The row study in tests/test_tap_row.py shows the case with the kit's DRC. It builds a 60 um row of INV_X1 and its mirror across VSS, with TAPs placed by each rule, and runs the FEOL, Metal1 and extra rule sets on them. The figures below come from that test as `make check` runs it.
+The row study in tests/test_tap_row.py shows the case with the kit's DRC. It builds rows of INV_X1, each with its mirror across VSS and with TAPs placed by one rule, stacks the three row pairs 30 um apart in one layout, beyond the reach of LU.a and LU.b, and runs the FEOL, Metal1 and extra rule sets on it. The figures below come from that test as `make check` runs it.
 
 | row | TAPs at (um) | LU.a markers | LU.b markers |
 |---|---|---|---|
