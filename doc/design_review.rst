@@ -53,8 +53,8 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - A Via1 landing on Metal1 track 1 reaches down to y = 0.315 um and a 0.29 um rail up to 0.145 um, a gap of 0.17 um against M1.b 0.18. Track 6 is the same, and a third of the access points were illegal.
      - medium
      - Rails are 0.26 um wide, which leaves 0.185 um, and a Via1 on track 1 or 6 keeps its Metal1 end caps along x.
-     - The routed block's DRC, where the router lands vias on tracks 1 and 6. INV_X1 passes signoff drc with the 0.26 um rails, but it holds no Via1, so no track 1 or 6 landing has been through the kit's DRC yet.
-     - open
+     - The access study in tests/test_access_drc.py lands a Via1 on pin Y of INV_X1 at tracks 1 and 6 with its end caps along x, and the kit's DRC finds it clean. With the end caps along y it flags M1.b at 0.145 um. The routed block's DRC is not built.
+     - cells closed, block open
    * - DR8
      - pSD ended 0.07 um past a cell side and PMOS Activ may sit 0.105 um inside it, which gives 0.175 um against pSD.c 0.18 beside TAP, where no neighbouring pSD helps.
      - medium

@@ -110,3 +110,15 @@ An access point of a pin is a pair of a Metal2 track x and a Metal1 track y wher
 On tracks 1 and 6 only the orientation with the 0.05 end caps along x fits, because the other one comes within 0.145 of the rail.
 
 pixgen counts the access points of every pin, prints the counts, and fails when a signal pin has fewer than 2. A router may find more than pixgen counts, because it can also extend Metal1 past the pin.
+
+The access study in tests/test_access_drc.py checks the count against the kit's DRC. It places TAP, INV_X1 and TAP 21 times in one layout and gives each copy one Via1 landing with its Metal1 enclosure and a Metal2 stub. The figures below come from that test as `make check` runs it.
+
+| landing on INV_X1 | landings | DRC result |
+|---|---|---|
+| every access point pixgen counts, in each accepted orientation | 12 | clean |
+| pin Y on tracks 1 and 6, end caps along y | 2 | M1.b, 0.145 to the rail |
+| pin Y on tracks 1 and 6, end caps along x | 2 | clean |
+| 0.005 off track, 0.180 from a foreign shape | 2 | clean |
+| 0.010 off track, 0.175 from a foreign shape | 2 | M1.b |
+
+The track 1 and 6 landings with end caps along x are legal, but pixgen does not count them, because the via cut there runs past the end of the Y strap. pixgen's count for INV_X1 (A 2, Y 4) is therefore a lower bound.
