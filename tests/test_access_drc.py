@@ -10,7 +10,7 @@ import xml.etree.ElementTree as ET
 
 import pytest
 
-from test_tap_row import DrcError, check_parts, python_exe, read_markers, runner_script
+from kitdrc import DrcError, call_runner, python_exe, report_path
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MAKE_VIAS = ROOT / "tests" / "cases" / "access_vias" / "make_vias.py"
@@ -108,26 +108,11 @@ DrcRun = collections.namedtuple("DrcRun", "table found gaps run_dir")
 
 def run_drc(gds, run_dir, call):
     options, parts, rules = RUNNER_CALLS[call]
-    run_dir.mkdir(parents=True)
 
     # Flat mode, because the extra rules take four times as long in deep mode here and flat markers
-    # come in top cell coordinates. Keep --mp above 1, as a single-part run ignores --run_dir.
-    command = [python_exe(), str(runner_script()), f"--path={gds}", f"--topcell={TOP}", f"--run_dir={run_dir}",
-               *options, "--run_mode=flat", f"--mp={DRC_PARTS}", "--density_thr=1"]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=run_dir)
-    (run_dir / "runner.out").write_text(result.stdout + result.stderr)
-
-    prefix = f"{TOP}_{TOP}"
-    check_parts(run_dir, prefix, parts)
-    report = run_dir / f"{prefix}_full.lyrdb"
-    markers = read_markers(report, rules)
-    gaps = edge_gaps(report, "M1.b")
-
-    # The runner returns 1 for violations, so only a code that disagrees with the report is a crash.
-    expected = 1 if any(markers.values()) else 0
-    if result.returncode != expected:
-        raise DrcError(f"DRC runner returned {result.returncode} for {expected} expected, see {run_dir}")
-    return markers, gaps
+    # come in top cell coordinates.
+    markers = call_runner(gds, TOP, run_dir, [*options, "--run_mode=flat"], DRC_PARTS, parts, rules)
+    return markers, edge_gaps(report_path(run_dir, TOP), "M1.b")
 
 
 @pytest.fixture(scope="module")
