@@ -2,13 +2,8 @@
 
 #include "fileio.hpp"
 
-#include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <stdexcept>
 #include <string>
-#include <system_error>
-#include <unistd.h>
 
 #include <nlohmann/json.hpp>
 
