@@ -1,11 +1,13 @@
 PYTHON ?= $(PYTHON_EXE)
 JOBS ?= $(shell nproc)
 CELLS := INV_X1 TAP
+LOGIC_CELLS := INV_X1
+CORNERS := tt ss
 BUILD := build
 PIXGEN := $(BUILD)/cmake/pixgen
 TIMED := bash scripts/timed
 
-.PHONY: all pixgen cells views tech check unit pytest signoff clean
+.PHONY: all pixgen cells extract liberty verilog views tech check unit pytest signoff clean
 
 # LIBRARY
 all: views tech
@@ -22,9 +24,25 @@ cells: pixgen
 	mkdir -p $(BUILD)/tech
 	$(PYTHON) tech/make_tech.py --out-dir $(BUILD)/tech
 
-# The committed LEF is a copy of the rebuilt one, and signoff compares the two.
-views: cells
+# CHARACTERISATION
+extract: cells
+	signoff extract signoff/pixcount.toml
+
+liberty: extract
+	$(PYTHON) char/characterise.py --cells $(CELLS) --corners $(CORNERS) --out $(BUILD)/lib --jobs $(JOBS)
+
+verilog: liberty
+	@for cell in $(LOGIC_CELLS); do \
+	  $(PYTHON) char/specify.py --lib $(BUILD)/lib/pixcount_tt.lib --verilog cells/$$cell/$$cell.v \
+	    --out $(BUILD)/cells/$$cell/$$cell.v || exit 1; \
+	done
+
+# The committed views are copies of the rebuilt ones, and signoff compares the two.
+views: cells verilog
 	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; done
+	@for cell in $(LOGIC_CELLS); do cp $(BUILD)/cells/$$cell/$$cell.v cells/$$cell/$$cell.v; done
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
 
 tech:
 	$(PYTHON) tech/make_tech.py
@@ -33,6 +51,7 @@ tech:
 check:
 	@$(TIMED) "C++ build and unit tests" $(MAKE) --no-print-directory unit
 	@$(TIMED) "generation of $(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
+	@$(TIMED) "extraction and characterisation" $(MAKE) --no-print-directory verilog
 	@$(TIMED) "pytest" $(MAKE) --no-print-directory pytest
 	@$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
 

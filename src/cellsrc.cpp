@@ -59,7 +59,7 @@ CellSource load_cell_source(const std::string& path) {
         fail(path, std::string(error.description()));
     }
     const toml::table& top = root;
-    only_keys(top, {"cell", "pins", "column", "bar"}, path, "");
+    only_keys(top, {"cell", "pins", "function", "column", "bar"}, path, "");
 
     CellSource cell;
     cell.path = path;
@@ -80,6 +80,21 @@ CellSource load_cell_source(const std::string& path) {
         static const std::set<std::string> kinds{"input", "output", "inout", "power", "ground"};
         if (!kind || !kinds.count(*kind)) fail(path, "pins." + name + " must be input, output, inout, power or ground");
         cell.pins.push_back({name, *kind});
+    }
+
+    // LOGIC FUNCTION
+    // The characteriser reads the functions, so pixgen only checks that each names an output.
+    if (const toml::table* functions = top["function"].as_table()) {
+        for (const auto& [key, node] : *functions) {
+            const std::string name(key.str());
+            const PinSource* pin = cell.pin(name);
+            if (!pin || (pin->kind != "output" && pin->kind != "inout"))
+                fail(path, "function." + name + " is not an output pin");
+            auto expression = node.value_exact<std::string>();
+            if (!expression || expression->empty()) fail(path, "function." + name + " must be a non-empty string");
+        }
+    } else if (top.contains("function")) {
+        fail(path, "function must be a table");
     }
 
     // FIXED PLACEMENT

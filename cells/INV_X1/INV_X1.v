@@ -6,5 +6,11 @@ module INV_X1 (A, Y);
   output Y;
 
   not (Y, A);
+
+  // SPECIFY BLOCK
+  // Written by char/specify.py from the tt Liberty (cell_rise and cell_fall at slew index 2, load index 2).
+  specify
+    (A => Y) = (0.198, 0.175);
+  endspecify
 endmodule
 `endcelldefine

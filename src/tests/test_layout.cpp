@@ -113,6 +113,15 @@ TEST(CellSource, RejectsUnknownKeysAndBadPins) {
     EXPECT_THROW(load_cell_source(root + "/cells/NO_SUCH/NO_SUCH.cell.toml"), std::runtime_error);
 }
 
+TEST(CellSource, FunctionMustNameAnOutput) {
+    const std::string head = "[cell]\nname='X'\nkind='logic'\nsites=3\n[pins]\nA='input'\nY='output'\n";
+    EXPECT_NO_THROW(load_cell_source(scratch_file("f1.cell.toml", head + "[function]\nY='!A'\n")));
+    EXPECT_THROW(load_cell_source(scratch_file("f2.cell.toml", head + "[function]\nA='!Y'\n")), std::runtime_error);
+    EXPECT_THROW(load_cell_source(scratch_file("f3.cell.toml", head + "[function]\nZ='!A'\n")), std::runtime_error);
+    EXPECT_THROW(load_cell_source(scratch_file("f4.cell.toml", head + "[function]\nY=''\n")), std::runtime_error);
+    EXPECT_THROW(load_cell_source(scratch_file("f5.cell.toml", head + "[function]\nY=1\n")), std::runtime_error);
+}
+
 // INV_X1
 TEST(Layout, InverterIsThreeSitesWithAccessOnEveryPin) {
     const Template t = tmpl();

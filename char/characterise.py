@@ -1,0 +1,551 @@
+import argparse
+import os
+import queue
+import re
+import sys
+import threading
+import time
+import tomllib
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    __package__ = "char"
+
+from char import boolexpr, measure, spice
+from char.liberty_write import library_text
+
+
+class CharError(Exception):
+    pass
+
+
+# GRID
+# The kit's input slew and load indices of sg13g2_stdcell (ns and pF); loads scale with drive.
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+INDEX_SIZE = 7
+
+DELAY_SHARE = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# Straight ramp, as a share of the swing over a share of its full duration
+RAMP = ((0.0, 0.0), (1.0, 1.0))
+WAVEFORM_VOLTAGES = (0.0, 0.2, 0.5, 0.8, 1.0)
+
+# TIMELINE
+LEAD_NS = 0.05
+SETTLE_NS = 0.5
+SETTLE_NS_PER_PF = 40.0        # about eight time constants of an X1 output at ss
+POINTS_PER_EDGE = 10
+
+
+def check_index(name, values):
+    if len(values) != INDEX_SIZE:
+        raise CharError(f"{name} index holds {len(values)} values, expected {INDEX_SIZE}")
+    if values[0] <= 0:
+        raise CharError(f"{name} index starts at {values[0]}, which is not positive")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise CharError(f"{name} index does not increase")
+    return tuple(values)
+
+
+def ramp_ns(slew):
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def waveform_times():
+    """Times of the driver waveform at WAVEFORM_VOLTAGES for every slew, for the Liberty's normalized_driver_waveform."""
+    rows = []
+    for slew in SLEWS:
+        shares = [share for share, _ in RAMP]
+        volts = [level for _, level in RAMP]
+        rows.append([ramp_ns(slew) * interpolate(volts, shares, level) for level in WAVEFORM_VOLTAGES])
+    return rows
+
+
+def interpolate(xs, ys, x):
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if x0 <= x <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise CharError(f"{x} lies outside the driver waveform")
+
+
+def drive_of(name):
+    match = re.search(r"_X(\d+)$", name)
+    if not match or int(match.group(1)) < 1:
+        raise CharError(f"{name}: a logic cell's name must end in _X<drive>, with a drive of 1 or more")
+    return int(match.group(1))
+
+
+# PROJECT FILES
+def load_corners(limits_path, names):
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{limits_path}: {error}") from None
+    corners = {}
+    for entry in limits.get("corner", []):
+        for key in ("name", "process", "vdd", "temp", "lib"):
+            if key not in entry:
+                raise CharError(f"{limits_path}: a corner has no {key}")
+        corners[entry["name"]] = entry
+    if not corners:
+        raise CharError(f"{limits_path}: no [[corner]]")
+    chosen = names or list(corners)
+    for name in chosen:
+        if name not in corners:
+            raise CharError(f"{limits_path}: no corner {name}")
+    return [corners[name] for name in chosen]
+
+
+def load_template(path):
+    try:
+        site = tomllib.loads(Path(path).read_text())["site"]
+        return float(site["width"]), float(site["height"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise CharError(f"{path}: no site width and height ({error})") from None
+
+
+class Cell:
+    def __init__(self, name, cells_dir, extracted_dir, site):
+        self.name = name
+        path = Path(cells_dir) / name / f"{name}.cell.toml"
+        try:
+            source = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CharError(f"{name}: {path}: {error}") from None
+        try:
+            self.kind = source["cell"]["kind"]
+            self.area = source["cell"]["sites"] * site[0] * site[1]
+        except (KeyError, TypeError):
+            raise CharError(f"{name}: {path} gives no [cell] kind and sites") from None
+        self.pins = source.get("pins", {})
+        self.inputs = [pin for pin, kind in self.pins.items() if kind == "input"]
+        self.outputs = [pin for pin, kind in self.pins.items() if kind == "output"]
+        self.supplies = [pin for pin, kind in self.pins.items() if kind == "power"]
+        self.grounds = [pin for pin, kind in self.pins.items() if kind == "ground"]
+        if any(kind == "inout" for kind in self.pins.values()):
+            raise CharError(f"{name}: inout pins are not characterised yet")
+        self.netlist = Path(extracted_dir) / f"{name}.spice"
+        try:
+            self.ports = spice.subckt_ports(self.netlist, name)
+        except spice.SpiceError as error:
+            raise CharError(str(error)) from None
+        if sorted(port.lower() for port in self.ports) != sorted(pin.lower() for pin in self.pins):
+            raise CharError(f"{name}: ports {' '.join(self.ports)} of {self.netlist} differ from the pins of {path}")
+
+        texts = source.get("function", {})
+        if self.kind == "logic":
+            self.drive = drive_of(name)
+            if sorted(texts) != sorted(self.outputs):
+                raise CharError(f"{name}: [function] must give every output ({' '.join(self.outputs)})")
+            try:
+                self.functions = {out: boolexpr.Function(text) for out, text in texts.items()}
+            except boolexpr.ExpressionError as error:
+                raise CharError(f"{name}: {error}") from None
+            for out, function in self.functions.items():
+                unknown = set(function.pins) - set(self.inputs)
+                if unknown:
+                    raise CharError(f"{name}: function of {out} reads {' '.join(sorted(unknown))}, not inputs")
+        else:
+            self.drive = 1
+            self.functions = {}
+            if self.inputs or self.outputs:
+                raise CharError(f"{name}: a {self.kind} cell with signal pins is not characterised yet")
+
+    def arcs(self):
+        """(input, side state, {output: (input-rise output-rising?)}) for every sensitising side state."""
+        found = []
+        for pin in self.inputs:
+            sides = {}
+            for out, function in self.functions.items():
+                for side, sense in boolexpr.sensitising_states(function, pin, self.inputs):
+                    key = tuple(sorted(side.items()))
+                    sides.setdefault(key, {})[out] = sense == "positive_unate"
+            others = [name for name in self.inputs if name != pin]
+            if len(sides) != 2 ** len(others):
+                raise CharError(f"{self.name}: input {pin} switches no output in some states, and the power of such "
+                                "states is not characterised yet")
+            for key, outputs in sides.items():
+                found.append((pin, dict(key), outputs))
+        return found
+
+
+# DECKS
+def instance(cell, suffix=""):
+    return f"XDUT{suffix} " + " ".join(f"{port}{suffix}" for port in cell.ports) + f" {cell.name}"
+
+
+def supply_sources(cell, vdd, suffix=""):
+    lines, supplies = [], {}
+    for pin in cell.supplies:
+        lines.append(f"V{pin}{suffix} {pin}{suffix} 0 {vdd}")
+        supplies[f"v{pin}{suffix}".lower()] = vdd
+    for pin in cell.grounds:
+        lines.append(f"V{pin}{suffix} {pin}{suffix} 0 0")
+        supplies[f"v{pin}{suffix}".lower()] = 0.0
+    return lines, supplies
+
+
+def leakage_deck(cell, corner):
+    vdd = corner["vdd"]
+    lines = [f"* {cell.name} leakage at {corner['name']}", spice.header(corner).rstrip(),
+             f".include {cell.netlist.resolve()}"]
+    states = list(boolexpr.states(cell.inputs))
+    prints = []
+    for number, state in enumerate(states):
+        suffix = f"_s{number}"
+        lines.append(instance(cell, suffix))
+        sources, supplies = supply_sources(cell, vdd, suffix)
+        lines += sources
+        for pin, value in state.items():
+            lines.append(f"VIN_{pin}{suffix} {pin}{suffix} 0 {vdd if value else 0}")
+            supplies[f"vin_{pin}{suffix}".lower()] = vdd if value else 0.0
+        terms = " ".join(f"- {volts:g} * i({name})" for name, volts in supplies.items())
+        prints.append(f"let leak{number} = 0 {terms}")
+        prints.append(f"print leak{number}")
+    lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", states
+
+
+def edge_points(start, ramp, low, high):
+    return [(start + ramp * share, low + (high - low) * level) for share, level in RAMP]
+
+
+def input_points(timing, slew, vdd):
+    ramp = ramp_ns(slew) * 1e-9
+    return [(0.0, 0.0)] + edge_points(timing["t1"], ramp, 0.0, vdd) + edge_points(timing["t2"], ramp, vdd, 0.0)
+
+
+def transient_deck(cell, corner, job):
+    """One ngspice run for a row of the grid: a transient with both edges at each load."""
+    vdd = corner["vdd"]
+    pin, side = job["pin"], job["side"]
+    first = job["points"][0]
+    lines = [f"* {cell.name} {pin} at {corner['name']}, slew {job['slew']} ns",
+             spice.header(corner).rstrip(), f".include {cell.netlist.resolve()}", instance(cell)]
+    sources, supplies = supply_sources(cell, vdd)
+    lines += sources
+    lines.append(f"VIN_{pin} {pin} 0 {spice.pwl(input_points(first, job['slew'], vdd))}")
+    for other, value in side.items():
+        lines.append(f"VIN_{other} {other} 0 {vdd if value else 0}")
+    for out in cell.outputs:
+        lines.append(f"CLOAD_{out} {out} 0 {first['load'] * 1e-12:.6e}")
+    vectors = [f"v({pin})"] + [f"v({out})" for out in cell.outputs] + [f"i(vin_{pin})"] + \
+              [f"i({name})" for name in supplies]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for point in job["points"]:
+        if point is not first:
+            points = " ".join(f"{t:.6e} {v:.6g}" for t, v in input_points(point, job["slew"], vdd))
+            lines.append(f"alter @vin_{pin}[pwl] = [ {points} ]")
+            for out in cell.outputs:
+                lines.append(f"alter cload_{out} = {point['load'] * 1e-12:.6e}")
+        lines += [f"tran {point['step']:.6e} {point['stop']:.6e} 0 {point['step']:.6e}",
+                  f"wrdata {point['file']} " + " ".join(vectors), "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors, supplies
+
+
+def timeline(cell, slew, load):
+    ramp = ramp_ns(slew)
+    window = ramp + SETTLE_NS + SETTLE_NS_PER_PF * load / cell.drive
+    transition = 0.01 + 7.0 * load / cell.drive
+    step = max(5e-4, min(ramp, transition) / POINTS_PER_EDGE)
+    t1 = LEAD_NS
+    t2 = t1 + window
+    return {"load": load, "t1": t1 * 1e-9, "t2": t2 * 1e-9, "stop": (t2 + window) * 1e-9, "step": step * 1e-9}
+
+
+# MEASUREMENT
+def measure_transient(cell, corner, job, point, waves, supplies):
+    vdd = corner["vdd"]
+    pin = job["pin"]
+    t1, t2, stop = point["t1"], point["t2"], point["stop"]
+    result = {"outputs": {}, "charge": {}}
+    for input_rising, start, end in ((True, t1, t2), (False, t2, stop)):
+        if len(job["outputs"]) != 1:
+            raise measure.MeasureError("an edge that switches several outputs is not split into pin energies yet")
+        energy = measure.supply_energy(waves, supplies, start, end)
+        energy -= measure.supply_power(waves, supplies, end) * (end - start)
+        for out, positive in job["outputs"].items():
+            output_rising = input_rising == positive
+            delay, slew = measure.edge(waves, pin, out, input_rising, output_rising, start, end, vdd,
+                                       DELAY_SHARE, SLEW_LOW, SLEW_HIGH)
+            if output_rising:
+                energy -= point["load"] * 1e-12 * vdd * vdd
+            edge = "rise" if output_rising else "fall"
+            result["outputs"][(out, edge)] = {"delay": delay * 1e9, "slew": slew * 1e9, "energy": energy * 1e12}
+        charge = measure.pin_charge(waves, f"vin_{pin}", start, end)
+        capacitance = (charge if input_rising else -charge) / vdd
+        if capacitance <= 0:
+            raise measure.MeasureError(f"input {pin} takes no charge on its {'rising' if input_rising else 'falling'} edge")
+        result["charge"]["rise" if input_rising else "fall"] = capacitance * 1e12
+    return result
+
+
+# RUNNER
+class Pool:
+    def __init__(self, count, work):
+        self.workers = [spice.Worker(Path(work) / f"worker{number}") for number in range(count)]
+
+    def run(self, jobs, action):
+        """Run action(worker, job) for every job on the workers; the first failure stops the rest."""
+        pending = queue.Queue()
+        for number, job in enumerate(jobs):
+            pending.put((number, job))
+        results = [None] * len(jobs)
+        failures = []
+
+        def serve(worker):
+            while not failures:
+                try:
+                    number, job = pending.get_nowait()
+                except queue.Empty:
+                    return
+                try:
+                    results[number] = action(worker, job)
+                except (spice.SpiceError, measure.MeasureError, CharError) as error:
+                    failures.append((number, f"{job['what']}: {error}"))
+                except Exception as error:
+                    failures.append((number, f"{job['what']}: {type(error).__name__}: {error}"))
+
+        threads = [threading.Thread(target=serve, args=(worker,)) for worker in self.workers]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        if failures:
+            raise CharError(min(failures)[1])
+        return results
+
+    def runs(self):
+        return sum(worker.runs for worker in self.workers)
+
+    def seconds(self):
+        return sum(worker.seconds for worker in self.workers)
+
+
+def row_name(cell, corner, job):
+    return (f"{cell.name} at {corner['name']}, input {job['pin']}"
+            + (f" with {boolexpr.when(job['side'])}" if job["side"] else "") + f", slew[{job['i']}] {job['slew']} ns")
+
+
+def point_label(point):
+    return f"load[{point['j']}] {point['load']:.6g} pF"
+
+
+def characterise(cells, corners, pool):
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            jobs.append({"type": "leakage", "cell": cell, "corner": corner,
+                         "what": f"{cell.name} at {corner['name']}, leakage"})
+            for pin, side, outputs in cell.arcs():
+                for i, slew in enumerate(SLEWS):
+                    job = {"type": "edges", "cell": cell, "corner": corner, "pin": pin, "side": side,
+                           "outputs": outputs, "i": i, "slew": slew, "points": []}
+                    for j, base in enumerate(LOADS):
+                        point = timeline(cell, slew, base * cell.drive)
+                        point.update({"j": j, "file": f"load{j}.txt"})
+                        job["points"].append(point)
+                    job["what"] = row_name(cell, corner, job)
+                    jobs.append(job)
+
+    def action(worker, job):
+        cell, corner = job["cell"], job["corner"]
+        if job["type"] == "leakage":
+            deck, states = leakage_deck(cell, corner)
+            log = worker.run(deck, [], job["what"])
+            names = [f"leak{number}" for number in range(len(states))]
+            values = spice.printed_values(log, names)
+            return [(state, values[name] * 1e12) for state, name in zip(states, names)]
+
+        deck, vectors, supplies = transient_deck(cell, corner, job)
+        files = [point["file"] for point in job["points"]]
+        try:
+            worker.run(deck, files, job["what"])
+        except spice.SpiceError as error:
+            # Name the first grid point whose transient left no waveform
+            for point in job["points"]:
+                if not (worker.folder / point["file"]).is_file():
+                    raise spice.SpiceError(f"{point_label(point)}: {error}") from None
+            raise
+        results = []
+        for point in job["points"]:
+            try:
+                waves = measure.read_wrdata(worker.folder / point["file"], vectors)
+                results.append(measure_transient(cell, corner, job, point, waves, supplies))
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{point_label(point)}: {error}") from None
+        return results
+
+    results = pool.run(jobs, action)
+    measured = []
+    for job, result in zip(jobs, results):
+        if job["type"] == "leakage":
+            measured.append((job, result))
+            continue
+        for point, point_result in zip(job["points"], result):
+            measured.append(({**job, "j": point["j"], "load": point["load"]}, point_result))
+    return measured
+
+
+# ASSEMBLY
+def assemble(cells, corner, measured):
+    mine = [(job, result) for job, result in measured if job["corner"] is corner]
+    library_cells = []
+    for cell in cells:
+        jobs = [(job, result) for job, result in mine if job["cell"] is cell]
+        leakage_states = []
+        for job, result in jobs:
+            if job["type"] == "leakage":
+                for state, power in result:
+                    if power < 0:
+                        raise CharError(f"{cell.name} at {corner['name']}: negative leakage in state {state}")
+                    leakage_states.append((boolexpr.when(state) if state else "", power))
+        mean = sum(power for _, power in leakage_states) / len(leakage_states)
+        entry = {"name": cell.name, "area": cell.area, "drive": cell.drive, "leakage": mean,
+                 "leakage_states": [(when, power) for when, power in leakage_states if when],
+                 "physical_only": cell.kind != "logic", "pins": []}
+        if cell.kind == "logic":
+            entry["pins"] = cell_pins(cell, corner, jobs)
+        library_cells.append(entry)
+    return library_cells
+
+
+def grid(values_by_point, what):
+    rows = []
+    for i in range(INDEX_SIZE):
+        row = []
+        for j in range(INDEX_SIZE):
+            if (i, j) not in values_by_point:
+                raise CharError(f"{what}: no value at slew[{i}] load[{j}]")
+            row.append(values_by_point[(i, j)])
+        rows.append(row)
+    return rows
+
+
+def cell_pins(cell, corner, jobs):
+    edges = [(job, result) for job, result in jobs if job["type"] == "edges"]
+    pins = []
+    for pin in cell.inputs:
+        charges = {"rise": [], "fall": []}
+        for job, result in edges:
+            if job["pin"] == pin:
+                for edge in charges:
+                    charges[edge].append(result["charge"][edge])
+        if not charges["rise"]:
+            raise CharError(f"{cell.name} at {corner['name']}: no capacitance measured on {pin}")
+        rise = sum(charges["rise"]) / len(charges["rise"])
+        fall = sum(charges["fall"]) / len(charges["fall"])
+        pins.append({"name": pin, "direction": "input", "capacitance": (rise + fall) / 2,
+                     "rise_capacitance": rise, "fall_capacitance": fall,
+                     "rise_range": (min(charges["rise"]), max(charges["rise"])),
+                     "fall_range": (min(charges["fall"]), max(charges["fall"]))})
+    for out in cell.outputs:
+        arcs = []
+        for pin in cell.inputs:
+            found = boolexpr.sensitising_states(cell.functions[out], pin, cell.inputs)
+            if not found:
+                continue
+            tables = {}
+            for kind, edge, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                                       ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"),
+                                       ("rise_power", "rise", "energy"), ("fall_power", "fall", "energy")):
+                points = {}
+                for job, result in edges:
+                    if job["pin"] != pin or (out, edge) not in result["outputs"]:
+                        continue
+                    value = result["outputs"][(out, edge)][figure]
+                    points.setdefault((job["i"], job["j"]), []).append((boolexpr.when(job["side"]), value))
+                slowest = {point: measure.worst(candidates)[1] for point, candidates in points.items()}
+                tables[kind] = grid(slowest, f"{cell.name} at {corner['name']}, {kind} of {pin} to {out}")
+            arcs.append({"related": pin, "sense": boolexpr.timing_sense(found), **tables})
+        loads = [base * cell.drive for base in LOADS]
+        pins.append({"name": out, "direction": "output", "function": cell.functions[out].text,
+                     "max_capacitance": loads[-1], "loads": loads, "arcs": arcs})
+    return pins
+
+
+def library_for(corner, cells, measured, drives):
+    conditions = f"{corner['name']}_{corner['vdd']:.2f}V_{corner['temp']:g}C".replace(".", "p")
+    about = (f"pixcount at {corner['name']}: process {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
+             f"res {corner.get('res', 'typ')}, cap {corner.get('cap', 'typ')}")
+    return {
+        "name": Path(corner["lib"][0]).stem,
+        "generated": "Generated by char/characterise.py from the netlists of signoff extract; do not edit.",
+        "about": about, "corner": corner, "conditions": conditions,
+        "delay_share": DELAY_SHARE, "slew_low": SLEW_LOW, "slew_high": SLEW_HIGH,
+        "slews": SLEWS, "loads": {drive: [base * drive for base in LOADS] for drive in sorted(drives)},
+        "waveform": {"voltages": WAVEFORM_VOLTAGES, "times": waveform_times()},
+        "cells": assemble(cells, corner, measured),
+    }
+
+
+def write_all(texts):
+    """Write every file beside its place first and rename them last, so a failed write leaves none of them."""
+    temporaries = []
+    try:
+        for path, text in texts.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_name(path.name + ".tmp")
+            temporaries.append(temporary)
+            temporary.write_text(text)
+    except OSError:
+        for temporary in temporaries:
+            temporary.unlink(missing_ok=True)
+        raise
+    for path in texts:
+        os.replace(path.with_name(path.name + ".tmp"), path)
+    return list(texts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="characterise", description="Liberty of the pixcount cells from ngspice")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="*", default=[])
+    parser.add_argument("--limits", default="signoff/pixcount.limits.toml")
+    parser.add_argument("--template", default="tech/template.toml")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    options = parser.parse_args(argv)
+
+    try:
+        check_index("slew", SLEWS)
+        check_index("load", LOADS)
+        if options.jobs < 1:
+            raise CharError("--jobs must be at least 1")
+        corners = load_corners(options.limits, options.corners)
+        site = load_template(options.template)
+        cells = [Cell(name, options.cells_dir, options.extracted, site) for name in options.cells]
+        pool = Pool(options.jobs, options.work)
+        start = time.monotonic()
+        measured = characterise(cells, corners, pool)
+        wall = time.monotonic() - start
+        drives = {cell.drive for cell in cells if cell.kind == "logic"} or {1}
+        texts = {corner["name"]: library_text(library_for(corner, cells, measured, drives)) for corner in corners}
+    except (CharError, spice.SpiceError) as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        written = write_all({Path(options.out) / Path(corner["lib"][0]).name: texts[corner["name"]]
+                             for corner in corners})
+    except OSError as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"characterise: wrote {path}")
+    runs = pool.runs()
+    print(f"characterise: {runs} ngspice runs, {pool.seconds() / runs:.2f} s per run, "
+          f"{wall:.1f} s on {options.jobs} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

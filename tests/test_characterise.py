@@ -1,0 +1,220 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+from char import characterise, liberty_read, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+FAKE_NGSPICE = CASES / "fake_ngspice"
+FAKE_EXTRACTED = CASES / "fake_extracted"
+SCRIPT = ROOT / "char" / "characterise.py"
+LIMITS = ROOT / "signoff" / "pixcount.limits.toml"
+SITE = (0.48, 2.94)
+FAULT_ROW = 2                                     # slew[2] of the grid
+FAULT_LOAD = 3                                    # load[3] of that row
+
+
+# INDICES
+INDEX = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64]
+
+
+@pytest.mark.parametrize("values", [INDEX, [1e-9] + INDEX[1:], list(characterise.SLEWS),
+                                    list(characterise.LOADS)], ids=["doubling", "tiny_first", "slews", "loads"])
+def test_index_passes(values):
+    assert characterise.check_index("slew", values) == tuple(values)
+
+
+@pytest.mark.parametrize("values", [
+    INDEX[:6],
+    INDEX + [1.28],
+    [0.0] + INDEX[1:],
+    [-0.01] + INDEX[1:],
+    [0.01, 0.02, 0.02, 0.08, 0.16, 0.32, 0.64],
+    [0.01, 0.04, 0.02, 0.08, 0.16, 0.32, 0.64],
+], ids=["six", "eight", "zero_first", "negative_first", "repeated", "decreasing"])
+def test_index_fails(values):
+    with pytest.raises(characterise.CharError):
+        characterise.check_index("slew", values)
+
+
+# CORNERS
+def test_real_corners():
+    tt, ss = characterise.load_corners(LIMITS, ["tt", "ss"])
+    assert (tt["name"], tt["process"], tt["vdd"], tt["temp"]) == ("tt", "tt", 1.2, 25)
+    assert (ss["name"], ss["process"], ss["vdd"], ss["temp"]) == ("ss", "ss", 1.08, 125)
+    assert (ss["res"], ss["cap"]) == ("wcs", "wcs")
+    assert [corner["name"] for corner in characterise.load_corners(LIMITS, [])] == ["tt", "ss"]
+
+
+CORNER = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nlib = ["lib/pixcount_tt.lib"]\n'
+
+
+@pytest.mark.parametrize("text, names, message", [
+    (None, [], "No such file"),
+    (CORNER + "[[corner\n", [], "limits.toml"),
+    (CORNER, ["nocorner"], "no corner nocorner"),
+    (CORNER.replace("vdd = 1.2\n", ""), [], "no vdd"),
+    ('kind = "cells"\n', [], r"no \[\[corner\]\]"),
+], ids=["missing", "garbled", "unknown", "no_vdd", "no_corner"])
+def test_bad_corners(tmp_path, text, names, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(characterise.CharError, match=message):
+        characterise.load_corners(path, names)
+
+
+# DRIVER WAVEFORM AND DRIVE
+def test_waveform_agrees_with_slew():
+    low = characterise.WAVEFORM_VOLTAGES.index(characterise.SLEW_LOW)
+    high = characterise.WAVEFORM_VOLTAGES.index(characterise.SLEW_HIGH)
+    for slew, row in zip(characterise.SLEWS, characterise.waveform_times(), strict=True):
+        assert row[high] - row[low] == pytest.approx(slew, rel=1e-12)
+
+
+def test_drive():
+    assert characterise.drive_of("INV_X4") == 4
+    assert characterise.drive_of("NAND2_X12") == 12
+    for name in ("INV", "INV_X", "INV_X4B"):
+        with pytest.raises(characterise.CharError):
+            characterise.drive_of(name)
+
+
+# CELL SOURCE
+def test_cell_source_without_kind(tmp_path):
+    folder = tmp_path / "INV_X1"
+    folder.mkdir()
+    (folder / "INV_X1.cell.toml").write_text('[pins]\nA = "input"\nY = "output"\nVDD = "power"\nVSS = "ground"\n'
+                                             '\n[function]\nY = "!A"\n')
+    with pytest.raises(characterise.CharError, match="INV_X1"):
+        characterise.Cell("INV_X1", tmp_path, FAKE_EXTRACTED, SITE)
+
+
+# FAKE KIT
+@pytest.fixture
+def fake_kit(tmp_path):
+    folder = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / "models").mkdir(parents=True)
+    (folder / "models" / "cornerMOSlv.lib").write_text("")
+    (folder / "osdi").mkdir()
+    for name in spice.OSDI:
+        (folder / "osdi" / name).write_text("")
+    return tmp_path / "kit"
+
+
+# WORKER POOL
+# Both jobs start before either fails, and the first job must be reported whichever fails first
+@pytest.mark.parametrize("slow", [0, 1])
+def test_pool_reports_first_job(tmp_path, fake_kit, monkeypatch, slow):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit))
+    pool = characterise.Pool(2, tmp_path / "work")
+    started = threading.Barrier(2, timeout=10)
+
+    def action(worker, job):
+        started.wait()
+        if job["number"] == slow:
+            time.sleep(0.2)
+        raise characterise.CharError(f"fault {job['number']}")
+
+    jobs = [{"number": number, "what": f"job {number}"} for number in range(2)]
+    with pytest.raises(characterise.CharError, match="^job 0: fault 0$"):
+        pool.run(jobs, action)
+
+
+# FAKE NGSPICE RUNS
+def run(tmp_path, *options, **environment):
+    return subprocess.run([sys.executable, str(SCRIPT), "--cells", "INV_X1", "--corners", "tt",
+                           "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work"), "--jobs", "2",
+                           *map(str, options)],
+                          cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, **environment), timeout=300)
+
+
+def run_fake(tmp_path, kit, fault, *options):
+    if not os.access(FAKE_NGSPICE / "ngspice", os.X_OK):
+        pytest.fail(f"{FAKE_NGSPICE / 'ngspice'} is not executable")
+    return run(tmp_path, "--extracted", FAKE_EXTRACTED, *options,
+               PATH=f"{FAKE_NGSPICE}{os.pathsep}{os.environ['PATH']}", PDK_ROOT=str(kit),
+               FAKE_NGSPICE_FAULT=fault, FAKE_NGSPICE_SLEW=str(characterise.SLEWS[FAULT_ROW]),
+               FAKE_NGSPICE_LOAD=str(FAULT_LOAD))
+
+
+def libraries(tmp_path):
+    return sorted((tmp_path / "out").glob("*"))
+
+
+def assert_failed(result, tmp_path, *needles):
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr, result.stderr
+    for needle in needles:
+        assert needle in result.stderr, result.stderr
+    assert libraries(tmp_path) == []
+
+
+def test_fake_without_fault(tmp_path, fake_kit):
+    result = run_fake(tmp_path, fake_kit, "")
+    assert result.returncode == 0, result.stderr
+    assert libraries(tmp_path) == [tmp_path / "out" / "pixcount_tt.lib"]
+
+
+@pytest.mark.parametrize("fault, names_load, reason", [
+    ("exit", True, "exit code 3"),
+    ("error", False, "Error: fake fault"),
+    ("garbage", True, "not a number"),
+    ("no80", True, "no falling crossing of 0.96 V"),
+])
+def test_fake_fault(tmp_path, fake_kit, fault, names_load, reason):
+    result = run_fake(tmp_path, fake_kit, fault)
+    needles = ["INV_X1 at tt", f"slew[{FAULT_ROW}]", reason] + ([f"load[{FAULT_LOAD}]"] if names_load else [])
+    assert_failed(result, tmp_path, *needles)
+
+
+def test_missing_netlist(tmp_path, fake_kit):
+    empty = tmp_path / "extracted"
+    empty.mkdir()
+    result = run_fake(tmp_path, fake_kit, "", "--extracted", empty)
+    assert_failed(result, tmp_path, "INV_X1", str(empty / "INV_X1.spice"))
+
+
+def test_function_names_no_output(tmp_path, fake_kit):
+    result = run_fake(tmp_path, fake_kit, "", "--cells-dir", CASES / "no_function")
+    assert_failed(result, tmp_path, "INV_X1", "[function]")
+
+
+def test_ngspice_not_found(tmp_path, fake_kit):
+    nowhere = tmp_path / "bin"
+    nowhere.mkdir()
+    result = run(tmp_path, "--extracted", FAKE_EXTRACTED, PATH=str(nowhere), PDK_ROOT=str(fake_kit))
+    assert_failed(result, tmp_path, "INV_X1 at tt", "ngspice")
+
+
+# REAL NGSPICE RUN
+def test_real_inverter(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    netlist = ROOT / "build" / "extracted" / "INV_X1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing, run make cells and signoff extract signoff/pixcount.toml")
+
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    library = liberty_read.read(tmp_path / "out" / "pixcount_tt.lib")
+    timing = liberty_read.cell(library, "INV_X1").find("pin", "Y").find("timing")
+    slews, loads, rows = liberty_read.table(timing.find("cell_rise"))
+    assert (len(slews), len(loads), len(rows)) == (7, 7, 7)
+    for row in rows:
+        assert all(later > earlier for earlier, later in zip(row, row[1:])), row
+
+    match = re.search(r"(\d+) ngspice runs, (\d+\.\d+) s per run", result.stdout)
+    assert match, result.stdout
+    assert int(match.group(1)) == len(characterise.SLEWS) + 1
+    assert float(match.group(2)) > 0

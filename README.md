@@ -9,15 +9,18 @@ So far the repository contains:
 - the PixSite template and its generated views (the site LEF and the OpenROAD track script),
 - pixgen with a fixed placement for INV_X1 and TAP,
 - the GDS and LEF of INV_X1 and TAP,
-- the sign-off configuration.
+- the characteriser (char/), which writes the Liberty of both cells at tt and ss and the specify block of INV_X1,
+- the TAP supply bench (benches/tap_supply.sp) and the sign-off configuration.
 
-GDS is generated into build/ and never committed. pixgen writes it with its own stream writer, and `--writer klayout` writes the same shapes through klayout.db instead, as a fallback. A test requires an empty XOR between the two.
+GDS is generated into build/ and never committed. pixgen writes it with its own stream writer, and `--writer klayout` writes the same shapes through klayout.db instead, as a fallback. A test requires an empty XOR between the two. The characterisation method and its cross-checks are described in doc/characterisation.md.
 
 ## Build and test
 
 ```
-make          # build pixgen, write the GDS (build/gds), the LEF (lef/) and the template views
-make check    # unit tests (ctest and pytest), then signoff run signoff/pixcount.toml
+make          # build pixgen, write the GDS (build/gds), extract and characterise, and copy the LEF,
+              # Liberty and Verilog into lef/, lib/ and cells/
+make check    # unit tests, generation, extraction and characterisation into build/, pytest,
+              # then signoff run signoff/pixcount.toml
 ```
 
 .ci/run installs the Debian and PyPI packages and runs `make check`.
@@ -36,10 +39,10 @@ Every package used so far is the one the requirements name, so none stands in fo
 | g++ 12, CMake | building pixgen |
 | toml++, nlohmann-json, GoogleTest, Boost Graph (Debian packages) | template reading, JSON dumps, unit tests, router graphs |
 | z3-solver (PyPI) | the z3 C API headers and library (the solver comes in a later step) |
-| pytest | Python tests |
+| pytest, NumPy | Python tests, waveform measurement in the characteriser |
 | KLayout 0.30, with klayout.db in $PYTHON_EXE | reading GDS in tests, the kit's LVS deck |
 | Magic, netgen | extraction and LVS inside signoff |
-| ngspice 45 | characterisation (a later step) |
+| ngspice 45, with the kit's OSDI models | characterisation, the TAP bench and its cross-checks |
 | OpenROAD, OpenSTA, Yosys, Icarus Verilog | the block (a later step) |
 
 ## Repository
@@ -48,9 +51,11 @@ Every package used so far is the one the requirements name, so none stands in fo
 |---|---|
 | tech/ | template.toml, make_tech.py, and the site LEF and track script it writes |
 | src/ | pixgen and its unit tests |
-| cells/NAME/ | CDL schematic, cell source (placement and routing choices) and Verilog of each cell |
+| cells/NAME/ | CDL schematic, cell source (function, placement and routing choices) and Verilog of each cell |
 | lef/ | generated LEF, committed |
-| lib/ | generated Liberty, committed (a later step) |
+| lib/ | generated Liberty at tt and ss, committed |
+| char/ | characteriser, Liberty reader, specify writer and kit comparison |
+| benches/ | stated benches for cells without logic |
 | signoff/ | sign-off configuration, locked limits and pending list |
 | tests/cases/ | test inputs we write |
 | tests/fixtures/ | test inputs taken from elsewhere |
