@@ -58,7 +58,7 @@ check:
 unit: pixgen
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)
 
-pytest: cells
+pytest: extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
