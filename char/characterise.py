@@ -156,7 +156,7 @@ class Cell:
                 raise CharError(f"{name}: a {self.kind} cell with signal pins is not characterised yet")
 
     def arcs(self):
-        """(input, side state, {output: (input-rise output-rising?)}) for every sensitising side state."""
+        """(input, side state, {output: True where it follows the input}) for every sensitising side state."""
         found = []
         for pin in self.inputs:
             sides = {}
@@ -263,10 +263,10 @@ def measure_transient(cell, corner, job, point, waves, supplies):
     vdd = corner["vdd"]
     pin = job["pin"]
     t1, t2, stop = point["t1"], point["t2"], point["stop"]
+    if len(job["outputs"]) != 1:
+        raise measure.MeasureError("an edge that switches several outputs is not split into pin energies yet")
     result = {"outputs": {}, "charge": {}}
     for input_rising, start, end in ((True, t1, t2), (False, t2, stop)):
-        if len(job["outputs"]) != 1:
-            raise measure.MeasureError("an edge that switches several outputs is not split into pin energies yet")
         energy = measure.supply_energy(waves, supplies, start, end)
         energy -= measure.supply_power(waves, supplies, end) * (end - start)
         for out, positive in job["outputs"].items():

@@ -46,7 +46,7 @@ tests/test_char_crosscheck.py compares INV_X1 at tt with a second simulation, wr
 
 ## Verilog
 
-char/specify.py writes the specify block of each logic cell from the tt Liberty. Each path delay is the cell_rise and cell_fall entry at slew index 2 and load index 2 (0.174 ns and 0.039 pF at X1). The rest of the cell's Verilog is written by hand.
+char/specify.py writes the specify block of each logic cell from the tt Liberty. Each path delay is the cell_rise and cell_fall entry at slew index 2 and load index 2 (0.174 ns and 0.039 pF at X1). The rest of the cell's Verilog is not generated, and the writer replaces only the block.
 
 ## TAP
 
