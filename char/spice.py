@@ -82,7 +82,7 @@ class Worker:
         self.runs = 0
         self.seconds = 0.0
 
-    def run(self, deck, outputs, what):
+    def run(self, deck, outputs):
         """Run one deck in batch mode; every output file must be written afresh, and the log must hold no error."""
         for name in outputs:
             (self.folder / name).unlink(missing_ok=True)
