@@ -1,13 +1,15 @@
 PYTHON ?= $(PYTHON_EXE)
 JOBS ?= $(shell nproc)
-CELLS := INV_X1 TAP
-LOGIC_CELLS := INV_X1
+CELLS := INV_X1 NAND2_X1 TAP
+LOGIC_CELLS := INV_X1 NAND2_X1
 CORNERS := tt ss
 BUILD := build
 PIXGEN := $(BUILD)/cmake/pixgen
 TIMED := bash scripts/timed
+AGREEMENT_BUILD ?= $(BUILD)/cmake
+AGREEMENT_CELLS := cells/INV_X1 cells/NAND2_X1 tests/cases/placement/MUX2_X1
 
-.PHONY: all pixgen cells extract liberty verilog views tech check unit pytest signoff clean
+.PHONY: all pixgen cells extract liberty verilog views tech check unit agreement pytest signoff clean
 
 # LIBRARY
 all: views tech
@@ -50,6 +52,7 @@ tech:
 # CHECKS
 check:
 	@$(TIMED) "C++ build and unit tests" $(MAKE) --no-print-directory unit
+	@$(TIMED) "pixenum and z3 agreement" $(MAKE) --no-print-directory agreement
 	@$(TIMED) "generation of $(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
 	@$(TIMED) "extraction and characterisation" $(MAKE) --no-print-directory verilog
 	@$(TIMED) "pytest" $(MAKE) --no-print-directory pytest
@@ -58,8 +61,12 @@ check:
 unit: pixgen
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)
 
+# No prerequisite, so that a fault's own build folder is used as it is
+agreement:
+	$(PYTHON) scripts/agreement.py --build $(AGREEMENT_BUILD) $(AGREEMENT_CELLS)
+
 pytest: extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: cells
 	signoff run signoff/pixcount.toml

@@ -160,21 +160,26 @@ class Cell:
                 raise CharError(f"{name}: a {self.kind} cell with signal pins is not characterised yet")
 
     def arcs(self):
-        """(input, side state, {output: True where it follows the input}) for every sensitising side state."""
+        """(input, side state, {output: True where it follows the input}) for every side state of every input.
+
+        The outputs are empty in a state where the input switches none, and such a run gives the input's own power.
+        """
         found = []
         for pin in self.inputs:
-            sides = {}
+            others = [name for name in self.inputs if name != pin]
+            sides = {tuple(side.items()): {} for side in boolexpr.states(others)}
             for out, function in self.functions.items():
                 for side, sense in boolexpr.sensitising_states(function, pin, self.inputs):
-                    key = tuple(sorted(side.items()))
-                    sides.setdefault(key, {})[out] = sense == "positive_unate"
-            others = [name for name in self.inputs if name != pin]
-            if len(sides) != 2 ** len(others):
-                raise CharError(f"{self.name}: input {pin} switches no output in some states, and the power of such "
-                                "states is not characterised yet")
+                    sides[tuple(side.items())][out] = sense == "positive_unate"
+            if not any(sides.values()):
+                raise CharError(f"{self.name}: input {pin} switches no output in any state")
             for key, outputs in sides.items():
                 found.append((pin, dict(key), outputs))
         return found
+
+    def steady_levels(self, pin, side, outputs):
+        """Logic level of every output that the input leaves alone in this side state."""
+        return {out: function({**side, pin: 0}) for out, function in self.functions.items() if out not in outputs}
 
 
 # DECKS
@@ -267,12 +272,16 @@ def measure_transient(corner, job, point, waves, supplies):
     vdd = corner["vdd"]
     pin = job["pin"]
     t1, t2, stop = point["t1"], point["t2"], point["stop"]
-    if len(job["outputs"]) != 1:
+    if len(job["outputs"]) > 1:
         raise measure.MeasureError("an edge that switches several outputs is not split into pin energies yet")
-    result = {"outputs": {}, "charge": {}}
+    result = {"outputs": {}, "charge": {}, "own": {}}
     for input_rising, start, end in ((True, t1, t2), (False, t2, stop)):
         energy = measure.supply_energy(waves, supplies, start, end)
         energy -= measure.supply_power(waves, supplies, end) * (end - start)
+        for out, level in job["steady"].items():
+            measure.steady(waves, out, level * vdd, start, end, vdd, DELAY_SHARE)
+        if not job["outputs"]:
+            result["own"]["rise" if input_rising else "fall"] = energy * 1e12
         for out, positive in job["outputs"].items():
             output_rising = input_rising == positive
             delay, slew = measure.edge(waves, pin, out, input_rising, output_rising, start, end, vdd,
@@ -349,7 +358,8 @@ def characterise(cells, corners, pool):
             for pin, side, outputs in cell.arcs():
                 for i, slew in enumerate(SLEWS):
                     job = {"type": "edges", "cell": cell, "corner": corner, "pin": pin, "side": side,
-                           "outputs": outputs, "i": i, "slew": slew, "points": []}
+                           "outputs": outputs, "steady": cell.steady_levels(pin, side, outputs),
+                           "i": i, "slew": slew, "points": []}
                     for j, load in enumerate(scaled_loads(cell.drive)):
                         point = timeline(cell, slew, load)
                         point.update({"j": j, "file": f"load{j}.txt"})
@@ -431,6 +441,33 @@ def grid(values_by_point, what):
     return rows
 
 
+def input_power(entries, what):
+    """Power of an input in the states where it switches no output, as the kit's sg13g2_nand2b_1 gives it.
+
+    entries holds (when, slew index, load index, {"rise": pJ, "fall": pJ}). Each state gets a row over the slews with
+    the greatest entry over the loads, and a last row with no when takes the greatest over the states.
+    """
+    states = {}
+    for when, i, j, energies in entries:
+        if not when:
+            raise CharError(f"{what}: a state that switches no output has no when")
+        found = states.setdefault(when, {})
+        if (i, j) in found:
+            raise CharError(f"{what}, when {when}: two values at slew[{i}] load[{j}]")
+        found[(i, j)] = energies
+    rows = []
+    for when, found in states.items():
+        row = {"when": when}
+        for edge in ("rise", "fall"):
+            table = grid({point: energies[edge] for point, energies in found.items()}, f"{what}, when {when}")
+            row[edge] = [measure.worst(list(enumerate(values)))[1] for values in table]
+        rows.append(row)
+    if rows:
+        rows.append({"when": "", **{edge: [measure.worst([(row["when"], row[edge][i]) for row in rows])[1]
+                                           for i in range(INDEX_SIZE)] for edge in ("rise", "fall")}})
+    return rows
+
+
 def cell_pins(cell, corner, jobs):
     edges = [(job, result) for job, result in jobs if job["type"] == "edges"]
     pins = []
@@ -444,10 +481,13 @@ def cell_pins(cell, corner, jobs):
             raise CharError(f"{cell.name} at {corner['name']}: no capacitance measured on {pin}")
         rise = sum(charges["rise"]) / len(charges["rise"])
         fall = sum(charges["fall"]) / len(charges["fall"])
+        own = [(boolexpr.when(job["side"]), job["i"], job["j"], result["own"])
+               for job, result in edges if job["pin"] == pin and not job["outputs"]]
         pins.append({"name": pin, "direction": "input", "capacitance": (rise + fall) / 2,
                      "rise_capacitance": rise, "fall_capacitance": fall,
                      "rise_range": (min(charges["rise"]), max(charges["rise"])),
-                     "fall_range": (min(charges["fall"]), max(charges["fall"]))})
+                     "fall_range": (min(charges["fall"]), max(charges["fall"])),
+                     "power": input_power(own, f"{cell.name} at {corner['name']}, power of input {pin}")})
     for out in cell.outputs:
         arcs = []
         for pin in cell.inputs:

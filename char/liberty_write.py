@@ -94,6 +94,10 @@ def library_text(library):
     out.close()
     out.table("normalized_driver_waveform", "driver_waveform", library["slews"], waveform["voltages"],
               waveform["times"])
+    out.open("power_lut_template", "passive_power_7")
+    out.attribute("variable_1", "input_transition_time")
+    out.line(f"index_1 ({numbers(library['slews'])});")
+    out.close()
     for drive, loads in library["loads"].items():
         for kind, name in (("lu_table_template", "delay"), ("power_lut_template", "power")):
             out.open(kind, f"{name}_7x7_x{drive}")
@@ -126,6 +130,13 @@ def library_text(library):
                 out.attribute("fall_capacitance", number(pin["fall_capacitance"]))
                 out.line(f"fall_capacitance_range ({number(pin['fall_range'][0])}, {number(pin['fall_range'][1])});")
                 out.attribute("max_transition", number(library["slews"][-1]))
+                for row in pin.get("power", []):
+                    out.open("internal_power")
+                    if row["when"]:
+                        out.attribute("when", row["when"], quoted=True)
+                    for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                        out.table(kind, "passive_power_7", library["slews"], None, [row[edge]])
+                    out.close()
             else:
                 out.attribute("function", pin["function"], quoted=True)
                 out.attribute("max_capacitance", number(pin["max_capacitance"]))

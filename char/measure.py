@@ -118,6 +118,24 @@ def edge(waves, input_name, output_name, input_rising, output_rising, start, end
     return t_out - t_in, slew
 
 
+def steady(waves, output_name, rail, start, end, vdd, share=0.5):
+    """Raise unless the output stays nearer its rail than share of the swing over [start, end] and ends settled."""
+    time = waves.time
+    vout = waves[f"v({output_name})"]
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} s and {end:.4g} s")
+    farthest = float(np.max(np.abs(vout[inside] - rail)))
+    if farthest >= share * vdd:
+        raise MeasureError(f"output {output_name} moves {farthest:.4g} V from its rail at {rail:g} V, "
+                           f"although the input should leave it there in this state")
+    final = value_at(time, vout, end)
+    if abs(final - rail) > SETTLE_SHARE * vdd:
+        raise MeasureError(
+            f"output {output_name} ends at {final:.4g} V, not within {SETTLE_SHARE:.0%} of {rail:g} V, by {end:.4g} s")
+    return farthest
+
+
 def supply_energy(waves, supplies, start, end):
     """Energy delivered by the supply sources over [start, end]; supplies maps source name to voltage."""
     total = 0.0

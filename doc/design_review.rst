@@ -29,14 +29,14 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - The width model charged 0.31 um between uncontacted gates, but every gate carries a 0.30 um pad on the single contact row, so two different gates need 0.48 um. The solvers and the enumerator shared the rule and would agree on a width that cannot be drawn (EBUFN_X2, MUX2_X1).
      - high
      - Every width function places each gate pad, and 0.31 um holds only between two gates of one net. The minimum placements of INV_X1, NAND2_X1 and MUX2_X1 are drawn at the model's width and must pass the kit's DRC.
-     - Unit case with three contacted gates at minimum pitch, and DRC of each enumerated minimum.
-     - open
+     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width (clean) and on the placement of MUX2_X1 at its least width, which breaks only M1.d on six gate-contact covers that no routing joins yet.
+     - cells closed, MUX2_X1 open
    * - DR4
      - Enumerating every order and flip of MUX2_X1 is about 3.7e12 placements, 10 hours on one core, and it runs again in the copy for the solver fault.
      - high
      - pixenum enumerates every column order, finds the flips of each order exactly by dynamic programming over neighbouring flip states, and drops an order whose prefix is already too wide.
-     - pixenum on MUX2_X1 inside its CI step, with its run time printed.
-     - open
+     - ``make agreement`` in CI runs pixenum and z3 on INV_X1, NAND2_X1 and MUX2_X1 and prints their times. pixenum visits 239 orders of MUX2_X1 in 0.07 s, and z3 agrees at 9 sites (doc/placement.md, section Agreement).
+     - closed
    * - DR5
      - On two cores, characterisation alone (about 3,400 runs at 1.1 s) takes 32 minutes and CI about 70 minutes, against the 60-minute limit.
      - high

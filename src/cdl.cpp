@@ -202,9 +202,7 @@ void check_limits(const CdlLimits& limits, const std::string& file) {
     if (probe.is_pmos())
         fail(file, 0, "NMOS model " + limits.nmos_model + " ends in pmos");
 
-    if (!(nanometres(limits.gate_length) > 0) || !(nanometres(limits.nmos_finger_max) > 0) ||
-        !(nanometres(limits.pmos_finger_max) > 0))
-        fail(file, 0, "limits need a gate length and finger widths of at least 1 nm");
+    if (!(nanometres(limits.gate_length) > 0)) fail(file, 0, "limits need a gate length of at least 1 nm");
 }
 
 // DEVICES
@@ -266,15 +264,6 @@ Mosfet parse_mosfet(const Statement& statement, const std::string& file, const C
     if (nanometres(device.l) != nanometres(limits.gate_length)) {
         std::ostringstream message;
         message << device.name << " has l=" << device.l << " um, only " << limits.gate_length << " um is allowed";
-        fail(file, line, message.str());
-    }
-
-    // Compared as totals in nm, so w=1.44u ng=2 meets a 0.72 um finger limit exactly
-    double finger_max = device.is_pmos() ? limits.pmos_finger_max : limits.nmos_finger_max;
-    if (nanometres(device.w) > nanometres(finger_max) * device.ng) {
-        std::ostringstream message;
-        message << device.name << " finger width " << device.finger_width() << " um exceeds " << finger_max
-                << " um";
         fail(file, line, message.str());
     }
 

@@ -39,9 +39,7 @@ struct Subckt {
 struct CdlLimits {
     std::string nmos_model;
     std::string pmos_model;
-    double gate_length = 0;      // um, the only L allowed
-    double nmos_finger_max = 0;  // um
-    double pmos_finger_max = 0;  // um
+    double gate_length = 0;  // um, the only L allowed
 };
 
 // Reads one .SUBCKT from a CDL file and checks it against the limits

@@ -27,13 +27,6 @@ int integer(const toml::node_view<const toml::node>& node, const std::string& pa
     return static_cast<int>(*value);
 }
 
-bool flag(const toml::node_view<const toml::node>& node, const std::string& path, const std::string& key) {
-    if (!node) return false;
-    auto value = node.value_exact<bool>();
-    if (!value) fail(path, key + " is not true or false");
-    return *value;
-}
-
 void only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& path,
                const std::string& where) {
     for (const auto& [key, node] : table) {
@@ -59,7 +52,7 @@ CellSource load_cell_source(const std::string& path) {
         fail(path, std::string(error.description()));
     }
     const toml::table& top = root;
-    only_keys(top, {"cell", "pins", "function", "column", "bar"}, path, "");
+    only_keys(top, {"cell", "pins", "function", "bar", "riser"}, path, "");
 
     CellSource cell;
     cell.path = path;
@@ -67,8 +60,10 @@ CellSource load_cell_source(const std::string& path) {
     cell.name = text(view["cell"]["name"], path, "cell.name");
     cell.kind = text(view["cell"]["kind"], path, "cell.kind");
     if (cell.kind != "logic" && cell.kind != "tap") fail(path, "cell.kind must be logic or tap");
-    cell.sites = integer(view["cell"]["sites"], path, "cell.sites");
-    if (cell.sites < 1) fail(path, "cell.sites must be positive");
+    if (view["cell"]["sites"] || cell.kind == "tap") {
+        cell.sites = integer(view["cell"]["sites"], path, "cell.sites");
+        if (cell.sites < 1) fail(path, "cell.sites must be positive");
+    }
     if (const toml::table* section = top["cell"].as_table()) only_keys(*section, {"name", "kind", "sites"}, path, "cell.");
 
     // PINS
@@ -97,49 +92,35 @@ CellSource load_cell_source(const std::string& path) {
         fail(path, "function must be a table");
     }
 
-    // FIXED PLACEMENT
-    if (const toml::array* columns = top["column"].as_array()) {
-        for (size_t i = 0; i < columns->size(); ++i) {
-            const toml::table* entry = (*columns)[i].as_table();
-            const std::string where = "column[" + std::to_string(i) + "]";
-            if (!entry) fail(path, where + " is not a table");
-            only_keys(*entry, {"nmos", "pmos", "flip_nmos", "flip_pmos", "pad_track"}, path, where + ".");
-            const toml::node_view<const toml::node> c{*entry};
-            GateColumn column;
-            if (c["nmos"]) column.nmos = text(c["nmos"], path, where + ".nmos");
-            if (c["pmos"]) column.pmos = text(c["pmos"], path, where + ".pmos");
-            if (column.nmos.empty() && column.pmos.empty()) fail(path, where + " holds no device");
-            column.flip_nmos = flag(c["flip_nmos"], path, where + ".flip_nmos");
-            column.flip_pmos = flag(c["flip_pmos"], path, where + ".flip_pmos");
-            column.pad_track = integer(c["pad_track"], path, where + ".pad_track");
-            cell.columns.push_back(column);
-        }
-    } else if (top.contains("column")) {
-        fail(path, "column must be an array of tables");
-    }
-
     // FIXED ROUTING
-    if (const toml::array* bars = top["bar"].as_array()) {
-        for (size_t i = 0; i < bars->size(); ++i) {
-            const toml::table* entry = (*bars)[i].as_table();
-            const std::string where = "bar[" + std::to_string(i) + "]";
+    auto segments = [&](const char* key, auto add) {
+        const toml::node* node = top.get(key);
+        if (!node) return;
+        const toml::array* entries = node->as_array();
+        if (!entries) fail(path, std::string(key) + " must be an array of tables");
+        for (size_t i = 0; i < entries->size(); ++i) {
+            const toml::table* entry = (*entries)[i].as_table();
+            const std::string where = std::string(key) + "[" + std::to_string(i) + "]";
             if (!entry) fail(path, where + " is not a table");
             only_keys(*entry, {"net", "track", "from", "to"}, path, where + ".");
             const toml::node_view<const toml::node> b{*entry};
-            Bar bar;
-            bar.net = text(b["net"], path, where + ".net");
-            bar.track = integer(b["track"], path, where + ".track");
-            bar.from = integer(b["from"], path, where + ".from");
-            bar.to = integer(b["to"], path, where + ".to");
-            if (bar.to < bar.from) fail(path, where + " runs backwards");
-            cell.bars.push_back(bar);
+            const std::string net = text(b["net"], path, where + ".net");
+            const int track = integer(b["track"], path, where + ".track");
+            const int from = integer(b["from"], path, where + ".from");
+            const int to = integer(b["to"], path, where + ".to");
+            if (to < from) fail(path, where + " runs backwards");
+            add(net, track, from, to, static_cast<int>(entry->source().begin.line));
         }
-    } else if (top.contains("bar")) {
-        fail(path, "bar must be an array of tables");
-    }
+    };
+    segments("bar", [&](const std::string& net, int track, int from, int to, int line) {
+        cell.bars.push_back({net, track, from, to, line});
+    });
+    segments("riser", [&](const std::string& net, int track, int from, int to, int line) {
+        cell.risers.push_back({net, track, from, to, line});
+    });
 
-    if (cell.kind == "tap" && (!cell.columns.empty() || !cell.bars.empty()))
-        fail(path, "a tap cell holds no columns or bars");
+    if (cell.kind == "tap" && (!cell.bars.empty() || !cell.risers.empty()))
+        fail(path, "a tap cell holds no bars or risers");
     return cell;
 }
 

@@ -6,19 +6,20 @@
 
 namespace pix {
 
-// One gate column: an NMOS and a PMOS finger on one poly line (either may be absent).
-// An unflipped finger has its source on the left.
-struct GateColumn {
-    std::string nmos, pmos;
-    bool flip_nmos = false, flip_pmos = false;
-    int pad_track = -1;  // Metal2 track of the poly pad centre
-};
-
 // A Metal1 bar along one Metal1 track, spanning Metal2 tracks `from` to `to`
 struct Bar {
     std::string net;
     int track = 0;
     int from = 0, to = 0;
+    int line = 0;  // in the cell source
+};
+
+// A vertical Metal1 riser on one Metal2 track, spanning Metal1 tracks `from` to `to`
+struct Riser {
+    std::string net;
+    int track = 0;
+    int from = 0, to = 0;
+    int line = 0;
 };
 
 struct PinSource {
@@ -30,10 +31,10 @@ struct CellSource {
     std::string path;
     std::string name;
     std::string kind;  // logic or tap
-    int sites = 0;
+    int sites = 0;  // 0 where a logic cell leaves its width to the placer
     std::vector<PinSource> pins;
-    std::vector<GateColumn> columns;
     std::vector<Bar> bars;
+    std::vector<Riser> risers;
 
     const PinSource* pin(const std::string& name) const;
 };

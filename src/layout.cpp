@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <limits>
 #include <map>
+#include <optional>
 #include <set>
 
 #include "access.hpp"
@@ -14,6 +15,12 @@ namespace pix {
 namespace {
 
 constexpr Coord unbounded = std::numeric_limits<Coord>::max() / 4;
+
+// A placement that the fixed routing does not fit
+class Rejected : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
 
 [[noreturn]] void fail(const CellSource& source, const std::string& what) {
     throw LayoutError(source.path + ": " + what);
@@ -124,98 +131,181 @@ struct Builder {
         add("Metal1", {pcolumns.front().first, 0, pcolumns.back().second, prows.back().second + r.m1_c1}, ground);
     }
 
-    struct Finger {
-        const Mosfet* device = nullptr;
-        std::string left, right;
+    // PLACED DEVICES
+    // One contact column of a row, between two fingers or at the end of one
+    struct ContactColumn {
+        bool pmos = false;
+        std::string net;
+        Coord x0 = 0;
+        Coord band0 = 0, band1 = 0;  // Activ both fingers cover
     };
 
-    Finger finger(const std::string& name, bool flip, bool pmos) const {
-        if (name.empty()) fail(src, "a column with one finger needs the placer");
-        const Mosfet* found = nullptr;
-        for (const Mosfet& m : sch.devices)
-            if (m.name == name) found = &m;
-        if (!found) fail(src, "device " + name + " is not in the schematic");
-        if (found->is_pmos() != pmos) fail(src, "device " + name + " is placed in the wrong row");
-        if (found->ng != 1) fail(src, "device " + name + " has fingers, which need the placer");
-        const double nm = found->finger_width() * 1000.0;
-        const Coord width = std::llround(nm);
-        if (std::fabs(nm - width) > 1e-6 || width % t.grid != 0)
-            fail(src, "device " + name + " has a finger width off the manufacturing grid");
-        return flip ? Finger{found, found->drain, found->source} : Finger{found, found->source, found->drain};
+    std::pair<Coord, Coord> band(const Finger& f) const {
+        return f.pmos ? std::make_pair(t.pmos_activ_top - f.width, t.pmos_activ_top)
+                      : std::make_pair(t.nmos_activ_bottom, t.nmos_activ_bottom + f.width);
     }
 
-    void logic() {
+    std::vector<std::pair<Rect, std::string>> gate_contacts;
+    std::vector<Rect> fixed_metal;  // bars and risers, in source order
+    std::vector<std::string> fixed_net;
+    std::vector<std::string> fixed_where;
+
+    Rect bar_box(const Bar& bar) const {
+        const Coord landing = t.rules.v1_a / 2 + t.rules.v1_c, end = t.rules.v1_a / 2 + t.rules.v1_c1;
+        const Coord y = t.metal1_tracks.at(bar.track - 1);
+        return {t.metal2_track(bar.from) - end, y - landing, t.metal2_track(bar.to) + end, y + landing};
+    }
+
+    // A riser end that meets a bar of its own net stops at the bar's edge, so that it does not poke out
+    // towards a neighbouring track.
+    Rect riser_box(const Riser& riser) const {
+        const Coord landing = t.rules.v1_a / 2 + t.rules.v1_c, end = t.rules.v1_a / 2 + t.rules.v1_c1;
+        const Coord x = t.metal2_track(riser.track);
+        auto reach = [&](int track) {
+            for (const Bar& bar : src.bars)
+                if (bar.net == riser.net && bar.track == track && bar.from <= riser.track && bar.to >= riser.track)
+                    return landing;
+            return end;
+        };
+        return {x - landing, t.metal1_tracks.at(riser.from - 1) - reach(riser.from), x + landing,
+                t.metal1_tracks.at(riser.to - 1) + reach(riser.to)};
+    }
+
+    // Bars and risers of the cell source, refused where they leave the cell
+    void fixed_routing(const std::set<std::string>& nets) {
+        const int tracks = static_cast<int>(t.metal1_tracks.size());
+        auto place = [&](const std::string& kind, const std::string& net, int line, Rect box, bool inside) {
+            const std::string where = src.path + ":" + std::to_string(line) + ": " + kind + " of " + net;
+            if (!nets.count(net)) fail(src, where.substr(src.path.size() + 2) + " names no net of the schematic");
+            if (!inside || box.x0 < t.edge_metal1 || box.x1 > cell.width - t.edge_metal1)
+                throw Rejected(where + " leaves the cell");
+            fixed_metal.push_back(box);
+            fixed_net.push_back(net);
+            fixed_where.push_back(where);
+            add("Metal1", box, net);
+        };
+        for (const Bar& bar : src.bars) {
+            const bool inside = bar.track >= 1 && bar.track <= tracks && bar.from >= 0;
+            place("bar", bar.net, bar.line, inside ? bar_box(bar) : Rect{}, inside);
+        }
+        for (const Riser& riser : src.risers) {
+            const bool inside = riser.track >= 0 && riser.from >= 1 && riser.to <= tracks;
+            place("riser", riser.net, riser.line, inside ? riser_box(riser) : Rect{}, inside);
+        }
+    }
+
+    void logic(const PlacementProblem& problem, const Placement& placement, bool routed) {
         const Rules& r = t.rules;
-        const Coord w = cell.width, h = cell.height;
+        const Coord w = cell.width, h = cell.height, gl = t.gate_length;
         add("pSD", {-t.psd_overhang, t.well_split, w + t.psd_overhang, h + t.psd_overhang});
-        if (src.columns.empty()) fail(src, "a logic cell needs at least one column");
 
-        // FINGERS AND SLOTS
-        std::vector<Finger> nrow, prow;
-        std::set<std::string> placed;
-        for (const GateColumn& column : src.columns) {
-            nrow.push_back(finger(column.nmos, column.flip_nmos, false));
-            prow.push_back(finger(column.pmos, column.flip_pmos, true));
-            for (const std::string& name : {column.nmos, column.pmos})
-                if (!placed.insert(name).second) fail(src, "device " + name + " is placed twice");
-            if (nrow.back().device->gate != prow.back().device->gate)
-                fail(src, "devices " + column.nmos + " and " + column.pmos + " share a poly but not a gate net");
-        }
-        for (const Mosfet& m : sch.devices)
-            if (!placed.count(m.name)) fail(src, "device " + m.name + " is not placed");
+        std::set<std::string> nets;
+        for (const Finger& f : problem.fingers)
+            for (const std::string& net : {f.gate, f.source, f.drain}) nets.insert(net);
+        for (const std::string& net : {power, ground})
+            if (!nets.count(net)) nets.insert(net);
+        if (routed) fixed_routing(nets);
 
-        const size_t columns = src.columns.size();
-        auto slot_net = [&](const std::vector<Finger>& row, size_t slot) {
-            if (slot == 0) return row[0].left;
-            if (slot == columns) return row[columns - 1].right;
-            if (row[slot - 1].right != row[slot].left)
-                fail(src, "a diffusion break between columns " + std::to_string(slot - 1) + " and " +
-                              std::to_string(slot) + " needs the placer");
-            return row[slot].left;
-        };
+        // ROWS
+        std::vector<ContactColumn> contacts;
+        std::vector<bool> column_nmos(placement.columns()), column_pmos(placement.columns());
+        for (bool pmos : {false, true}) {
+            std::vector<int> row;
+            for (int f = 0; f < static_cast<int>(problem.fingers.size()); ++f)
+                if (problem.fingers[f].pmos == pmos) row.push_back(f);
+            std::sort(row.begin(), row.end(), [&](int a, int b) { return placement.column[a] < placement.column[b]; });
 
-        // X POSITIONS
-        std::vector<Coord> contact_x, gate_x;
-        Coord x = t.edge_activ + r.cnt_c;
-        for (size_t k = 0; k <= columns; ++k) {
-            contact_x.push_back(x);
-            if (k == columns) break;
-            gate_x.push_back(x + r.cnt_a + r.cnt_f);
-            x = gate_x.back() + t.gate_length + r.cnt_f;
-        }
-        if (contact_x.back() + r.cnt_a + r.cnt_c + t.edge_activ > w)
-            fail(src, "the devices need more than " + std::to_string(src.sites) + " sites");
+            for (size_t i = 0; i < row.size(); ++i) {
+                const Finger& f = problem.fingers[row[i]];
+                const int col = placement.column[row[i]];
+                (pmos ? column_pmos : column_nmos)[col] = true;
+                const Coord x = placement.gate_x[col];
+                const std::string left = placement.flip[row[i]] ? f.drain : f.source;
+                const std::string right = placement.flip[row[i]] ? f.source : f.drain;
+                const auto [y0, y1] = band(f);
+                if (pmos ? (left == ground || right == ground) : (left == power || right == power))
+                    fail(src, "a supply net sits in the wrong row");
 
-        // ACTIV
-        auto band = [&](const Mosfet& m, bool pmos) {
-            const Coord width = std::llround(m.finger_width() * 1000.0);
-            return pmos ? std::make_pair(t.pmos_activ_top - width, t.pmos_activ_top)
-                        : std::make_pair(t.nmos_activ_bottom, t.nmos_activ_bottom + width);
-        };
-        for (size_t k = 0; k < columns; ++k) {
-            for (bool pmos : {false, true}) {
-                const auto [y0, y1] = band(*(pmos ? prow : nrow)[k].device, pmos);
-                add("Activ", {contact_x[k] - r.cnt_c, y0, contact_x[k + 1] + r.cnt_a + r.cnt_c, y1});
+                // A finger wider than its neighbour keeps Gat.d from the neighbour's gate line, which runs past
+                // the narrower Activ, and only their common band reaches the shared diffusion.
+                Coord full_left = 0, full_right = 0;
+                auto narrower = [&](const Finger& other, Coord other_x, Coord edge, Coord& full, bool to_left) {
+                    const auto [o0, o1] = band(other);
+                    full = edge;
+                    if (o0 <= y0 && y1 <= o1) return;
+                    full = to_left ? std::max(edge, other_x + gl / 2 + r.gat_d) : std::min(edge, other_x - gl / 2 - r.gat_d);
+                    const Coord c0 = std::max(y0, o0), c1 = std::min(y1, o1);
+                    add("Activ", to_left ? Rect{edge, c0, full, c1} : Rect{full, c0, edge, c1});
+                };
+
+                // left side
+                Coord x_left;
+                bool shared_left = false;
+                if (i > 0) {
+                    const int prev = row[i - 1];
+                    const Finger& p = problem.fingers[prev];
+                    const std::string prev_right = placement.flip[prev] ? p.source : p.drain;
+                    shared_left = placement.column[prev] + 1 == col && prev_right == left;
+                    if (shared_left) {
+                        const Coord px = placement.gate_x[placement.column[prev]];
+                        if (problem.uncontacted(left)) {
+                            x_left = px + gl / 2;
+                        } else {
+                            const Coord x0 = floor_to((px + x) / 2 - r.cnt_a / 2, t.grid);
+                            x_left = x0 - r.cnt_c;
+                            const auto [p0, p1] = band(p);
+                            contacts.push_back({pmos, left, x0, std::max(y0, p0), std::min(y1, p1)});
+                        }
+                        narrower(p, px, x_left, full_left, true);
+                    }
+                }
+                if (!shared_left) {
+                    const Coord x0 = x - gl / 2 - r.cnt_f - r.cnt_a;
+                    x_left = full_left = x0 - r.cnt_c;
+                    contacts.push_back({pmos, left, x0, y0, y1});
+                }
+
+                // right side
+                Coord x_right;
+                bool shared_right = false;
+                if (i + 1 < row.size()) {
+                    const int next = row[i + 1];
+                    const Finger& n = problem.fingers[next];
+                    const std::string next_left = placement.flip[next] ? n.drain : n.source;
+                    shared_right = placement.column[next] == col + 1 && next_left == right;
+                    if (shared_right) {
+                        const Coord nx = placement.gate_x[placement.column[next]];
+                        x_right = problem.uncontacted(right) ? nx - gl / 2
+                                                             : floor_to((x + nx) / 2 - r.cnt_a / 2, t.grid) + r.cnt_a + r.cnt_c;
+                        narrower(n, nx, x_right, full_right, false);
+                    }
+                }
+                if (!shared_right) {
+                    const Coord x0 = x + gl / 2 + r.cnt_f;
+                    x_right = full_right = x0 + r.cnt_a + r.cnt_c;
+                    contacts.push_back({pmos, right, x0, y0, y1});
+                }
+                add("Activ", {full_left, y0, full_right, y1});
             }
         }
 
         // GATES AND PADS
         std::vector<Rect> polys;
-        const Coord poly_y0 = t.nmos_activ_bottom - r.gat_c, poly_y1 = t.pmos_activ_top + r.gat_c;
-        std::vector<std::pair<Rect, std::string>> gate_contacts;
-        for (size_t k = 0; k < columns; ++k) {
-            const Rect line{gate_x[k], poly_y0, gate_x[k] + t.gate_length, poly_y1};
-            const Coord centre = gate_x[k] + t.gate_length / 2;
-            const Coord pad_x = t.metal2_track(src.columns[k].pad_track);
-            if (src.columns[k].pad_track < 0 || std::llabs(pad_x - centre) > t.pad_offset_max)
-                fail(src, "column " + std::to_string(k) + ": pad track is more than " +
-                              std::to_string(t.pad_offset_max) + " nm from the gate");
-            const Rect pad{pad_x - t.pad / 2, t.contact_row_y - t.pad / 2, pad_x + t.pad / 2, t.contact_row_y + t.pad / 2};
-            if (pad.x0 < t.edge_gatpoly || pad.x1 > w - t.edge_gatpoly)
-                fail(src, "column " + std::to_string(k) + ": pad too near the cell side");
+        const Coord pad_y0 = t.contact_row_y - t.pad / 2, pad_y1 = t.contact_row_y + t.pad / 2;
+        for (int c = 0; c < placement.columns(); ++c) {
+            std::string net;
+            for (size_t f = 0; f < problem.fingers.size(); ++f)
+                if (placement.column[f] == c) net = problem.fingers[f].gate;
+            const Coord x = placement.gate_x[c], pad_x = placement.pad_x[c];
+            const Rect line{x - gl / 2, column_nmos[c] ? t.nmos_activ_bottom - r.gat_c : pad_y0, x + gl / 2,
+                            column_pmos[c] ? t.pmos_activ_top + r.gat_c : pad_y1};
+            const Rect pad{pad_x - t.pad / 2, pad_y0, pad_x + t.pad / 2, pad_y1};
+            if (pad.x0 < t.edge_gatpoly || pad.x1 > w - t.edge_gatpoly || line.x0 < t.edge_gatpoly ||
+                line.x1 > w - t.edge_gatpoly)
+                fail(src, "column " + std::to_string(c) + ": poly too near the cell side");
             for (size_t j = 0; j < polys.size(); ++j)
                 if (gap(pad, polys[j]) < r.gat_b || gap(line, polys[j]) < r.gat_b)
-                    fail(src, "column " + std::to_string(k) + ": poly closer than Gat.b to column " +
+                    fail(src, "column " + std::to_string(c) + ": poly closer than Gat.b to column " +
                                   std::to_string(j / 2));
             polys.push_back(line);
             polys.push_back(pad);
@@ -224,7 +314,7 @@ struct Builder {
             const Coord half = r.cnt_a / 2;
             const Rect contact{pad_x - half, t.contact_row_y - half, pad_x + half, t.contact_row_y + half};
             add("Cont", contact);
-            gate_contacts.push_back({contact, nrow[k].device->gate});
+            gate_contacts.push_back({contact, net});
         }
 
         // DIFFUSION CONTACTS AND STRAPS
@@ -232,69 +322,124 @@ struct Builder {
         const Coord landing = r.v1_a / 2 + r.v1_c;
         const Coord row_low = t.contact_row_y - landing - r.m1_b;
         const Coord row_high = t.contact_row_y + landing + r.m1_b;
-        for (size_t k = 0; k <= columns; ++k) {
-            const std::string nnet = slot_net(nrow, k), pnet = slot_net(prow, k);
-            const bool joined = nnet == pnet;
-            if (nnet == power || pnet == ground) fail(src, "a supply net sits in the wrong row");
-
-            const Mosfet& ndev = *nrow[std::min(k, columns - 1)].device;
-            const Mosfet& pdev = *prow[std::min(k, columns - 1)].device;
-            auto nband = band(ndev, false);
-            auto pband = band(pdev, true);
-            if (k > 0 && k < columns) {
-                nband.second = std::min(nband.second, band(*nrow[k - 1].device, false).second);
-                pband.first = std::max(pband.first, band(*prow[k - 1].device, true).first);
-            }
-
-            const Coord nlo = nnet == ground ? -unbounded : rail_top + r.m1_b;
-            const Coord nhi = joined ? unbounded : row_low;
-            const Coord plo = joined ? -unbounded : row_high;
-            const Coord phi = pnet == power ? unbounded : h - rail_top - r.m1_b;
-            const auto ncontacts = contact_stack(std::max(nband.first + r.cnt_c, nlo + r.m1_c1),
-                                                 std::min(nband.second - r.cnt_c, nhi - r.m1_c1), r, t.grid);
-            const auto pcontacts = contact_stack(std::max(pband.first + r.cnt_c, plo + r.m1_c1),
-                                                 std::min(pband.second - r.cnt_c, phi - r.m1_c1), r, t.grid);
-            if (ncontacts.empty() || pcontacts.empty())
-                fail(src, "diffusion " + std::to_string(k) + " has no room for a contact");
-
-            const Coord x0 = contact_x[k], x1 = x0 + r.cnt_a;
-            for (const auto& [y0, y1] : ncontacts) add("Cont", {x0, y0, x1, y1});
-            for (const auto& [y0, y1] : pcontacts) add("Cont", {x0, y0, x1, y1});
-
-            auto strap = [&](Coord y0, Coord y1, const std::string& net) {
-                Rect box{x0, y0, x1, y1};
-                if (net == ground) box.y0 = 0;
-                if (net == power) box.y1 = h;
-                widen(box, net);
-                add("Metal1", box, net);
-            };
-            const Coord nbottom = ncontacts.front().first - r.m1_c1, ntop = ncontacts.back().second + r.m1_c1;
-            const Coord pbottom = pcontacts.front().first - r.m1_c1, ptop = pcontacts.back().second + r.m1_c1;
-            if (joined) {
-                strap(nbottom, ptop, nnet);
-            } else {
-                strap(nbottom, ntop, nnet);
-                strap(pbottom, ptop, pnet);
-            }
+        std::vector<bool> done(contacts.size());
+        for (size_t i = 0; i < contacts.size(); ++i) {
+            if (done[i] || contacts[i].pmos) continue;
+            done[i] = true;
+            const ContactColumn& n = contacts[i];
+            const ContactColumn* p = nullptr;
+            for (size_t j = 0; j < contacts.size(); ++j)
+                if (!done[j] && contacts[j].pmos && contacts[j].x0 == n.x0 && contacts[j].net == n.net) {
+                    p = &contacts[j];
+                    done[j] = true;
+                    break;
+                }
+            strap(n, p, rail_top, row_low, row_high);
         }
+        for (size_t j = 0; j < contacts.size(); ++j)
+            if (!done[j]) strap(contacts[j], nullptr, rail_top, row_low, row_high);
 
-        // BARS
-        for (const Bar& bar : src.bars) {
-            if (bar.track < 1 || bar.track > static_cast<int>(t.metal1_tracks.size()))
-                fail(src, "bar of " + bar.net + " on a track outside the cell");
-            if (bar.from < 0 || t.metal2_track(bar.to) >= w)
-                fail(src, "bar of " + bar.net + " reaches a Metal2 track outside the cell");
-            const Coord y = t.metal1_tracks[bar.track - 1];
-            const Coord end = r.v1_a / 2 + r.v1_c1;
-            add("Metal1", {t.metal2_track(bar.from) - end, y - landing, t.metal2_track(bar.to) + end, y + landing}, bar.net);
-        }
+        // GATE CONTACT METAL
         for (const auto& [contact, net] : gate_contacts) {
             const std::vector<Rect> metal = metal1_of(net);
             const Rect along_x{contact.x0 - r.m1_c1, contact.y0, contact.x1 + r.m1_c1, contact.y1};
             const Rect along_y{contact.x0, contact.y0 - r.m1_c1, contact.x1, contact.y1 + r.m1_c1};
-            if (!covered(along_x, metal) && !covered(along_y, metal))
-                fail(src, "the gate contact of net " + net + " has no Metal1 bar over it");
+            if (covered(along_x, metal) || covered(along_y, metal)) continue;
+            if (routed) throw Rejected("the gate contact of net " + net + " has no Metal1 over it");
+            add("Metal1", along_y, net);
         }
+        if (routed) judge_metal();
+    }
+
+    // One strap over an NMOS contact column, joined through the contact row to a PMOS one of the same
+    // net at the same x, or over a PMOS column alone. A supply strap stops short of a foreign bar or riser
+    // it would cross on its way to the rail.
+    void strap(const ContactColumn& first, const ContactColumn* joined, Coord rail_top, Coord row_low, Coord row_high) {
+        const Rules& r = t.rules;
+        const Coord h = cell.height;
+        const Coord x0 = first.x0, x1 = x0 + r.cnt_a;
+        auto stack = [&](const ContactColumn& c, Coord lo, Coord hi) {
+            const bool down = c.net == ground && !c.pmos, up = c.net == power && c.pmos;
+            for (size_t k = 0; k < fixed_metal.size() && (down || up); ++k) {
+                const Rect& o = fixed_metal[k];
+                if (fixed_net[k] == c.net || o.x0 >= x1 + r.m1_b || o.x1 <= x0 - r.m1_b) continue;
+                if (down && o.y0 < hi) hi = o.y0 - r.m1_b;
+                if (up && o.y1 > lo) lo = o.y1 + r.m1_b;
+            }
+            return contact_stack(std::max(c.band0 + r.cnt_c, lo + r.m1_c1), std::min(c.band1 - r.cnt_c, hi - r.m1_c1), r,
+                                 t.grid);
+        };
+        constexpr Coord open = unbounded;
+        auto limits = [&](const ContactColumn& c, bool through) {
+            if (!c.pmos) return std::make_pair(c.net == ground ? -open : rail_top + r.m1_b, through ? open : row_low);
+            return std::make_pair(through ? -open : row_high, c.net == power ? open : h - rail_top - r.m1_b);
+        };
+        const auto [lo1, hi1] = limits(first, joined != nullptr);
+        const auto spans1 = stack(first, lo1, hi1);
+        if (spans1.empty()) throw Rejected("the " + first.net + " diffusion at x " + std::to_string(x0) + " has no room for a contact");
+        for (const auto& [y0, y1] : spans1) add("Cont", {x0, y0, x1, y1});
+        Coord bottom = spans1.front().first - r.m1_c1, top = spans1.back().second + r.m1_c1;
+        if (joined) {
+            const auto [lo2, hi2] = limits(*joined, true);
+            const auto spans2 = stack(*joined, lo2, hi2);
+            if (spans2.empty()) throw Rejected("the " + joined->net + " diffusion at x " + std::to_string(x0) + " has no room for a contact");
+            for (const auto& [y0, y1] : spans2) add("Cont", {x0, y0, x1, y1});
+            top = spans2.back().second + r.m1_c1;
+        }
+        Rect box{x0, bottom, x1, top};
+        if (first.net == ground) box.y0 = 0;
+        if (first.net == power) box.y1 = h;
+        widen(box, first.net);
+
+        // A bar of the same net that ends on the strap would leave a neck below M1.a, so the strap
+        // takes in the bar's full height.
+        for (size_t k = 0; k < fixed_metal.size(); ++k) {
+            const Rect& o = fixed_metal[k];
+            if (fixed_net[k] != first.net || o.x0 >= box.x1 || o.x1 <= box.x0) continue;
+            if (o.y1 >= box.y0 && o.y0 <= box.y1) {
+                box.y0 = std::min(box.y0, o.y0);
+                box.y1 = std::max(box.y1, o.y1);
+            }
+        }
+        add("Metal1", box, first.net);
+    }
+
+    // FIXED ROUTING CHECKS
+    // The fixed bars stand in for the router, so a placement they do not fit is passed over.
+    void judge_metal() {
+        const Rules& r = t.rules;
+        std::vector<const Shape*> metal;
+        for (const Shape& s : cell.shapes)
+            if (s.layer == "Metal1") metal.push_back(&s);
+
+        for (size_t i = 0; i < metal.size(); ++i)
+            for (size_t j = i + 1; j < metal.size(); ++j)
+                if (metal[i]->net != metal[j]->net && gap(metal[i]->box, metal[j]->box) < r.m1_b)
+                    throw Rejected("Metal1 of " + metal[i]->net + " and " + metal[j]->net + " closer than M1.b");
+
+        for (size_t k = 0; k < fixed_metal.size(); ++k) {
+            bool lands = false;
+            for (const Shape* s : metal)
+                if (s->net == fixed_net[k] && !(s->box == fixed_metal[k]) && gap(s->box, fixed_metal[k]) == 0) lands = true;
+            for (const auto& [contact, net] : gate_contacts)
+                if (net == fixed_net[k] && fixed_metal[k].overlaps(contact)) lands = true;
+            if (!lands) throw Rejected(fixed_where[k] + " does not land on " + fixed_net[k]);
+        }
+
+        // Every net is one piece of Metal1
+        std::vector<size_t> parent(metal.size());
+        for (size_t i = 0; i < parent.size(); ++i) parent[i] = i;
+        auto root = [&](size_t i) {
+            while (parent[i] != i) i = parent[i] = parent[parent[i]];
+            return i;
+        };
+        for (size_t i = 0; i < metal.size(); ++i)
+            for (size_t j = i + 1; j < metal.size(); ++j)
+                if (metal[i]->net == metal[j]->net && gap(metal[i]->box, metal[j]->box) == 0) parent[root(i)] = root(j);
+        std::map<std::string, std::set<size_t>> pieces;
+        for (size_t i = 0; i < metal.size(); ++i) pieces[metal[i]->net].insert(root(i));
+        for (const auto& [net, roots] : pieces)
+            if (roots.size() > 1) throw Rejected("net " + net + " is in " + std::to_string(roots.size()) + " pieces");
     }
 
     // A signal strap takes in the Via1 landing of the nearest Metal2 track, where that track runs over it
@@ -320,35 +465,141 @@ struct Builder {
                 continue;
             }
             const std::vector<Rect> metal = metal1_of(pin.name);
-            if (metal.empty()) fail(src, "pin " + pin.name + " has no Metal1");
+            if (metal.empty()) throw Rejected("pin " + pin.name + " has no Metal1");
             for (const Rect& box : metal) add("Metal1.pin", box, pin.name);
             pin.access = access_points(cell, t, pin.name);
             if (static_cast<int>(pin.access.size()) < t.min_access_points)
-                fail(src, "pin " + pin.name + " has " + std::to_string(pin.access.size()) +
-                              " Metal2 access points, fewer than " + std::to_string(t.min_access_points));
+                throw Rejected("pin " + pin.name + " has " + std::to_string(pin.access.size()) +
+                               " Metal2 access points, fewer than " + std::to_string(t.min_access_points));
             cell.labels.push_back({"Metal1.text", pin.name, pin.access.front().x, pin.access.front().y});
         }
     }
 };
 
-}  // namespace
 
-CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const CellSource& source) {
+Builder start(const Template& tmpl, const Subckt& schematic, const CellSource& source, Coord width) {
     Builder b(tmpl, schematic, source);
     b.cell.name = source.name;
     b.cell.site = tmpl.site_name;
     b.cell.lef_class = source.kind == "tap" ? "CORE WELLTAP" : "CORE";
-    b.cell.width = source.sites * tmpl.site_width;
+    b.cell.width = width;
     b.cell.height = tmpl.height;
     b.ports();
     b.frame();
+    return b;
+}
+
+// Pad windows from the bars on the contact row, with the Metal1 end cap of the gate contact inside
+std::vector<PadWindow> pad_windows(const Template& tmpl, const CellSource& source) {
+    std::vector<PadWindow> windows;
+    const Coord landing = tmpl.rules.v1_a / 2 + tmpl.rules.v1_c, end = tmpl.rules.v1_a / 2 + tmpl.rules.v1_c1;
+    const Coord reach = tmpl.rules.cnt_a / 2 + tmpl.rules.m1_c1;
+    for (const Bar& bar : source.bars) {
+        if (bar.track < 1 || bar.track > static_cast<int>(tmpl.metal1_tracks.size())) continue;
+        const Coord y = tmpl.metal1_tracks[bar.track - 1];
+        if (y - landing > tmpl.contact_row_y - tmpl.rules.cnt_a / 2 || y + landing < tmpl.contact_row_y + tmpl.rules.cnt_a / 2)
+            continue;
+        windows.push_back({bar.net, tmpl.metal2_track(bar.from) - end + reach, tmpl.metal2_track(bar.to) + end - reach});
+    }
+    return windows;
+}
+
+PlacementProblem logic_problem(const Template& tmpl, const Subckt& schematic, const CellSource& source) {
+    if (source.kind != "logic") fail(source, "cell.kind must be logic for a placed cell");
+    if (source.name != schematic.name) fail(source, "cell " + source.name + " but the schematic holds " + schematic.name);
+    try {
+        return build_problem(tmpl, schematic);
+    } catch (const PlaceError& error) {
+        fail(source, error.what());
+    }
+}
+
+}  // namespace
+
+CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const CellSource& source,
+                        GenerationReport* report) {
     if (source.kind == "tap") {
+        Builder b = start(tmpl, schematic, source, source.sites * tmpl.site_width);
         if (!schematic.devices.empty()) fail(source, "a tap cell holds no devices");
         b.tap();
-    } else {
-        b.logic();
+        try {
+            b.pins_and_labels();
+        } catch (const Rejected& error) {
+            fail(source, error.what());
+        }
+        return b.cell;
     }
-    b.pins_and_labels();
+    const PlacementProblem problem = logic_problem(tmpl, schematic, source);
+    Placer placer(tmpl, problem);
+    GenerationReport local;
+    GenerationReport& out = report ? *report : local;
+    out.minimum_sites = placer.minimum().sites;
+
+    // DRAWN PLACEMENTS
+    const std::vector<PadWindow> windows = pad_windows(tmpl, source);
+    std::vector<std::string> reasons;
+    for (int sites = out.minimum_sites; sites <= out.minimum_sites + tmpl.placer.extra_sites; ++sites) {
+        const std::vector<Placement> placements = placer.placements(sites, windows, tmpl.placer.candidates);
+        std::optional<CellLayout> best;
+        std::pair<size_t, size_t> best_score{0, 0};
+        for (size_t k = 0; k < placements.size(); ++k) {
+            Builder b = start(tmpl, schematic, source, sites * tmpl.site_width);
+            try {
+                b.logic(problem, placements[k], true);
+                b.pins_and_labels();
+            } catch (const Rejected& error) {
+                if (std::find(reasons.begin(), reasons.end(), error.what()) == reasons.end())
+                    reasons.push_back(error.what());
+                continue;
+            }
+            size_t worst = SIZE_MAX, total = 0;
+            for (const Pin& pin : b.cell.pins)
+                if (pin.use == "SIGNAL") {
+                    worst = std::min(worst, pin.access.size());
+                    total += pin.access.size();
+                }
+            const std::pair<size_t, size_t> score{worst, total};
+            if (!best || score > best_score) {
+                best = b.cell;
+                best_score = score;
+                out.chosen = static_cast<int>(k) + 1;
+            }
+        }
+        if (best) {
+            out.sites = sites;
+            out.placements = static_cast<int>(placements.size());
+            out.rlimit = placer.rlimit_used();
+            if (source.sites && source.sites != sites)
+                fail(source, "comes out in " + std::to_string(sites) + " sites, the cell source gives " +
+                                 std::to_string(source.sites));
+            return *best;
+        }
+    }
+    std::string why = reasons.empty() ? "z3 found none" : reasons.front();
+    for (size_t k = 1; k < reasons.size(); ++k) why += "; " + reasons[k];
+    fail(source, "no placement of " + std::to_string(out.minimum_sites) + " to " +
+                     std::to_string(out.minimum_sites + tmpl.placer.extra_sites) +
+                     " sites fits the fixed routing: " + why);
+}
+
+CellLayout build_placement(const Template& tmpl, const Subckt& schematic, const CellSource& source,
+                           GenerationReport* report) {
+    const PlacementProblem problem = logic_problem(tmpl, schematic, source);
+    Placer placer(tmpl, problem);
+    const int sites = placer.minimum().sites;
+    const std::vector<Placement> placements = placer.placements(sites, {}, 1);
+    if (placements.empty()) fail(source, "z3 found no placement at its own least width");
+    Builder b = start(tmpl, schematic, source, sites * tmpl.site_width);
+    try {
+        b.logic(problem, placements.front(), false);
+    } catch (const Rejected& error) {
+        fail(source, error.what());
+    }
+    if (report) {
+        report->minimum_sites = report->sites = sites;
+        report->rlimit = placer.rlimit_used();
+        report->placements = report->chosen = 1;
+    }
     return b.cell;
 }
 

@@ -4,6 +4,7 @@
 
 #include "cdl.hpp"
 #include "cellsrc.hpp"
+#include "place.hpp"
 #include "geom.hpp"
 #include "tmpl.hpp"
 
@@ -14,8 +15,22 @@ public:
     using std::runtime_error::runtime_error;
 };
 
-// Draws a cell from its schematic and its fixed placement and routing. Pins come in the schematic's
+struct GenerationReport {
+    int minimum_sites = 0;   // the placement model's least width
+    int sites = 0;           // the drawn width
+    long long rlimit = 0;    // z3 resource count, every call
+    int placements = 0;      // placements drawn and compared at the drawn width
+    int chosen = 0;          // the kept one, counted from 1
+};
+
+// Places a logic cell, draws every placement of the least width that the fixed routing fits and keeps
+// the one with the most access points on its worst pin, then in total. Pins come in the schematic's
 // port order, with their access points filled in.
-CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const CellSource& source);
+CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const CellSource& source,
+                        GenerationReport* report = nullptr);
+
+// The first placement of the least width, with Metal1 only over the contacts and no routing or pins
+CellLayout build_placement(const Template& tmpl, const Subckt& schematic, const CellSource& source,
+                           GenerationReport* report = nullptr);
 
 }  // namespace pix

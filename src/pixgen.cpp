@@ -1,3 +1,4 @@
+#include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
@@ -11,6 +12,7 @@
 #include "gds.hpp"
 #include "layout.hpp"
 #include "lef.hpp"
+#include "place.hpp"
 #include "tmpl.hpp"
 
 namespace fs = std::filesystem;
@@ -19,7 +21,7 @@ namespace {
 
 void usage() {
     std::cerr << "usage: pixgen --template tech/template.toml --cell cells/NAME [--gds FILE] [--lef FILE] [--dump FILE]\n"
-                 "              [--writer own|klayout]\n";
+                 "              [--writer own|klayout] [--minimum | --placement-only]\n";
 }
 
 void make_parent(const std::string& path) {
@@ -50,6 +52,7 @@ void write_gds_through_klayout(const pix::CellLayout& cell, const pix::LayerMap&
 
 int main(int argc, char** argv) {
     std::string template_path, cell_dir, gds_path, lef_path, dump_path, writer = "own";
+    bool minimum_only = false, placement_only = false;
     for (int i = 1; i < argc; ++i) {
         const std::string arg = argv[i];
         auto value = [&](std::string& target) {
@@ -65,12 +68,15 @@ int main(int argc, char** argv) {
         else if (arg == "--lef") value(lef_path);
         else if (arg == "--dump") value(dump_path);
         else if (arg == "--writer") value(writer);
+        else if (arg == "--minimum") minimum_only = true;
+        else if (arg == "--placement-only") placement_only = true;
         else {
             usage();
             return 2;
         }
     }
-    if (template_path.empty() || cell_dir.empty() || (writer != "own" && writer != "klayout")) {
+    if (template_path.empty() || cell_dir.empty() || (writer != "own" && writer != "klayout") ||
+        (minimum_only && placement_only)) {
         usage();
         return 2;
     }
@@ -84,19 +90,34 @@ int main(int argc, char** argv) {
         limits.nmos_model = tmpl.nmos_model;
         limits.pmos_model = tmpl.pmos_model;
         limits.gate_length = pix::to_um(tmpl.gate_length);
-        limits.nmos_finger_max = pix::to_um(tmpl.nmos_finger_max());
-        limits.pmos_finger_max = pix::to_um(tmpl.pmos_finger_max());
         const pix::Subckt schematic = pix::read_cdl(base + ".cdl", limits);
         const pix::CellSource source = pix::load_cell_source(base + ".cell.toml");
 
+        if (minimum_only) {
+            const auto start = std::chrono::steady_clock::now();
+            const pix::PlacementProblem problem = pix::build_problem(tmpl, schematic);
+            pix::Placer placer(tmpl, problem);
+            const pix::Solve solve = placer.minimum();
+            const double seconds =
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            std::printf("%s: minimum %d sites, z3 rlimit %lld, %.3f s\n", schematic.name.c_str(), solve.sites,
+                        solve.rlimit, seconds);
+            return 0;
+        }
+
         // Everything is built before the first file is written, so a failed cell leaves no views.
-        const pix::CellLayout cell = pix::build_layout(tmpl, schematic, source);
+        pix::GenerationReport report;
+        const pix::CellLayout cell = placement_only ? pix::build_placement(tmpl, schematic, source, &report)
+                                                    : pix::build_layout(tmpl, schematic, source, &report);
 
         std::printf("%s: %d sites, %.3f x %.3f um, %.4f um2\n", cell.name.c_str(),
                     static_cast<int>(cell.width / tmpl.site_width), pix::to_um(cell.width), pix::to_um(cell.height),
                     pix::to_um(cell.width) * pix::to_um(cell.height));
+        if (source.kind == "logic")
+            std::printf("  placement: minimum %d sites, drawn %d sites, placement %d of %d kept, z3 rlimit %lld\n",
+                        report.minimum_sites, report.sites, report.chosen, report.placements, report.rlimit);
         for (const pix::Pin& pin : cell.pins) {
-            if (pin.use != "SIGNAL") continue;
+            if (pin.use != "SIGNAL" || placement_only) continue;
             std::printf("  pin %s: %zu access points", pin.name.c_str(), pin.access.size());
             for (const pix::AccessPoint& point : pin.access)
                 std::printf(" (%.3f, %.3f)", pix::to_um(point.x), pix::to_um(point.y));

@@ -120,6 +120,7 @@ Template load_template(const std::string& path) {
     r.act_b = in.length("rules.act_b", g);
     r.gat_b = in.length("rules.gat_b", g);
     r.gat_c = in.length("rules.gat_c", g);
+    r.gat_d = in.length("rules.gat_d", g);
     r.cnt_a = in.length("rules.cnt_a", g);
     r.cnt_b = in.length("rules.cnt_b", g);
     r.cnt_c = in.length("rules.cnt_c", g);
@@ -146,6 +147,17 @@ Template load_template(const std::string& path) {
     tap.psd_inset = in.length("tap.psd_inset", g);
     tap.psd_top = in.length("tap.psd_top", g);
     tap.psd_c1 = in.length("tap.psd_c1", g);
+
+    PlacerLimits& placer = t.placer;
+    placer.max_fingers = in.integer("placer.max_fingers");
+    placer.rlimit = in.integer("placer.rlimit");
+    placer.seed = in.integer("placer.seed");
+    placer.candidates = in.integer("placer.candidates");
+    placer.extra_sites = in.integer("placer.extra_sites");
+    if (placer.max_fingers < 1) in.fail("placer.max_fingers", "must be positive");
+    if (placer.rlimit < 1) in.fail("placer.rlimit", "must be positive");
+    if (placer.candidates < 1) in.fail("placer.candidates", "must be positive");
+    if (placer.extra_sites < 0) in.fail("placer.extra_sites", "must not be negative");
 
     t.min_access_points = in.integer("access.min_points");
 

@@ -9,7 +9,7 @@
 namespace pix {
 
 struct Rules {
-    Coord act_b, gat_b, gat_c;
+    Coord act_b, gat_b, gat_c, gat_d;
     Coord cnt_a, cnt_b, cnt_c, cnt_d, cnt_e, cnt_f;
     Coord m1_a, m1_b, m1_c1;
     Coord v1_a, v1_b, v1_c, v1_c1;
@@ -21,6 +21,14 @@ struct TapRules {
     Coord pitch;
     Coord ntie_side, ntie_top, ntie_height;
     Coord psd_inset, psd_top, psd_c1;
+};
+
+struct PlacerLimits {
+    int max_fingers;
+    long long rlimit;
+    int seed;
+    int candidates;
+    int extra_sites;
 };
 
 struct Template {
@@ -46,6 +54,7 @@ struct Template {
 
     Rules rules;
     TapRules tap;
+    PlacerLimits placer;
     int min_access_points;
     LayerMap layers;
 

@@ -173,3 +173,30 @@ def write_report(path, categories, items, cells=()):
                     f"<categories>{category_text}</categories><cells>{cell_text}</cells>"
                     f"<items>{item_text}</items></report-database>")
     return path
+
+
+# RULE DECK PARTS
+def deck_tables(group):
+    """Part names the runner gives the tables of one rule deck folder (feol, beol, geometry, ...)."""
+    folder = runner_script().parent / "rule_decks" / group
+    names = []
+    for path in sorted(folder.glob("*.drc")):
+        words = path.stem.split("_")
+        names.append("_".join(words[2:]) if len(words) >= 3 else path.stem)
+    if not names:
+        raise DrcError(f"no rule decks in {folder}")
+    return names
+
+
+# MARKER BANDS
+def split_by_band(markers, bands, tolerance=0.0005):
+    """Markers as {name: {rule: [box, ...]}}, by the band (y_min, y_max) in um holding each box."""
+    split = {name: {rule: [] for rule in markers} for name in bands}
+    for rule, boxes in markers.items():
+        for box in boxes:
+            holders = [name for name, (bottom, top) in bands.items()
+                       if bottom - tolerance <= box[2] and box[3] <= top + tolerance]
+            if len(holders) != 1:
+                raise DrcError(f"{rule} marker at y {box[2]} to {box[3]} lies in {len(holders)} bands")
+            split[holders[0]][rule].append(box)
+    return split

@@ -94,3 +94,47 @@ def test_capacitance_agrees_with_small_signal_sweep(tmp_path):
     small_signal = [measured(log, f"c{k}") for k in range(SWEEP_POINTS)]
     charge = sum((a + b) / 2 * (v1 - v0) for a, b, v0, v1 in zip(small_signal, small_signal[1:], volts, volts[1:]))
     assert charge / VDD == pytest.approx(liberty, rel=CAPACITANCE_TOLERANCE)
+
+
+# NAND2_X1 INPUT POWER WITH Y HELD
+NAND2_NETLIST = ROOT / "build" / "extracted" / "NAND2_X1.spice"
+POWER_SLEW = 2                                    # slew index of the compared entry
+POWER_WINDOW_NS = 3.0
+# After A rises, n1 charges through MN0 in weak inversion for many ns, so the energy of the rise depends on the
+# window. The characteriser's windows at this slew run from 0.8 ns to 13 ns, and its greatest is that of the longest.
+POWER_TOLERANCE = 0.03
+
+
+def own_energy(folder, slew_ns, input_rising):
+    """Energy that VDD gives for one edge of A with B low, beyond leakage, from a DC start, in pJ."""
+    if not NAND2_NETLIST.is_file():
+        pytest.fail(f"{NAND2_NETLIST} is missing (make extract)")
+    models = kit_models()
+    low, high = (0, VDD) if input_rising else (VDD, 0)
+    ramp = slew_ns / 0.6
+    deck = (f"NAND2_X1 second simulation of input power\n.lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
+            f".temp 25\n.include {NAND2_NETLIST}\nXDUT A B Y VDD VSS NAND2_X1\nVDD VDD 0 {VDD}\nVSS VSS 0 0\n"
+            f"VB B 0 0\nVA A 0 pwl(0 {low} 0.1n {low} {0.1 + ramp}n {high})\nCL Y 0 1f\n"
+            f".control\nalter va dc = {high}\nop\nlet held = i(vdd)\nprint held\ndestroy all\n"
+            f"tran 0.1p {POWER_WINDOW_NS}n 0 1p\n"
+            f"meas tran drawn INTEG i(vdd) FROM=0 TO={POWER_WINDOW_NS}n\nquit\n.endc\n.end\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {models / 'osdi' / 'psp103.osdi'}\n")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    charge = measured(result.stdout, "drawn") - measured(result.stdout, "held") * POWER_WINDOW_NS * 1e-9
+    return -VDD * charge * 1e12
+
+
+def test_input_power_agrees_with_single_edges(tmp_path):
+    cell = liberty_read.cell(liberty_read.read(LIBERTY), "NAND2_X1")
+    groups = [group for group in cell.find("pin", "A").find_all("internal_power")
+              if group.attributes.get("when") == "!B"]
+    assert len(groups) == 1
+    slews, _, rise = liberty_read.table(groups[0].find("rise_power"))
+    _, _, fall = liberty_read.table(groups[0].find("fall_power"))
+    rise, fall = rise[0][POWER_SLEW], fall[0][POWER_SLEW]
+    assert abs(rise - fall) > 2 * POWER_TOLERANCE * max(abs(rise), abs(fall))
+
+    assert own_energy(tmp_path, slews[POWER_SLEW], input_rising=True) == pytest.approx(rise, rel=POWER_TOLERANCE)
+    assert own_energy(tmp_path, slews[POWER_SLEW], input_rising=False) == pytest.approx(fall, rel=POWER_TOLERANCE)

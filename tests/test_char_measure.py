@@ -146,3 +146,47 @@ def test_integral_window(start, end, passes):
     else:
         with pytest.raises(measure.MeasureError):
             measure.integral(time, current, start, end)
+
+
+# STEADY OUTPUT
+def steady(output, rail, start=0.0, end=3 * NS):
+    return measure.steady(waves(output), "Y", rail, start, end, VDD)
+
+
+def pulse(rail, depth):
+    """A glitch away from the rail that peaks at 1.5 ns and is gone by 2 ns."""
+    away = np.interp(TIME, [1.0 * NS, 1.5 * NS, 2.0 * NS], [0.0, depth * VDD, 0.0])
+    return rail - away if rail else away
+
+
+@pytest.mark.parametrize("rail", [VDD, 0.0])
+@pytest.mark.parametrize("depth, passes", [(0.49, True), (0.51, False)])
+def test_steady_glitch_limit(rail, depth, passes):
+    if passes:
+        assert steady(pulse(rail, depth), rail) == pytest.approx(depth * VDD, rel=1e-9)
+    else:
+        with pytest.raises(measure.MeasureError, match="moves"):
+            steady(pulse(rail, depth), rail)
+
+
+@pytest.mark.parametrize("rail", [VDD, 0.0])
+@pytest.mark.parametrize("share, passes", [(0.009, True), (0.011, False)])
+def test_steady_settle_limit(rail, share, passes):
+    output = np.full(TIME.shape, rail - share * VDD if rail else share * VDD)
+    if passes:
+        steady(output, rail)
+    else:
+        with pytest.raises(measure.MeasureError, match="not within 1%"):
+            steady(output, rail)
+
+
+def test_steady_checks_the_other_rail():
+    with pytest.raises(measure.MeasureError, match="moves"):
+        steady(np.full(TIME.shape, VDD), 0.0)
+
+
+def test_steady_without_output_or_window():
+    with pytest.raises(measure.MeasureError, match="no vector v\\(Z\\)"):
+        measure.steady(waves(np.full(TIME.shape, VDD)), "Z", VDD, 0.0, 3 * NS, VDD)
+    with pytest.raises(measure.MeasureError, match="fewer than two points"):
+        steady(np.full(TIME.shape, VDD), VDD, 4 * NS, 5 * NS)

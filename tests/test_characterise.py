@@ -218,3 +218,109 @@ def test_real_inverter(tmp_path):
     assert match, result.stdout
     assert int(match.group(1)) == len(characterise.SLEWS) + 1
     assert float(match.group(2)) > 0
+
+
+# SIDE STATES
+def nand2(cells_dir=ROOT / "cells"):
+    return characterise.Cell("NAND2_X1", cells_dir, FAKE_EXTRACTED, SITE)
+
+
+def test_nand2_runs_every_side_state():
+    cell = nand2()
+    assert cell.arcs() == [("A", {"B": 0}, {}), ("A", {"B": 1}, {"Y": False}),
+                           ("B", {"A": 0}, {}), ("B", {"A": 1}, {"Y": False})]
+    assert cell.steady_levels("A", {"B": 0}, {}) == {"Y": 1}
+    assert cell.steady_levels("A", {"B": 1}, {"Y": False}) == {}
+
+
+def test_input_read_by_no_function():
+    with pytest.raises(characterise.CharError, match="input B switches no output in any state"):
+        nand2(CASES / "unread_input").arcs()
+
+
+# INPUT POWER IN STATES THAT SWITCH NO OUTPUT
+def own_entries(when, rise, fall, heavy=0):
+    """A full grid for one state, with the given rise and fall at load[heavy] and less at every other load."""
+    return [(when, i, j, {"rise": rise[i] - (j != heavy) * 0.01, "fall": fall[i] - (j != heavy) * 0.01})
+            for i in range(characterise.INDEX_SIZE) for j in range(characterise.INDEX_SIZE)]
+
+
+LOW = [0.1] * characterise.INDEX_SIZE
+HIGH = [0.2] * characterise.INDEX_SIZE
+CROSSED = [0.3, 0.1, 0.3, 0.1, 0.3, 0.1, 0.3]
+UNCROSSED = [0.1, 0.3, 0.1, 0.3, 0.1, 0.3, 0.1]
+
+
+@pytest.mark.parametrize("heavy", [0, characterise.INDEX_SIZE - 1])
+def test_input_power_takes_greatest_load(heavy):
+    rows = characterise.input_power(own_entries("!B", LOW, HIGH, heavy), "test")
+    assert rows == [{"when": "!B", "rise": LOW, "fall": HIGH}, {"when": "", "rise": LOW, "fall": HIGH}]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first_greater_fall", "second_greater_fall"])
+def test_input_power_takes_greatest_state(order):
+    states = [("!B&C", CROSSED, HIGH), ("B&!C", UNCROSSED, LOW)][::order]
+    entries = [entry for when, rise, fall in states for entry in own_entries(when, rise, fall)]
+    rows = characterise.input_power(entries, "test")
+    assert [row["when"] for row in rows] == [when for when, _, _ in states] + [""]
+    assert rows[-1]["rise"] == [0.3] * characterise.INDEX_SIZE
+    assert rows[-1]["fall"] == HIGH
+
+
+def test_input_power_of_no_state():
+    assert characterise.input_power([], "test") == []
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda entries: entries[:-1], r"when !B: no value at slew\[6\] load\[6\]"),
+    (lambda entries: entries + entries[:1], r"when !B: two values at slew\[0\] load\[0\]"),
+    (lambda entries: [("", *entry[1:]) for entry in entries], "no when"),
+], ids=["missing", "twice", "no_when"])
+def test_input_power_refused(edit, message):
+    with pytest.raises(characterise.CharError, match=message):
+        characterise.input_power(edit(own_entries("!B", LOW, HIGH)), "NAND2_X1 at tt, power of input A")
+
+
+# FAKE NAND2 RUNS
+# The fake holds Y at VDD while the side input is low, and then takes its OWN_CHARGE from VDD on each input edge
+FAKE_VDD = 1.2
+OWN_ENERGY = {"rise": -0.3e-15 * FAKE_VDD * 1e12, "fall": 0.5e-15 * FAKE_VDD * 1e12}   # pJ
+# The fake's current steps at the ramp's corners, which the trapezoidal integral spreads over a time step
+OWN_TOLERANCE = 0.05
+
+
+def test_fake_nand2(tmp_path, fake_kit):
+    result = run_fake(tmp_path, fake_kit, "", "--cells", "NAND2_X1")
+    assert result.returncode == 0, result.stderr
+    assert f"{1 + 2 * 2 * len(characterise.SLEWS)} ngspice runs" in result.stdout
+    cell = liberty_read.cell(liberty_read.read(tmp_path / "out" / "pixcount_tt.lib"), "NAND2_X1")
+
+    whens = [group.attributes["when"] for group in cell.find_all("leakage_power")]
+    assert whens == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+    timings = cell.find("pin", "Y").find_all("timing")
+    assert [(group.attributes["related_pin"], group.attributes["timing_sense"], "when" in group.attributes)
+            for group in timings] == [("A", "negative_unate", False), ("B", "negative_unate", False)]
+
+    for pin, side in (("A", "!B"), ("B", "!A")):
+        groups = cell.find("pin", pin).find_all("internal_power")
+        assert [group.attributes.get("when") for group in groups] == [side, None]
+        for group in groups:
+            assert "related_pin" not in group.attributes
+            for edge in ("rise", "fall"):
+                slews, loads, rows = liberty_read.table(group.find(f"{edge}_power"))
+                assert (slews, loads) == (list(characterise.SLEWS), [])
+                assert rows[0] == pytest.approx([OWN_ENERGY[edge]] * len(slews), rel=OWN_TOLERANCE)
+
+
+@pytest.mark.parametrize("fault, reason", [("glitch", "moves"), ("garbage", "not a number")])
+def test_fake_nand2_fault_in_quiet_state(tmp_path, fake_kit, fault, reason):
+    result = run_fake(tmp_path, fake_kit, fault, "--cells", "NAND2_X1")
+    assert_failed(result, tmp_path, "NAND2_X1 at tt, input A with !B", f"slew[{FAULT_ROW}]", f"load[{FAULT_LOAD}]",
+                  reason)
+
+
+def test_fake_inverter_has_no_input_power(tmp_path, fake_kit):
+    assert run_fake(tmp_path, fake_kit, "").returncode == 0
+    cell = liberty_read.cell(liberty_read.read(tmp_path / "out" / "pixcount_tt.lib"), "INV_X1")
+    assert cell.find("pin", "A").find_all("internal_power") == []

@@ -43,7 +43,7 @@ def test_a_bad_cell_writes_nothing(tmp_path):
     cell = tmp_path / "INV_X1"
     cell.mkdir()
     source = (ROOT / "cells" / "INV_X1" / "INV_X1.cdl").read_text()
-    (cell / "INV_X1.cdl").write_text(source.replace("w=1.06u", "w=1.07u"))
+    (cell / "INV_X1.cdl").write_text(source.replace("w=1.06u l=0.13u", "w=1.06u l=0.14u"))
     (cell / "INV_X1.cell.toml").write_text((ROOT / "cells" / "INV_X1" / "INV_X1.cell.toml").read_text())
     out = tmp_path / "out"
     result = run_pixgen(cell, out)

@@ -18,8 +18,6 @@ CdlLimits limits() {
     result.nmos_model = "sg13_lv_nmos";
     result.pmos_model = "sg13_lv_pmos";
     result.gate_length = 0.13;
-    result.nmos_finger_max = 0.72;
-    result.pmos_finger_max = 1.06;
     return result;
 }
 
@@ -234,7 +232,7 @@ TEST(Cdl, ReadsFile) {
 
 TEST(Cdl, ReadErrorNamesFile) {
     TempDir dir;
-    std::string path = dir.write("bad.cdl", cell(nmos("w=0.721u l=0.13u")));
+    std::string path = dir.write("bad.cdl", cell(nmos("w=0.72u l=0.14u")));
     try {
         pix::read_cdl(path, limits());
         ADD_FAILURE() << "no error";
@@ -407,31 +405,11 @@ TEST(Cdl, PininfoGarbled) {
     expect_error(cell("*.PININFO A:I\n*.PININFO A:I\n"), 3, "twice");
 }
 
-// FINGER AND GATE LENGTH LIMITS
-TEST(Cdl, NmosFingerLimit) {
-    EXPECT_NO_THROW(parse(cell(nmos("w=0.72u l=0.13u ng=1"))));
-    expect_error(cell(nmos("w=0.721u l=0.13u ng=1")), 2, "exceeds 0.72");
-    EXPECT_NO_THROW(parse(cell(nmos("w=1.44u l=0.13u ng=2"))));
-    expect_error(cell(nmos("w=1.45u l=0.13u ng=2")), 2, "exceeds 0.72");
-    expect_error(cell(nmos("w=1.06u l=0.13u")), 2, "exceeds 0.72");
-}
-
-TEST(Cdl, PmosFingerLimit) {
-    EXPECT_NO_THROW(parse(cell(pmos("w=1.06u l=0.13u ng=1"))));
-    expect_error(cell(pmos("w=1.061u l=0.13u ng=1")), 2, "exceeds 1.06");
-    EXPECT_NO_THROW(parse(cell(pmos("w=2.12u l=0.13u ng=2"))));
-    expect_error(cell(pmos("w=2.13u l=0.13u ng=2")), 2, "exceeds 1.06");
-}
-
-TEST(Cdl, FingerLimitEveryDevice) {
-    expect_error(cell(nmos("w=0.73u l=0.13u") + pmos("w=0.5u l=0.13u")), 2, "MN0");
-    expect_error(cell(pmos("w=0.5u l=0.13u") + nmos("w=0.73u l=0.13u")), 3, "MN0");
-    expect_error(cell(nmos("w=0.5u l=0.13u") + pmos("w=1.07u l=0.13u")), 3, "MP0");
-    expect_error(cell(pmos("w=1.07u l=0.13u") + nmos("w=0.5u l=0.13u")), 2, "MP0");
-}
-
-TEST(Cdl, FingerLimitHugeWidth) {
-    expect_error(cell(nmos("w=1e300 l=0.13u")), 2, "exceeds");
+// WIDE DEVICES AND GATE LENGTH
+// The placer folds a device wider than its row's finger limit, so the reader takes any width.
+TEST(Cdl, WideDevicesRead) {
+    EXPECT_DOUBLE_EQ(parse(cell(nmos("w=0.721u l=0.13u ng=1"))).devices[0].w, 0.721);
+    EXPECT_EQ(parse(cell(pmos("w=2.13u l=0.13u ng=2"))).devices[0].ng, 2);
 }
 
 TEST(Cdl, GateLength) {
@@ -469,12 +447,8 @@ TEST(Cdl, LimitsGarbled) {
     expect_error(text, 0, "gate length", bounds);
 
     bounds = limits();
-    bounds.nmos_finger_max = -0.72;
-    expect_error(text, 0, "finger widths", bounds);
-
-    bounds = limits();
-    bounds.pmos_finger_max = 0.0004;
-    expect_error(text, 0, "finger widths", bounds);
+    bounds.gate_length = 0.0004;
+    expect_error(text, 0, "gate length", bounds);
 }
 
 }  // namespace

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -20,7 +21,7 @@ const std::string root = PIX_SOURCE_DIR;
 Template tmpl() { return load_template(root + "/tech/template.toml"); }
 
 CdlLimits limits(const Template& t) {
-    return {t.nmos_model, t.pmos_model, to_um(t.gate_length), to_um(t.nmos_finger_max()), to_um(t.pmos_finger_max())};
+    return {t.nmos_model, t.pmos_model, to_um(t.gate_length)};
 }
 
 Subckt schematic(const Template& t, const std::string& cell) {
@@ -106,8 +107,9 @@ TEST(CellSource, RejectsUnknownKeysAndBadPins) {
                  std::runtime_error);
     EXPECT_THROW(load_cell_source(scratch_file("b.cell.toml", "[cell]\nname='X'\nkind='logic'\nsites=3\n[pins]\nA='in'\n")),
                  std::runtime_error);
-    EXPECT_THROW(load_cell_source(scratch_file("c.cell.toml", "[cell]\nname='X'\nkind='logic'\n[pins]\n")),
+    EXPECT_THROW(load_cell_source(scratch_file("c.cell.toml", "[cell]\nname='X'\nkind='tap'\n[pins]\n")),
                  std::runtime_error);
+    EXPECT_EQ(load_cell_source(scratch_file("c2.cell.toml", "[cell]\nname='X'\nkind='logic'\n[pins]\n")).sites, 0);
     EXPECT_THROW(load_cell_source(scratch_file("d.cell.toml", "[cell]\nname='X'\nkind='analog'\nsites=3\n[pins]\n")),
                  std::runtime_error);
     EXPECT_THROW(load_cell_source(root + "/cells/NO_SUCH/NO_SUCH.cell.toml"), std::runtime_error);
@@ -169,23 +171,8 @@ TEST(Layout, OneAccessPointIsTooFew) {
     }
 }
 
-TEST(Layout, PadFartherThanTheOffsetLimitFails) {
+TEST(Layout, SourceFaultsFail) {
     const Template t = tmpl();
-    CellSource src = source("INV_X1");
-    src.columns[0].pad_track = 0;  // 0.27 from the gate centre, against 0.215
-    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), src), LayoutError);
-}
-
-TEST(Layout, PlacementFaultsFail) {
-    const Template t = tmpl();
-    CellSource swapped = source("INV_X1");
-    std::swap(swapped.columns[0].nmos, swapped.columns[0].pmos);
-    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), swapped), LayoutError);
-
-    CellSource missing = source("INV_X1");
-    missing.columns[0].pmos = "MP9";
-    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), missing), LayoutError);
-
     CellSource narrow = source("INV_X1");
     narrow.sites = 2;
     EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), narrow), LayoutError);
@@ -193,6 +180,48 @@ TEST(Layout, PlacementFaultsFail) {
     CellSource unrouted = source("INV_X1");
     unrouted.bars.clear();
     EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), unrouted), LayoutError);
+
+    CellSource stranger = source("INV_X1");
+    stranger.bars[0].net = "Z";
+    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), stranger), LayoutError);
+}
+
+// NAND2_X1
+TEST(Layout, NandIsFourSitesWithTwoPointsOnEveryPin) {
+    const Template t = tmpl();
+    GenerationReport report;
+    const CellLayout cell = build_layout(t, schematic(t, "NAND2_X1"), source("NAND2_X1"), &report);
+    EXPECT_EQ(cell.width, 1920);
+    EXPECT_EQ(report.minimum_sites, 4);
+    EXPECT_EQ(report.sites, 4);
+    for (const Pin& p : cell.pins) {
+        if (p.use != "SIGNAL") continue;
+        EXPECT_GE(p.access.size(), 2u) << p.name;
+    }
+
+    // The series node is one uncontacted diffusion, so one Activ piece per finger and no break
+    int activ = 0;
+    for (const Shape& s : cell.shapes) activ += s.layer == "Activ";
+    EXPECT_EQ(activ, 4);
+}
+
+TEST(Layout, BarThatLandsNowhereNamesItsLine) {
+    const Template t = tmpl();
+    std::ifstream in(root + "/cells/NAND2_X1/NAND2_X1.cell.toml");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    const std::string from = "[[bar]]\nnet = \"Y\"\ntrack = 4\nfrom = 0\nto = 2";
+    const size_t at = text.find(from);
+    ASSERT_NE(at, std::string::npos);
+    text.replace(at, from.size(), "[[bar]]\nnet = \"Y\"\ntrack = 5\nfrom = 1\nto = 1");
+    const size_t line = std::count(text.begin(), text.begin() + static_cast<long>(at), '\n') + 1;
+    const std::string path = scratch_file("NAND2_X1.cell.toml", text);
+    try {
+        build_layout(t, schematic(t, "NAND2_X1"), load_cell_source(path));
+        FAIL() << "a bar off its net was accepted";
+    } catch (const LayoutError& error) {
+        const std::string expected = path + ":" + std::to_string(line) + ": bar of Y does not land on Y";
+        EXPECT_NE(std::string(error.what()).find(expected), std::string::npos) << error.what();
+    }
 }
 
 // TAP

@@ -1,0 +1,18 @@
+// Two-input NAND, Y = !(A & B).
+`timescale 1ns/1ps
+`celldefine
+module NAND2_X1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+
+  nand (Y, A, B);
+
+  // SPECIFY BLOCK
+  // Written by char/specify.py from the tt Liberty (cell_rise and cell_fall at slew index 2, load index 2).
+  specify
+    (A => Y) = (0.202, 0.252);
+    (B => Y) = (0.205, 0.251);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,342 @@
+#include "place.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <memory>
+
+#include <z3++.h>
+
+namespace pix {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& cell, const std::string& what) {
+    throw PlaceError(cell + ": " + what);
+}
+
+}  // namespace
+
+bool PlacementProblem::uncontacted(const std::string& net) const {
+    if (ports.count(net)) return false;
+    int terminals = 0;
+    for (const Finger& f : fingers) {
+        if (f.gate == net) return false;
+        terminals += (f.source == net) + (f.drain == net);
+    }
+    return terminals == 2;
+}
+
+Pitches pitches(const Template& t) {
+    const Rules& r = t.rules;
+    Pitches p;
+    p.edge = t.gate_length / 2 + r.cnt_f + r.cnt_a + r.cnt_c + t.edge_activ;
+    p.contacted = t.gate_length + 2 * r.cnt_f + r.cnt_a;
+    p.same_gate = t.gate_length + r.gat_b;
+    p.different_gate = t.pad + r.gat_b;
+    p.diffusion_break = t.gate_length + 2 * (r.cnt_f + r.cnt_a + r.cnt_c) + r.act_b;
+    p.pad_offset = t.pad_offset_max;
+    p.pad_to_line = t.pad / 2 + r.gat_b + t.gate_length / 2;
+    p.pad_to_pad = t.pad + r.gat_b;
+    p.pad_edge = t.pad / 2 + t.edge_gatpoly;
+    return p;
+}
+
+// FOLDING
+PlacementProblem build_problem(const Template& t, const Subckt& schematic) {
+    PlacementProblem problem;
+    problem.cell = schematic.name;
+    for (const PortInfo& port : schematic.ports) problem.ports.insert(port.name);
+    if (schematic.devices.empty()) fail(schematic.name, "the schematic holds no devices");
+
+    for (const Mosfet& m : schematic.devices) {
+        const Coord limit = m.is_pmos() ? t.pmos_finger_max() : t.nmos_finger_max();
+        const double total = m.w * 1000.0;
+        if (!(total > 0) || total > static_cast<double>(limit) * t.placer.max_fingers)
+            fail(schematic.name, m.name + " is wider than " + std::to_string(t.placer.max_fingers) +
+                                     " fingers of its row");
+        int count = m.ng;
+        while (total / count > static_cast<double>(limit) + 1e-6) ++count;
+        if (count > t.placer.max_fingers)
+            fail(schematic.name, m.name + " needs more than " + std::to_string(t.placer.max_fingers) + " fingers");
+        const double each = total / count;
+        const Coord width = std::llround(each);
+        if (std::fabs(each - width) > 1e-6 || width % t.grid != 0)
+            fail(schematic.name, m.name + " folds into " + std::to_string(count) +
+                                     " fingers off the manufacturing grid");
+        for (int k = 0; k < count; ++k)
+            problem.fingers.push_back({m.name, k, m.is_pmos(), m.gate, m.source, m.drain, width});
+    }
+    return problem;
+}
+
+// Z3 MODEL
+// Columns are numbered from the left and the used ones form a prefix. Positions are in nm.
+struct Placer::Model {
+    z3::context ctx;
+    std::vector<z3::expr> column, flip, gate_x, pad_x, used, gate_net;
+    z3::expr width;
+    z3::expr_vector rules;
+    int fingers = 0;
+
+    z3::expr value(Coord v) { return ctx.int_val(static_cast<int64_t>(v)); }
+
+    z3::expr apart(const z3::expr& a, const z3::expr& b, Coord least) {
+        return a - b >= value(least) || b - a >= value(least);
+    }
+
+    Model(const Template& t, const PlacementProblem& problem) : width(ctx.int_const("width")), rules(ctx) {
+        const Pitches p = pitches(t);
+        const std::vector<Finger>& list = problem.fingers;
+        fingers = static_cast<int>(list.size());
+        const int columns = fingers;
+
+        std::map<std::string, int> net_id;
+        auto id = [&](const std::string& net) {
+            return net_id.emplace(net, static_cast<int>(net_id.size())).first->second;
+        };
+        for (int f = 0; f < fingers; ++f) {
+            column.push_back(ctx.int_const(("column_" + std::to_string(f)).c_str()));
+            flip.push_back(ctx.bool_const(("flip_" + std::to_string(f)).c_str()));
+        }
+        for (int c = 0; c < columns; ++c) {
+            gate_x.push_back(ctx.int_const(("gate_x_" + std::to_string(c)).c_str()));
+            pad_x.push_back(ctx.int_const(("pad_x_" + std::to_string(c)).c_str()));
+            used.push_back(ctx.bool_const(("used_" + std::to_string(c)).c_str()));
+            gate_net.push_back(ctx.int_const(("gate_net_" + std::to_string(c)).c_str()));
+        }
+
+        // COLUMNS
+        for (int f = 0; f < fingers; ++f) rules.push_back(column[f] >= 0 && column[f] < columns);
+        for (int c = 0; c < columns; ++c) {
+            z3::expr_vector holders(ctx);
+            for (int f = 0; f < fingers; ++f) {
+                holders.push_back(column[f] == c);
+                rules.push_back(z3::implies(column[f] == c, gate_net[c] == id(list[f].gate)));
+            }
+            rules.push_back(used[c] == z3::mk_or(holders));
+            if (c + 1 < columns) rules.push_back(z3::implies(used[c + 1], used[c]));
+            rules.push_back(z3::implies(!used[c], gate_x[c] == 0 && pad_x[c] == 0));
+        }
+
+        // One finger of each row per column, and a shared poly only on one gate net
+        for (int f = 0; f < fingers; ++f)
+            for (int g = f + 1; g < fingers; ++g)
+                if (list[f].pmos == list[g].pmos || list[f].gate != list[g].gate)
+                    rules.push_back(column[f] != column[g]);
+
+        // EDGES AND ADJACENT COLUMNS
+        for (int c = 0; c < columns; ++c) {
+            rules.push_back(z3::implies(
+                used[c], gate_x[c] >= value(p.edge) && gate_x[c] <= width - value(p.edge) &&
+                             pad_x[c] >= value(p.pad_edge) && pad_x[c] <= width - value(p.pad_edge) &&
+                             pad_x[c] - gate_x[c] <= value(p.pad_offset) &&
+                             gate_x[c] - pad_x[c] <= value(p.pad_offset)));
+            if (c + 1 < columns)
+                rules.push_back(z3::implies(
+                    used[c + 1], gate_x[c + 1] - gate_x[c] >=
+                                     z3::ite(gate_net[c] == gate_net[c + 1], value(p.same_gate),
+                                             value(p.different_gate))));
+        }
+
+        // PADS
+        for (int c = 0; c < columns; ++c)
+            for (int d = 0; d < columns; ++d) {
+                if (c == d) continue;
+                rules.push_back(z3::implies(used[c] && used[d], apart(pad_x[c], gate_x[d], p.pad_to_line)));
+                if (c < d) rules.push_back(z3::implies(used[c] && used[d], apart(pad_x[c], pad_x[d], p.pad_to_pad)));
+            }
+
+        // ROW NEIGHBOURS
+        std::vector<z3::expr> x;
+        for (int f = 0; f < fingers; ++f) {
+            x.push_back(ctx.int_const(("finger_x_" + std::to_string(f)).c_str()));
+            for (int c = 0; c < columns; ++c) rules.push_back(z3::implies(column[f] == c, x[f] == gate_x[c]));
+        }
+        for (int f = 0; f < fingers; ++f) {
+            for (int g = 0; g < fingers; ++g) {
+                if (f == g || list[f].pmos != list[g].pmos) continue;
+                z3::expr_vector between(ctx);
+                for (int h = 0; h < fingers; ++h)
+                    if (h != f && h != g && list[h].pmos == list[f].pmos)
+                        between.push_back(column[f] < column[h] && column[h] < column[g]);
+                const z3::expr neighbours = column[f] < column[g] && !z3::mk_or(between);
+
+                // The facing terminals: the right one of f and the left one of g
+                const Finger& a = list[f];
+                const Finger& b = list[g];
+                const z3::expr right = z3::ite(flip[f], value(id(a.source)), value(id(a.drain)));
+                const z3::expr left = z3::ite(flip[g], value(id(b.drain)), value(id(b.source)));
+                auto need = [&](const std::string& net) {
+                    if (!problem.uncontacted(net)) return p.contacted;
+                    return a.gate == b.gate ? p.same_gate : p.different_gate;
+                };
+                const z3::expr share_need = z3::ite(flip[f], value(need(a.source)), value(need(a.drain)));
+                const z3::expr shared = column[g] == column[f] + 1 && right == left;
+                rules.push_back(z3::implies(neighbours && shared, x[g] - x[f] >= share_need));
+                rules.push_back(z3::implies(neighbours && !shared, x[g] - x[f] >= value(p.diffusion_break)));
+            }
+        }
+    }
+
+    void tune(z3::params& params, const Template& t) {
+        params.set("rlimit", static_cast<unsigned>(t.placer.rlimit));
+        params.set("random_seed", static_cast<unsigned>(t.placer.seed));
+    }
+
+    z3::solver checker(const Template& t) {
+        z3::solver solver(ctx);
+        z3::params params(ctx);
+        tune(params, t);
+        solver.set(params);
+        solver.add(rules);
+        return solver;
+    }
+
+    Placement read(const z3::model& m, int sites) {
+        Placement placement;
+        placement.sites = sites;
+        int count = 0;
+        for (int f = 0; f < fingers; ++f) {
+            placement.column.push_back(m.eval(column[f], true).get_numeral_int());
+            placement.flip.push_back(m.eval(flip[f], true).is_true());
+            count = std::max(count, placement.column.back() + 1);
+        }
+        for (int c = 0; c < count; ++c) {
+            placement.gate_x.push_back(m.eval(gate_x[c], true).get_numeral_int64());
+            placement.pad_x.push_back(m.eval(pad_x[c], true).get_numeral_int64());
+        }
+        return placement;
+    }
+
+    z3::expr same_choice(const Placement& placement) {
+        z3::expr_vector terms(ctx);
+        for (int f = 0; f < fingers; ++f) {
+            terms.push_back(column[f] == placement.column[f]);
+            terms.push_back(placement.flip[f] ? flip[f] : !flip[f]);
+        }
+        return z3::mk_and(terms);
+    }
+};
+
+Placer::Placer(const Template& tmpl, const PlacementProblem& problem) : tmpl_(tmpl), problem_(problem) {}
+
+Placer::~Placer() = default;
+
+namespace {
+
+long long rlimit_count(const z3::stats& stats) {
+    for (unsigned k = 0; k < stats.size(); ++k)
+        if (stats.key(k) == "rlimit count")
+            return stats.is_uint(k) ? static_cast<long long>(stats.uint_value(k))
+                                    : static_cast<long long>(stats.double_value(k));
+    return 0;
+}
+
+int sites_lower_bound(const Template& t, const PlacementProblem& problem) {
+    const Pitches p = pitches(t);
+    int nmos = 0, pmos = 0;
+    for (const Finger& f : problem.fingers) (f.pmos ? pmos : nmos) += 1;
+    const Coord least = 2 * p.edge + (std::max(nmos, pmos) - 1) * p.same_gate;
+    return static_cast<int>((least + t.site_width - 1) / t.site_width);
+}
+
+}  // namespace
+
+Solve Placer::minimum() {
+    Model model(tmpl_, problem_);
+    z3::solver solver = model.checker(tmpl_);
+
+    // The rlimit param bounds each check. Each width is refuted before the next one is tried, so the first
+    // that holds is the least.
+    const int widest = sites_lower_bound(tmpl_, problem_) +
+                       static_cast<int>((model.fingers * pitches(tmpl_).diffusion_break) / tmpl_.site_width) + 1;
+    Solve result;
+    for (int sites = sites_lower_bound(tmpl_, problem_); sites <= widest; ++sites) {
+        solver.push();
+        solver.add(model.width == model.value(sites * tmpl_.site_width));
+        const z3::check_result answer = solver.check();
+        result.rlimit = rlimit_count(solver.statistics());  // counted from the solver's start
+        solver.pop();
+        if (answer == z3::unknown)
+            fail(problem_.cell, "z3 gave no answer at " + std::to_string(sites) + " sites (" +
+                                    solver.reason_unknown() + ")");
+        if (answer == z3::sat) {
+            result.sites = sites;
+            rlimit_used_ += result.rlimit;
+            return result;
+        }
+    }
+    fail(problem_.cell, "no placement fits in " + std::to_string(widest) + " sites");
+}
+
+bool Placer::admits(const Placement& placement) {
+    Model model(tmpl_, problem_);
+    z3::solver solver = model.checker(tmpl_);
+    solver.add(model.width == model.value(placement.sites * tmpl_.site_width));
+    if (static_cast<int>(placement.column.size()) != model.fingers || placement.flip.size() != placement.column.size())
+        fail(problem_.cell, "a placement to test must give every finger a column and a flip");
+    solver.add(model.same_choice(placement));
+    for (int c = 0; c < placement.columns(); ++c) solver.add(model.gate_x[c] == model.value(placement.gate_x[c]));
+    const z3::check_result answer = solver.check();
+    rlimit_used_ += rlimit_count(solver.statistics());
+    if (answer == z3::unknown) fail(problem_.cell, "z3 gave no answer (" + solver.reason_unknown() + ")");
+    return answer == z3::sat;
+}
+
+std::vector<Placement> Placer::placements(int sites, const std::vector<PadWindow>& windows, int count) {
+    Model model(tmpl_, problem_);
+    z3::params params(model.ctx);
+    model.tune(params, tmpl_);
+    z3::expr_vector rules = model.rules;
+    rules.push_back(model.width == model.value(sites * tmpl_.site_width));
+
+    // PAD WINDOWS
+    std::map<std::string, std::vector<const PadWindow*>> by_net;
+    for (const PadWindow& w : windows) by_net[w.net].push_back(&w);
+    for (int c = 0; c < model.fingers; ++c) {
+        for (const auto& [net, list] : by_net) {
+            z3::expr_vector inside(model.ctx);
+            for (const PadWindow* w : list)
+                inside.push_back(model.pad_x[c] >= model.value(w->x0) && model.pad_x[c] <= model.value(w->x1));
+            z3::expr_vector gates(model.ctx);
+            for (int f = 0; f < model.fingers; ++f)
+                if (problem_.fingers[f].gate == net) gates.push_back(model.column[f] == c);
+            if (!gates.empty()) rules.push_back(z3::implies(z3::mk_or(gates), z3::mk_or(inside)));
+        }
+    }
+
+    // The solver picks columns and flips, and the optimiser then packs that choice to the left, so that
+    // equal choices give equal drawings.
+    z3::solver solver(model.ctx);
+    solver.set(params);
+    solver.add(rules);
+    z3::expr total = model.value(0);
+    for (int c = 0; c < model.fingers; ++c) total = total + model.gate_x[c] + model.pad_x[c];
+
+    std::vector<Placement> found;
+    while (static_cast<int>(found.size()) < count) {
+        const std::string which = "placement " + std::to_string(found.size() + 1) + " at " + std::to_string(sites) + " sites";
+        const z3::check_result answer = solver.check();
+        if (answer == z3::unknown) fail(problem_.cell, "z3 gave no answer for " + which + " (" + solver.reason_unknown() + ")");
+        if (answer == z3::unsat) break;
+        const Placement choice = model.read(solver.get_model(), sites);
+
+        z3::optimize optimize(model.ctx);
+        optimize.set(params);
+        optimize.add(rules);
+        optimize.add(model.same_choice(choice));
+        optimize.minimize(total);
+        const z3::check_result packed = optimize.check();
+        rlimit_used_ += rlimit_count(optimize.statistics());
+        if (packed != z3::sat)
+            fail(problem_.cell, "z3 could not pack " + which + " (" +
+                                    std::string(Z3_optimize_get_reason_unknown(model.ctx, optimize)) + ")");
+        found.push_back(model.read(optimize.get_model(), sites));
+        solver.add(!model.same_choice(choice));
+    }
+    rlimit_used_ += rlimit_count(solver.statistics());
+    return found;
+}
+
+}  // namespace pix

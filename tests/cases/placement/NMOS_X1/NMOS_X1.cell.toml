@@ -1,0 +1,8 @@
+[cell]
+name = "NMOS_X1"
+kind = "logic"
+
+[pins]
+A = "input"
+Y = "output"
+VSS = "ground"

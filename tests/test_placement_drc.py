@@ -1,0 +1,311 @@
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kitdrc import DrcError, call_runner, counts, deck_tables, split_by_band
+
+ROOT = Path(__file__).resolve().parent.parent
+PIXGEN = ROOT / "build" / "cmake" / "pixgen"
+TEMPLATE = ROOT / "tech" / "template.toml"
+CELL_GDS = ROOT / "build" / "gds"
+TAP_GDS = CELL_GDS / "TAP.gds"
+CELLS = {
+    "INV_X1": ROOT / "cells" / "INV_X1",
+    "NAND2_X1": ROOT / "cells" / "NAND2_X1",
+    "MUX2_X1": ROOT / "tests" / "cases" / "placement" / "MUX2_X1",
+}
+ROUTED = ("INV_X1", "NAND2_X1")                  # drawn by make cells, bars and pins included
+MOVED = "MUX2_X1_PAD"                             # MUX2_X1 with one pad a grid step inside Gat.b
+TOP = "PLACEMENT_STUDY"
+ROW_GAP = 30000                                   # nm between rows, past the 20 um of LU.a and LU.b
+DRC_PARTS = 3                                     # klayout processes of the runner call
+
+# LAYERS
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+BOUNDARY = (189, 4)
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def template():
+    data = tomllib.loads(TEMPLATE.read_text())
+    return {
+        "site": nm(data["site"]["width"]),
+        "height": nm(data["site"]["height"]),
+        "grid": nm(data["grid"]["manufacturing"]),
+        "gate": nm(data["devices"]["gate_length"]),
+        "row_y": nm(data["contact_row"]["y"]),
+        "pad": nm(data["contact_row"]["pad"]),
+        "gat_b": nm(data["rules"]["gat_b"]),
+        "tap": nm(data["site"]["width"]) * data["tap"]["sites"],
+    }
+
+
+TEMPLATE_VALUES = template()
+
+
+def require(path, target):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, run make {target} first")
+    return path
+
+
+def run_pixgen(cell, *options):
+    require(PIXGEN, "pixgen")
+    return subprocess.run([str(PIXGEN), "--template", str(TEMPLATE), "--cell", str(CELLS[cell]), *options],
+                          capture_output=True, text=True)
+
+
+# PIXGEN RUNS
+MINIMUM_LINE = re.compile(r"(\S+): minimum ([1-9]\d*) sites, z3 rlimit \d+, \d+(?:\.\d+)? s")
+
+
+@pytest.fixture(scope="module")
+def minimum_sites():
+    sites = {}
+    for cell in CELLS:
+        result = run_pixgen(cell, "--minimum")
+        if result.returncode != 0:
+            pytest.fail(f"pixgen --minimum on {cell} exited with {result.returncode}: {result.stderr.strip()}")
+        match = MINIMUM_LINE.fullmatch(result.stdout.strip())
+        if not match or match[1] != cell:
+            pytest.fail(f"pixgen --minimum on {cell} printed '{result.stdout.strip()}'")
+        sites[cell] = int(match[2])
+    return sites
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """{cell: (GDS path, None) or (None, pixgen message)} of every placement drawn at its z3 width.
+
+    INV_X1 and NAND2_X1 are the cells themselves, which pixgen draws at the least width with their fixed
+    routing. MUX2_X1 has no routing yet, so only its placement is drawn."""
+    folder = tmp_path_factory.mktemp("placements")
+    placements = {}
+    for cell in CELLS:
+        if cell in ROUTED:
+            gds = CELL_GDS / f"{cell}.gds"
+            placements[cell] = (gds, None) if gds.is_file() else (None, f"{gds} is missing, run make cells first")
+            continue
+        gds = folder / f"{cell}.gds"
+        result = run_pixgen(cell, "--placement-only", "--gds", str(gds))
+        if result.returncode != 0 or not gds.is_file():
+            placements[cell] = (None, f"pixgen --placement-only on {cell} exited with {result.returncode}: "
+                                      f"{result.stderr.strip()}")
+        else:
+            placements[cell] = (gds, None)
+    return placements
+
+
+def placement_gds(drawn, cell):
+    gds, error = drawn[cell]
+    if error:
+        pytest.fail(error)
+    return gds
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drawn_width_is_the_minimum(drawn, minimum_sites, cell):
+    layout = db.Layout()
+    layout.read(str(placement_gds(drawn, cell)))
+    top = layout.cell(cell)
+    assert top is not None and [other.name for other in layout.top_cells()] == [cell]
+    boundary = top.bbox_per_layer(layout.layer(*BOUNDARY))
+    width = minimum_sites[cell] * TEMPLATE_VALUES["site"]
+    assert (boundary.left, boundary.bottom, boundary.right, boundary.top) == (0, 0, width, TEMPLATE_VALUES["height"])
+
+
+# MOVED PAD
+def boxes(cell, layer):
+    found = []
+    for shape in cell.each_shape(layer):
+        if not shape.is_box():
+            raise DrcError(f"{cell.name} has a shape on layer {shape.layer_info} that is not a box: {shape}")
+        found.append(shape.box)
+    return found
+
+
+def closest_pad(layout, cell):
+    """(pad, gate line, gap) in nm of the pad nearest to a gate line it does not touch."""
+    values = TEMPLATE_VALUES
+    poly = boxes(cell, layout.layer(*GATPOLY))
+    pads = [box for box in poly if box.width() == box.height() == values["pad"]
+            and box.center().y == values["row_y"]]
+    lines = [box for box in poly if box.width() == values["gate"] and box.height() > values["pad"]]
+    pairs = []
+    for pad in pads:
+        for line in lines:
+            if line.bottom >= pad.top or line.top <= pad.bottom:
+                continue
+            gap = max(line.left - pad.right, pad.left - line.right)
+            if gap > 0:
+                pairs.append((gap, pad.left, pad, line))
+    if not pairs:
+        raise DrcError(f"{cell.name} has no pad beside a gate line")
+    gap, _, pad, line = min(pairs, key=lambda pair: pair[:2])
+    return pad, line, gap
+
+
+def move_pad(layout, source):
+    """Copy of a placement with its closest pad, pad contact and Metal1 cover one grid step inside Gat.b."""
+    pad, line, gap = closest_pad(layout, source)
+    step = gap - (TEMPLATE_VALUES["gat_b"] - TEMPLATE_VALUES["grid"])
+    if step < TEMPLATE_VALUES["grid"]:
+        raise DrcError(f"{source.name} draws a pad {gap} nm from a gate line, already within Gat.b")
+    shift = db.Trans(step if line.left > pad.right else -step, 0)
+
+    copy = layout.create_cell(MOVED)
+    copy.copy_shapes(source)
+    for layer in (GATPOLY, CONT, METAL1):
+        index = layout.layer(*layer)
+        for shape in list(copy.each_shape(index)):
+            if shape.bbox().inside(pad):
+                shape.transform(shift)
+    return copy, pad.transformed(shift), line
+
+
+# STUDY LAYOUT
+def load_cell(layout, path, name):
+    source = db.Layout()
+    source.read(str(path))
+    if source.cell(name) is None:
+        raise DrcError(f"{path} has no cell {name}")
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.cell(name))
+    return cell
+
+
+def build_study(placements):
+    """Stacked rows of TAP, placement, TAP, with the band in um of each row and the moved pad and its line."""
+    values = TEMPLATE_VALUES
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    tap = load_cell(layout, TAP_GDS, "TAP")
+    cells = {name: load_cell(layout, path, name) for name, path in placements.items()}
+    cells[MOVED], pad, line = move_pad(layout, cells["MUX2_X1"])
+
+    bands = {}
+    pitch = values["height"] + ROW_GAP
+    for row, (name, cell) in enumerate(cells.items()):
+        y = row * pitch
+        width = cell.bbox_per_layer(layout.layer(*BOUNDARY)).width()
+        for x, placed in ((0, tap), (values["tap"], cell), (values["tap"] + width, tap)):
+            top.insert(db.CellInstArray(placed.cell_index(), db.Trans(x, y)))
+        bands[name] = ((y - ROW_GAP / 2) / 1000, (y + pitch - ROW_GAP / 2) / 1000)
+    return layout, bands, (pad, line)
+
+
+# DRC RUN
+# Every rule the runner runs counts, and no rule is waived: the FEOL and BEOL tables, the extra rules
+# (sg13g2_maximal), forbidden layers, off-grid, angle and pin checks. --no_density leaves out the chip fill
+# rules (AFil.g, GFil.g, Mn.j), which give one marker over the whole layout that belongs to no cell. Flat
+# mode, because TAP sits in every row and a deep marker in TAP would belong to no single row.
+RUNNER_OPTIONS = ["--no_density", "--run_mode=flat"]
+REQUIRED_RULES = ("Act.b", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.d", "NW.b", "pSD.c",
+                  "LU.a", "M1.b", "M1.d", "V1.a")
+
+
+def run_drc(gds, run_dir):
+    parts = [*deck_tables("feol"), *deck_tables("beol"), *deck_tables("forbidden"), *deck_tables("geometry"),
+             *deck_tables("pin"), "sg13g2_maximal"]
+    return call_runner(gds, TOP, run_dir, RUNNER_OPTIONS, DRC_PARTS, parts, REQUIRED_RULES)
+
+
+@pytest.fixture(scope="module")
+def study(drawn, tmp_path_factory):
+    placements = {cell: placement_gds(drawn, cell) for cell in CELLS}
+    require(TAP_GDS, "cells")
+    base = tmp_path_factory.mktemp("placement_drc")
+    try:
+        layout, bands, moved = build_study(placements)
+        gds = base / f"{TOP}.gds"
+        layout.write(str(gds))
+        by_row = split_by_band(run_drc(gds, base / "drc"), bands)
+    except DrcError as error:
+        pytest.fail(str(error))
+    return by_row, bands, moved
+
+
+def local(box, bands, row):
+    x0 = TEMPLATE_VALUES["tap"] / 1000
+    y0 = bands[row][0] + ROW_GAP / 2000
+    return tuple(round(value, 3) for value in (box[0] - x0, box[1] - x0, box[2] - y0, box[3] - y0))
+
+
+def describe(found, bands, row):
+    return "; ".join(f"{rule} at {', '.join(str(local(box, bands, row)) for box in places)} um"
+                     for rule, places in sorted(found.items()) if places)
+
+
+# DRC RESULTS
+# A listed miss: without routing, each gate contact of the MUX2_X1 placement has only a small Metal1 cover
+# (0.16 x 0.26 um) below M1.d, and the pads leave no room to grow it. The router will join the covers to
+# their nets.
+MUX2_MISS = pytest.mark.xfail(strict=True, reason="listed miss: M1.d on the gate-contact covers of the "
+                                                   "unrouted MUX2_X1 placement")
+
+
+@pytest.mark.parametrize("cell", [*ROUTED, pytest.param("MUX2_X1", marks=MUX2_MISS)])
+def test_placement_is_clean(study, cell):
+    by_row, bands, _ = study
+    found = by_row[cell]
+    assert counts(found) == {}, f"{cell} in cell coordinates (x0, x1, y0, y1): {describe(found, bands, cell)}"
+
+
+def test_pad_one_step_inside_gat_b_fails(study):
+    by_row, bands, (pad, line) = study
+    drawn = counts(by_row["MUX2_X1"])
+    moved = counts(by_row[MOVED])
+    assert "Gat.b" not in drawn
+    assert moved.pop("Gat.b", 0) > 0 and moved == drawn, describe(by_row[MOVED], bands, MOVED)
+
+    left, right = (line.right, pad.left) if line.right <= pad.left else (pad.right, line.left)
+    reach = TEMPLATE_VALUES["gat_b"]
+    assert right - left == reach - TEMPLATE_VALUES["grid"]
+    for box in by_row[MOVED]["Gat.b"]:
+        x0, x1, y0, y1 = (nm(value) for value in local(box, bands, MOVED))
+        assert left <= x0 and x1 <= right, local(box, bands, MOVED)
+        assert pad.bottom - reach <= y0 < pad.top and pad.bottom < y1 <= pad.top + reach, local(box, bands, MOVED)
+
+
+# RUNNER FAILURES
+SILENT_RUNNER = """
+import pathlib, sys
+options = dict(argument[2:].split("=", 1) for argument in sys.argv[1:] if "=" in argument)
+run_dir, top = pathlib.Path(options["run_dir"]), options["topcell"]
+for part in ("gatpoly", "metal1", "forbidden", "offgrid", "pin", "sg13g2_maximal"):
+    (run_dir / f"{top}_{top}_{part}.log").write_text("KLayout DRC run completed in 0.1 seconds\\n")
+(run_dir / "drc_run_0.log").write_text("done\\n")
+"""
+
+
+def fake_kit(folder, runner):
+    drc = folder / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+    for group, deck in (("feol", "5_8_gatpoly"), ("beol", "5_16_metal1"), ("forbidden", "3_2_forbidden"),
+                        ("geometry", "3_1_offgrid"), ("pin", "7_4_pin")):
+        (drc / "rule_decks" / group).mkdir(parents=True)
+        (drc / "rule_decks" / group / f"{deck}.drc").write_text("")
+    (drc / "run_drc.py").write_text(runner)
+    return folder
+
+
+def test_missing_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk", SILENT_RUNNER)))
+    with pytest.raises(DrcError, match="no DRC report"):
+        run_drc(tmp_path / f"{TOP}.gds", tmp_path / "drc")
+
+
+def test_missing_part_fails(tmp_path, monkeypatch):
+    runner = SILENT_RUNNER.replace('"pin", ', "")
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk", runner)))
+    with pytest.raises(DrcError, match="no log of DRC part pin"):
+        run_drc(tmp_path / f"{TOP}.gds", tmp_path / "drc")

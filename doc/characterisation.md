@@ -28,21 +28,40 @@ Each ngspice run covers one row of the grid for one input and one state of the o
 - The output must end its window within 1% of the swing from its rail, or the run fails.
 - The time step is limited to a tenth of the shorter of the ramp and an estimated output transition, with gear integration and reltol 1e-4.
 - Where several states of the other inputs sensitise an arc, every table entry takes the slowest state, so a delay holds for any state.
+- An input is also run in every state of the other inputs in which it switches no output (A of NAND2_X1 with B low). In such a run every output must stay less than half the swing from the rail that the function gives, and end its window within 1% of it.
+- An input that switches no output in any state is refused, because the function never reads it.
 
 Runs are spread over a pool of workers, each in its own folder under build/char with one ngspice thread. A failed or garbled run, a threshold that is never crossed, an output that does not settle or a missing netlist stops the characterisation with an error naming the cell, the corner and the grid point, and no Liberty is written.
+
+At each corner there is one leakage run per cell, 7 rows for INV_X1 and 28 for NAND2_X1, whose two inputs are each run with the other input high and low. `char/characterise.py --cells INV_X1 NAND2_X1 TAP --corners tt ss --out build/lib --jobs 4` printed `76 ngspice runs, 1.00 s per run, 21.4 s on 4 workers`.
 
 ## Power and capacitance
 
 - The internal energy of an edge is the energy drawn from the supplies over its window, less the leakage power at the end of the window times its length. A rising output also has the energy of its load (C x VDD^2) taken off. A fall can therefore read slightly negative at the fastest input slews, because a fast input edge couples charge back into VDD through the PMOS gate.
-- Input capacitance is the charge that the input source delivers over an edge window, divided by VDD. Each window starts and ends in a steady state, so this is the charge over the swing and does not depend on the load or slew. The Liberty gives the mean over the grid and the extremes as ranges.
-- Leakage is taken from a DC operating point for every input state. It is the power of all sources, the inputs included, so gate leakage counts. The cell's figure is the mean of its states.
+- Input capacitance is the charge that the input source delivers over an edge window, divided by VDD. Each window starts and ends in a steady state, so this is the charge over the swing and does not depend on the load or slew. It does depend on the state of the other inputs, so the Liberty gives the mean over every run of the pin, in every state, and the extremes as ranges. A of NAND2_X1 at tt takes 1.9 fF with B low and 3.2 fF with B high, where the Miller charge of Y comes in.
+- Leakage is taken from a DC operating point for every input state. It is the power of all sources, the inputs included, so gate leakage counts. The cell's figure is the mean of its states, and every state has its own leakage_power group with its when (!A&!B and so on), as in the kit.
+
+## Power of an input that switches no output
+
+The edges of a run in which the output stays put still draw energy from VDD, and we give it on the input pin in the form that the kit uses for sg13g2_nand2b_1.
+
+- Each such state gets an internal_power group on the input pin with its when (!B for A of NAND2_X1), holding rise_power and fall_power over the input slew only (template passive_power_7). Rise and fall are the edges of the input.
+- The energy is that of the supplies over the edge window less leakage, as for an arc. Each entry is the greatest over the seven loads of its run. The load itself does not enter, but it sets the length of the window (see below).
+- A last group with no when takes the greatest of the states at each slew. NAND2_X1 has one such state per input, so the two groups are equal.
+
+The kit's sg13g2_nand2_1 leaves these groups out. We keep them, because the single edges are not small. In lib/pixcount_tt.lib, A with B low has a rise of -1.74 fJ and a fall of 2.23 fJ at slew 0.174 ns, although the two together come to only 0.49 fJ. The rise is negative because the rising gate of MP0 pushes charge into VDD, and the fall draws it back.
+
+Each transient starts from its DC operating point, so a rise of A with B low also charges n1 through MN0 from its level with both inputs low. That charging ends in weak inversion and still draws current many ns later, so the rise depends on the window length. The leakage power taken off is read at the end of the window and still holds some of this current, so the short windows of light loads read the rise more negative, and the greatest over the loads is that of the longest window (13 ns at slew 0.174 ns). The cross-check below, over a fixed 3 ns with the true leakage taken off, agrees with it within 1%.
 
 ## Cross-checks
 
-tests/test_char_crosscheck.py compares INV_X1 at tt with a second simulation, written apart from the characteriser.
+tests/test_char_crosscheck.py compares INV_X1 and NAND2_X1 at tt with second simulations, written apart from the characteriser.
 
-- Delay: single edges from a DC start, timed by ngspice's own `.meas`, at the grid point where rise and fall differ most. Both must agree with the Liberty within 2%, and the test first requires the two edges to differ by more than twice that, so swapped edges cannot pass.
-- Input capacitance: the small-signal capacitance at 121 points of a DC sweep of the input, integrated over the sweep and divided by VDD. It must agree with the Liberty within 3%.
+- Delay of INV_X1: single edges from a DC start, timed by ngspice's own `.meas`, at the grid point where rise and fall differ most. Both must agree with the Liberty within 2%, and the test first requires the two edges to differ by more than twice that, so swapped edges cannot pass.
+- Input capacitance of INV_X1: the small-signal capacitance at 121 points of a DC sweep of the input, integrated over the sweep and divided by VDD. It must agree with the Liberty within 3%.
+- Input power of NAND2_X1: one edge of A with B low, from a DC start, with the supply current integrated by `.meas` over 3 ns and the leakage of the final state, from its own operating point, taken off. At slew 0.174 ns, own_energy in the test gives -1.752 fJ for the rise and 2.226 fJ for the fall, against -1.737 fJ and 2.228 fJ in the Liberty, and both must agree within 3%. The two edges have opposite signs, so swapped edges cannot pass.
+
+signoff also simulates this power again, but only as the sum of a rise and a fall. In `signoff run signoff/pixcount.toml --only liberty,logic,arcs -v`, B of NAND2_X1 at tt sums to 0.053 fJ in the Liberty and 0.011 fJ in signoff's run, and the item still passes, so signoff allows an absolute slack on sums this small. The check above is what holds the single edges.
 
 ## Verilog
 
@@ -52,9 +71,13 @@ char/specify.py writes the specify block of each logic cell from the tt Liberty.
 
 TAP has no logic, so signoff runs the stated bench benches/tap_supply.sp instead. It prints the magnitude of the supply current of TAP between its rails as idd_pa, which the specification holds to at most 10 pA. The extracted TAP holds only wiring capacitance, because the extraction does not give the NWell to substrate junction a device. The bench therefore reads 0 pA at both corners, and the junction leakage of the well is not simulated.
 
-## INV_X1 beside sg13g2_inv_1
+## Beside the kit
 
-These figures come from `char/compare_kit.py --cell INV_X1 --kit-cell sg13g2_inv_1 --output Y --input A` on the Liberty files committed with this note, written by `make views` on 2026-12-20, against the kit's sg13g2_stdcell_typ_1p20V_25C and sg13g2_stdcell_slow_1p08V_125C. Delays and slews are at slew 0.174 ns and load 0.039 pF.
+The figures below come from char/compare_kit.py on the Liberty files committed with this note, which are copies of those written by the characterise command above, against the kit's sg13g2_stdcell_typ_1p20V_25C and sg13g2_stdcell_slow_1p08V_125C. Delays and slews are at slew 0.174 ns and load 0.039 pF.
+
+### INV_X1 beside sg13g2_inv_1
+
+From `char/compare_kit.py --cell INV_X1 --kit-cell sg13g2_inv_1 --output Y --input A`.
 
 | figure | tt INV_X1 | tt sg13g2_inv_1 | ss INV_X1 | ss sg13g2_inv_1 |
 |---|---|---|---|---|
@@ -62,8 +85,29 @@ These figures come from `char/compare_kit.py --cell INV_X1 --kit-cell sg13g2_inv
 | fall delay (ps) | 175.1 | 196.2 | 241.5 | 268.3 |
 | rise slew (ps) | 175.3 | 182.7 | 266.8 | 261.7 |
 | fall slew (ps) | 130.1 | 149.7 | 207.7 | 218.0 |
-| input capacitance (fF) | 2.963 | 2.867 | 2.850 | 2.703 |
+| input capacitance (fF) | 2.962 | 2.867 | 2.848 | 2.703 |
 | leakage, mean of states (pW) | 55.53 | 63.00 | 288.5 | 306.5 |
 | area (um2) | 4.234 | 5.443 | 4.234 | 5.443 |
+
+### NAND2_X1 beside sg13g2_nand2_1
+
+From `char/compare_kit.py --cell NAND2_X1 --kit-cell sg13g2_nand2_1 --output Y --input A`, and the same with `--input B`. Both cells have one unconditional arc per input, so each delay is that of the one state that sensitises it (the other input high).
+
+| figure | tt NAND2_X1 | tt sg13g2_nand2_1 | ss NAND2_X1 | ss sg13g2_nand2_1 |
+|---|---|---|---|---|
+| A to Y rise delay (ps) | 202.0 | 213.4 | 277.8 | 289.2 |
+| A to Y fall delay (ps) | 251.9 | 270.2 | 374.8 | 389.2 |
+| A to Y rise slew (ps) | 178.8 | 184.4 | 273.0 | 264.6 |
+| A to Y fall slew (ps) | 233.8 | 239.6 | 386.4 | 375.3 |
+| B to Y rise delay (ps) | 204.9 | 217.5 | 282.0 | 294.8 |
+| B to Y fall delay (ps) | 251.5 | 264.0 | 379.9 | 390.4 |
+| B to Y rise slew (ps) | 181.9 | 187.8 | 277.9 | 269.9 |
+| B to Y fall slew (ps) | 233.9 | 234.1 | 386.4 | 373.3 |
+| A capacitance (fF) | 2.589 | 2.886 | 2.504 | 2.722 |
+| B capacitance (fF) | 2.626 | 2.978 | 2.518 | 2.787 |
+| leakage, mean of states (pW) | 70.43 | 81.25 | 296.5 | 316.2 |
+| area (um2) | 5.645 | 7.258 | 5.645 | 7.258 |
+
+NAND2_X1 has 0.72 um series NMOS and 1.06 um PMOS, against 0.74 um and 1.12 um in sg13g2_nand2_1.
 
 Note that the kit's tables were made with its own extraction and characterisation, which we have not repeated, so the ratios compare two flows as well as two layouts.

@@ -1,0 +1,152 @@
+# Placement model
+
+The placer puts every transistor finger of a cell into one of two rows (PMOS over NMOS) and chooses
+the column order, the pairing of NMOS and PMOS fingers into columns, the flip of every finger and the
+position of every gate pad. It minimises the cell width in sites. pixgen solves the model with z3, and
+pixenum enumerates it with its own code, so the two must read this note the same way. Every length
+below comes from tech/template.toml. All positions are in nm and lie on the 5 nm manufacturing grid.
+
+## Fingers
+
+A device whose width exceeds its row's finger limit (0.72 for NMOS, 1.06 for PMOS) is folded. Its
+finger count is the least n, not below the schematic's ng, for which w/n is within the limit. Every
+finger is w/n wide, and a finger width off the manufacturing grid is an error that names the device.
+A finger has a gate net and two diffusion terminals. Unflipped, the source is on the left and the drain
+on the right. Flipped, the two swap.
+
+## Columns
+
+The fingers sit in an ordered list of columns. Each column holds one NMOS finger, one PMOS finger or
+both, and both only when their gate nets are equal, because they share one vertical poly line. Column
+k has its gate centre at X(k) and its poly pad centre at P(k), both on the contact row.
+
+Two fingers are neighbours when they are in the same row and no finger of that row lies in a column
+between them. Neighbours in adjacent columns share one diffusion when the terminals that face each
+other are the same net. All other neighbours are separated by a diffusion break. A shared diffusion is
+left without a contact when its net is not a port, drives no gate and has exactly these two terminals
+in the whole cell (the series node of NAND2_X1). Every other diffusion is contacted, row ends included.
+
+## Pitch rules
+
+| between | least X(right) - X(left) | value |
+|---|---|---|
+| any two adjacent columns, gate nets equal | gate length + Gat.b | 310 |
+| any two adjacent columns, gate nets differ | pad + Gat.b | 480 |
+| neighbours sharing a contacted diffusion | gate length + 2 Cnt.f + Cnt.a | 510 |
+| neighbours sharing an uncontacted diffusion, gate nets equal | gate length + Gat.b | 310 |
+| neighbours sharing an uncontacted diffusion, gate nets differ | pad + Gat.b | 480 |
+| neighbours across a diffusion break | gate length + 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b | 1020 |
+
+A break between neighbours that are not in adjacent columns spans the columns between them, which hold
+fingers of the other row only.
+
+## Gate pads
+
+Every column has one pad, 0.30 square, centred on the contact row. For every column k and every other
+column j:
+
+- |P(k) - X(k)| <= pad_offset_max (215);
+- |P(k) - X(j)| >= pad/2 + Gat.b + gate length/2 (395), because every poly line crosses the contact row;
+- |P(k) - P(j)| >= pad + Gat.b (480).
+
+The middle pad of three gates keeps 395 from both outer gate lines, so any three neighbouring columns
+need 790 across the two gaps. This binds where the pitch rules sum to less: three gates of one net in
+series sum to 620 by pitch, and two of one net beside a third of another net sum to exactly 790.
+
+## Width
+
+Every column that holds a finger keeps X >= gate length/2 + Cnt.f + Cnt.a + Cnt.c + the Activ edge
+clearance (510) from the left edge, and the same from the right edge W. Every pad keeps
+P >= pad/2 + the GatPoly edge clearance (240), and the same from W. The width is W = sites x 480, and
+the model minimises the sites.
+
+## Fixed routing
+
+Until the router is built, a cell source may hold fixed Metal1 bars and risers. For such a cell pixgen
+adds one constraint to the model when it draws: the pad contact of a gate whose net has bars on the
+contact row lies inside one of them with the Metal1 end cap (M1.c1) on both sides. The minimum width is
+always reported for the model without this constraint, and the drawn width beside it.
+
+## Agreement
+
+pixenum (src/pixenum.cpp) enumerates the same model with its own folding, width and pad code and shares
+only the readers with pixgen. It tries every pairing and every column order, and for each order finds
+the best flips exactly by dynamic programming, keeping every state that no other state beats in the
+last gate, pad and row positions. A prefix is dropped only when a proven lower bound of its width is
+past the best width found. `make agreement` runs `pixgen --minimum` and pixenum on INV_X1, NAND2_X1 and
+MUX2_X1 and fails unless they give the same sites.
+
+| cell | sites | z3 rlimit | z3 time | pixenum least width | orders visited | pixenum time |
+|---|---|---|---|---|---|---|
+| INV_X1 | 3 | 1,690 | 0.02 s | 1020 nm | 3 | below 0.01 s |
+| NAND2_X1 | 4 | 30,858 | 0.06 s | 1530 nm | 2 | below 0.01 s |
+| MUX2_X1 | 9 | 50,618,379 | 12.5 s | 4080 nm | 239 | 0.07 s |
+
+The figures come from `make agreement` on 8 cores. z3's time on MUX2_X1 is almost all the proof that
+8 sites cannot hold it.
+
+## Drawing
+
+pixgen first proves the least width with a plain z3 solver: every narrower width is refuted before the
+first one that holds is accepted. An unknown answer or an exhausted rlimit count is an error that names
+the cell, and nothing is written. It then asks z3 for the placements of that width, with the pad windows
+of the fixed routing added. Each answer differs from the earlier ones in a column or a flip, and each is
+packed to the left by z3's optimiser before it is drawn, so that equal choices give equal drawings. Every
+placement is drawn with the cell source's bars and risers, and one is passed over when:
+
+- a bar or riser touches no Metal1 or gate contact of its own net (the error gives the cell source's line);
+- Metal1 of two nets comes closer than M1.b, or a net's Metal1 falls into more than one piece;
+- a gate contact has no Metal1 over it with its end cap, or a signal pin has fewer than two access points.
+
+The kept placement has the most access points on its worst pin, then in total. When none of up to
+`placer.candidates` placements fits, the next width is tried, up to `placer.extra_sites` past the least.
+The width in sites that a cell source gives is then required, so INV_X1 must come out in 3 sites and
+NAND2_X1 in 4.
+
+A few drawing details matter for DRC.
+
+- A shared contacted diffusion has its contact centred between the two gates. A wider finger beside a
+  narrower one stops Gat.d short of the narrower finger's gate line, because that line runs past the
+  narrower Activ, and only the common band reaches the contact.
+- An NMOS and a PMOS contact of one net at the same x share one strap through the contact row.
+  Otherwise a strap ends M1.b short of a Via1 landing on the contact row.
+- A VDD or VSS strap stops short of a bar of another net that crosses it on the way to its rail, so the
+  fixed routing can pass under the supply contacts (the Y bar of NAND2_X1 on track 4).
+- A strap that a bar of its own net ends on takes in the bar's full height, to avoid a neck below M1.a.
+- A riser ends at the edge of a bar of its own net on that track, and elsewhere carries the Via1 end cap.
+
+## Study
+
+The study checks that the least-width placement of each agreement cell can be drawn. INV_X1 and
+NAND2_X1 are taken as `make cells` draws them (build/gds), because pixgen draws these cells at their
+least width with their fixed routing. MUX2_X1 (tests/cases/placement/MUX2_X1) has no routing yet, so
+pixgen draws its placement alone with `--placement-only`: diffusion, gate poly and pads, contacts,
+pSD and NWell, and Metal1 only as the straps over diffusion contacts and small covers over gate
+contacts. Each cell is placed between two TAP cells in its own row, the rows are stacked 30 um apart
+and the kit's run_drc.py runs once over the stack in flat mode. Every marker goes back to its row by its
+y position, and a marker that lies in no single row fails the study.
+
+- Every rule the runner runs counts and none is waived: the FEOL and BEOL tables, the extra rules of
+  sg13g2_maximal, forbidden layers, off-grid, angle and pin checks. Only `--no_density` is given,
+  because the density rules judge a whole chip's fill and give one marker over the whole layout.
+- The runner must leave a finished log of every part and a report that names the rules we rely on
+  (Gat.b, Gat.d, Cnt.a, LU.a, M1.b, M1.d and others). A missing log or report fails the study.
+- The drawn width must equal `pixgen --minimum` sites times 0.48 um.
+
+A negative case proves that the study can fail. On a copy of the drawn MUX2_X1, the pad nearest to
+another column's gate line is moved with its contact and Metal1 cover until it sits one grid step
+(5 nm) inside Gat.b. The copy must show Gat.b between that pad and that line, and no other rule that
+the drawn MUX2_X1 does not already show.
+
+| cell | sites | markers |
+|---|---|---|
+| INV_X1 | 3 | none |
+| NAND2_X1 | 4 | none |
+| MUX2_X1 | 9 | M1.d on the six gate-contact covers that stand alone (0.16 x 0.26 um) |
+
+The figures come from `$PYTHON_EXE -m pytest -q -rx --runxfail tests/test_placement_drc.py`. The
+MUX2_X1 case is a listed miss (a strict xfail): without routing, a gate contact's Metal1 can only be a
+small cover, because the pads leave no room to grow it along the contact row and the straps leave none
+across it. Every front-end rule passes on it, and an earlier run of the study found Gat.d on fingers of
+unequal width, which the drawing rule above fixed. The MUX2_X1 case will pass once the router joins the
+covers to their nets.
