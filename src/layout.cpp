@@ -202,8 +202,8 @@ struct Builder {
         std::set<std::string> nets;
         for (const Finger& f : problem.fingers)
             for (const std::string& net : {f.gate, f.source, f.drain}) nets.insert(net);
-        for (const std::string& net : {power, ground})
-            if (!nets.count(net)) nets.insert(net);
+        nets.insert(power);
+        nets.insert(ground);
         if (routed) fixed_routing(nets);
 
         // ROWS
