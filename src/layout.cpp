@@ -44,6 +44,20 @@ std::vector<std::pair<Coord, Coord>> contact_stack(Coord lo, Coord hi, const Rul
     return spans;
 }
 
+// Metal1 around a Via1: half its width across the wire, and its reach past the cut along the wire
+Coord via_side(const Template& t) { return t.rules.v1_a / 2 + t.rules.v1_c; }
+Coord via_end(const Template& t) { return t.rules.v1_a / 2 + t.rules.v1_c1; }
+
+Rect bar_box(const Template& t, const Bar& bar) {
+    const Coord y = t.metal1_tracks.at(bar.track - 1);
+    return {t.metal2_track(bar.from) - via_end(t), y - via_side(t), t.metal2_track(bar.to) + via_end(t), y + via_side(t)};
+}
+
+// Left edge of the contact centred between two gates that share a contacted diffusion
+Coord shared_contact_x0(const Template& t, Coord left_gate, Coord right_gate) {
+    return floor_to((left_gate + right_gate) / 2 - t.rules.cnt_a / 2, t.grid);
+}
+
 struct Builder {
     const Template& t;
     const Subckt& sch;
@@ -150,16 +164,10 @@ struct Builder {
     std::vector<std::string> fixed_net;
     std::vector<std::string> fixed_where;
 
-    Rect bar_box(const Bar& bar) const {
-        const Coord landing = t.rules.v1_a / 2 + t.rules.v1_c, end = t.rules.v1_a / 2 + t.rules.v1_c1;
-        const Coord y = t.metal1_tracks.at(bar.track - 1);
-        return {t.metal2_track(bar.from) - end, y - landing, t.metal2_track(bar.to) + end, y + landing};
-    }
-
     // A riser end that meets a bar of its own net stops at the bar's edge, so that it does not poke out
     // towards a neighbouring track.
     Rect riser_box(const Riser& riser) const {
-        const Coord landing = t.rules.v1_a / 2 + t.rules.v1_c, end = t.rules.v1_a / 2 + t.rules.v1_c1;
+        const Coord landing = via_side(t), end = via_end(t);
         const Coord x = t.metal2_track(riser.track);
         auto reach = [&](int track) {
             for (const Bar& bar : src.bars)
@@ -186,7 +194,7 @@ struct Builder {
         };
         for (const Bar& bar : src.bars) {
             const bool inside = bar.track >= 1 && bar.track <= tracks && bar.from >= 0;
-            place("bar", bar.net, bar.line, inside ? bar_box(bar) : Rect{}, inside);
+            place("bar", bar.net, bar.line, inside ? bar_box(t, bar) : Rect{}, inside);
         }
         for (const Riser& riser : src.risers) {
             const bool inside = riser.track >= 0 && riser.from >= 1 && riser.to <= tracks;
@@ -251,7 +259,7 @@ struct Builder {
                         if (problem.uncontacted(left)) {
                             x_left = px + gl / 2;
                         } else {
-                            const Coord x0 = floor_to((px + x) / 2 - r.cnt_a / 2, t.grid);
+                            const Coord x0 = shared_contact_x0(t, px, x);
                             x_left = x0 - r.cnt_c;
                             const auto [p0, p1] = band(p);
                             contacts.push_back({pmos, left, x0, std::max(y0, p0), std::min(y1, p1)});
@@ -276,7 +284,7 @@ struct Builder {
                     if (shared_right) {
                         const Coord nx = placement.gate_x[placement.column[next]];
                         x_right = problem.uncontacted(right) ? nx - gl / 2
-                                                             : floor_to((x + nx) / 2 - r.cnt_a / 2, t.grid) + r.cnt_a + r.cnt_c;
+                                                             : shared_contact_x0(t, x, nx) + r.cnt_a + r.cnt_c;
                         narrower(n, nx, x_right, full_right, false);
                     }
                 }
@@ -319,7 +327,7 @@ struct Builder {
 
         // DIFFUSION CONTACTS AND STRAPS
         const Coord rail_top = t.rail_width / 2;
-        const Coord landing = r.v1_a / 2 + r.v1_c;
+        const Coord landing = via_side(t);
         const Coord row_low = t.contact_row_y - landing - r.m1_b;
         const Coord row_high = t.contact_row_y + landing + r.m1_b;
         std::vector<bool> done(contacts.size());
@@ -445,7 +453,7 @@ struct Builder {
     // A signal strap takes in the Via1 landing of the nearest Metal2 track, where that track runs over it
     void widen(Rect& box, const std::string& net) const {
         if (net == power || net == ground) return;
-        const Coord landing = t.rules.v1_a / 2 + t.rules.v1_c;
+        const Coord landing = via_side(t);
         const Coord centre = (box.x0 + box.x1) / 2;
         const Coord index = (centre - t.metal2_offset + t.metal2_pitch / 2) / t.metal2_pitch;
         const Coord track = t.metal2_track(static_cast<int>(index));
@@ -492,14 +500,13 @@ Builder start(const Template& tmpl, const Subckt& schematic, const CellSource& s
 // Pad windows from the bars on the contact row, with the Metal1 end cap of the gate contact inside
 std::vector<PadWindow> pad_windows(const Template& tmpl, const CellSource& source) {
     std::vector<PadWindow> windows;
-    const Coord landing = tmpl.rules.v1_a / 2 + tmpl.rules.v1_c, end = tmpl.rules.v1_a / 2 + tmpl.rules.v1_c1;
     const Coord reach = tmpl.rules.cnt_a / 2 + tmpl.rules.m1_c1;
     for (const Bar& bar : source.bars) {
         if (bar.track < 1 || bar.track > static_cast<int>(tmpl.metal1_tracks.size())) continue;
-        const Coord y = tmpl.metal1_tracks[bar.track - 1];
-        if (y - landing > tmpl.contact_row_y - tmpl.rules.cnt_a / 2 || y + landing < tmpl.contact_row_y + tmpl.rules.cnt_a / 2)
+        const Rect box = bar_box(tmpl, bar);
+        if (box.y0 > tmpl.contact_row_y - tmpl.rules.cnt_a / 2 || box.y1 < tmpl.contact_row_y + tmpl.rules.cnt_a / 2)
             continue;
-        windows.push_back({bar.net, tmpl.metal2_track(bar.from) - end + reach, tmpl.metal2_track(bar.to) + end - reach});
+        windows.push_back({bar.net, box.x0 + reach, box.x1 - reach});
     }
     return windows;
 }
