@@ -52,7 +52,7 @@ tech:
 # CHECKS
 check:
 	@$(TIMED) "C++ build and unit tests" $(MAKE) --no-print-directory unit
-	@$(TIMED) "pixenum and z3 agreement" $(MAKE) --no-print-directory agreement
+	@$(TIMED) "z3, CP-SAT and pixenum agreement" $(MAKE) --no-print-directory agreement
 	@$(TIMED) "generation of $(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
 	@$(TIMED) "extraction and characterisation" $(MAKE) --no-print-directory verilog
 	@$(TIMED) "pytest" $(MAKE) --no-print-directory pytest

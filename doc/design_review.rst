@@ -29,13 +29,13 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - The width model charged 0.31 um between uncontacted gates, but every gate carries a 0.30 um pad on the single contact row, so two different gates need 0.48 um. The solvers and the enumerator shared the rule and would agree on a width that cannot be drawn (EBUFN_X2, MUX2_X1).
      - high
      - Every width function places each gate pad, and 0.31 um holds only between two gates of one net. The minimum placements of INV_X1, NAND2_X1 and MUX2_X1 are drawn at the model's width and must pass the kit's DRC.
-     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width (clean) and on the placement of MUX2_X1 at its least width, which breaks only M1.d on six gate-contact covers that no routing joins yet.
+     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width (clean) and on the placement of MUX2_X1 at its least width, which breaks only M1.d on five gate-contact covers that no routing joins yet, because the router does not route MUX2_X1 yet.
      - cells closed, MUX2_X1 open
    * - DR4
      - Enumerating every order and flip of MUX2_X1 is about 3.7e12 placements, 10 hours on one core, and it runs again in the copy for the solver fault.
      - high
      - pixenum enumerates every column order, finds the flips of each order exactly by dynamic programming over neighbouring flip states, and drops an order whose prefix is already too wide.
-     - ``make agreement`` in CI runs pixenum and z3 on INV_X1, NAND2_X1 and MUX2_X1 and prints their times. pixenum visits 239 orders of MUX2_X1 in 0.07 s, and z3 agrees at 9 sites (doc/placement.md, section Agreement).
+     - ``make agreement`` in CI runs pixenum, z3 and CP-SAT on INV_X1, NAND2_X1 and MUX2_X1 and prints their times. pixenum visits 239 orders of MUX2_X1 in 0.07 s, and z3 and CP-SAT (OPTIMAL) agree at 9 sites (doc/placement.md, section Agreement).
      - closed
    * - DR5
      - On two cores, characterisation alone (about 3,400 runs at 1.1 s) takes 32 minutes and CI about 70 minutes, against the 60-minute limit.
@@ -53,7 +53,7 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - A Via1 landing on Metal1 track 1 reaches down to y = 0.315 um and a 0.29 um rail up to 0.145 um, a gap of 0.17 um against M1.b 0.18. Track 6 is the same, and a third of the access points were illegal.
      - medium
      - Rails are 0.26 um wide, which leaves 0.185 um, and a Via1 on track 1 or 6 keeps its Metal1 end caps along x.
-     - The access study in tests/test_access_drc.py lands a Via1 on pin Y of INV_X1 at tracks 1 and 6 with its end caps along x, and the kit's DRC finds it clean. With the end caps along y it flags M1.b at 0.145 um. The routed block's DRC is not built.
+     - The access study in tests/test_access_drc.py lands a Via1 on pin Y of INV_X1 at tracks 1 and 6 with its end caps along x, and the kit's DRC finds it clean. With the end caps along y it flags M1.b at 0.145 um. The cell router draws every Via1 it places, on tracks 1 and 6 too, with its Metal1 end caps along x, and the unit case Route.NetAcrossAMetal1WallTakesMetal2 in src/tests/test_route.cpp requires that landing on both tracks, 0.185 um from the rails. INV_X1 and NAND2_X1 as routed use no Via1. The routed block's DRC is not built.
      - cells closed, block open
    * - DR8
      - pSD ended 0.07 um past a cell side and PMOS Activ may sit 0.105 um inside it, which gives 0.175 um against pSD.c 0.18 beside TAP, where no neighbouring pSD helps.

@@ -1,27 +1,35 @@
 #!/usr/bin/env python3
 import argparse
+import functools
 import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "tech" / "template.toml"
+CPSAT = ROOT / "solver" / "cpsat_place.py"
 CELLS = [ROOT / "cells" / "INV_X1", ROOT / "cells" / "NAND2_X1", ROOT / "tests" / "cases" / "placement" / "MUX2_X1"]
+SOLVERS = ("z3", "CP-SAT", "pixenum")
 
 # RESULT LINES
 SECONDS = r"(?P<seconds>\d+(?:\.\d+)?) s"
 RESULT_LINES = {
-    "pixgen": re.compile(r"(?P<name>\S+): minimum (?P<sites>[1-9]\d*) sites, z3 rlimit (?P<rlimit>\d+), " + SECONDS),
+    "z3": re.compile(r"(?P<name>\S+): minimum (?P<sites>[1-9]\d*) sites, z3 rlimit (?P<rlimit>\d+), " + SECONDS),
+    "CP-SAT": re.compile(r"(?P<name>\S+): minimum (?P<sites>[1-9]\d*) sites \((?P<nm>\d+) nm\), "
+                         r"CP-SAT (?P<status>[A-Z_]+), deterministic time (?P<dtime>\d+(?:\.\d+)?), " + SECONDS),
     "pixenum": re.compile(r"(?P<name>\S+): minimum (?P<sites>[1-9]\d*) sites \((?P<nm>\d+) nm\), "
                           r"(?P<orders>\d+) orders visited, " + SECONDS),
 }
-OPTIONS = {"pixgen": ["--minimum"], "pixenum": []}
+CPSAT_STOP = re.compile(r"CP-SAT (?P<status>[A-Z_]+) at deterministic time (?P<dtime>\d+(?:\.\d+)?)")
 
 
 class AgreementError(Exception):
-    pass
+    def __init__(self, message, found=None):
+        super().__init__(message)
+        self.found = found  # what a failed run still told, for the table
 
 
 def last_line(text):
@@ -29,50 +37,100 @@ def last_line(text):
     return lines[-1] if lines else "no message"
 
 
-def run(program, build, template, cell):
-    path = build / program
+def executable(path, label, cell):
     if not path.is_file() or not os.access(path, os.X_OK):
-        raise AgreementError(f"{cell.name}: {program} is missing at {path}")
+        raise AgreementError(f"{cell.name}: {label} is missing at {path}")
 
-    # No timeout, because pixgen is bounded by the z3 rlimit and pixenum by its finite enumeration.
-    command = [str(path), "--template", str(template), "--cell", str(cell), *OPTIONS[program]]
+
+def call(command, label, cell):
+    # No timeout, because pixgen is bounded by the z3 rlimit, CP-SAT by its deterministic time and pixenum
+    # by its finite enumeration.
     try:
-        result = subprocess.run(command, capture_output=True, text=True)
+        result = subprocess.run([str(part) for part in command], capture_output=True, text=True)
     except OSError as error:
-        raise AgreementError(f"{cell.name}: {program} cannot run: {error}") from error
+        raise AgreementError(f"{cell.name}: {label} cannot run: {error}") from error
     if result.returncode != 0:
-        raise AgreementError(f"{cell.name}: {program} exited with {result.returncode}: {last_line(result.stderr)}")
+        stop = CPSAT_STOP.search(result.stderr)
+        raise AgreementError(f"{cell.name}: {label} exited with {result.returncode}: {last_line(result.stderr)}",
+                             stop.groupdict() if stop else None)
+    return result.stdout
 
-    lines = [line.strip() for line in result.stdout.splitlines() if line.strip()]
+
+def result_line(solver, label, cell, stdout):
+    lines = [line.strip() for line in stdout.splitlines() if line.strip()]
     if not lines:
-        raise AgreementError(f"{cell.name}: {program} printed no result line")
+        raise AgreementError(f"{cell.name}: {label} printed no result line")
     if len(lines) > 1:
-        raise AgreementError(f"{cell.name}: {program} printed {len(lines)} lines, expected one result line")
-    match = RESULT_LINES[program].fullmatch(lines[0])
+        raise AgreementError(f"{cell.name}: {label} printed {len(lines)} lines, expected one result line")
+    match = RESULT_LINES[solver].fullmatch(lines[0])
     if not match:
-        raise AgreementError(f"{cell.name}: {program} printed a garbled result line '{lines[0]}'")
+        raise AgreementError(f"{cell.name}: {label} printed a garbled result line '{lines[0]}'")
     if match["name"] != cell.name:
-        raise AgreementError(f"{cell.name}: {program} reports cell {match['name']}")
+        raise AgreementError(f"{cell.name}: {label} reports cell {match['name']}")
     return match.groupdict()
 
 
-def verdict(name, z3_sites, enum_sites):
-    if z3_sites == enum_sites:
-        return f"{name}: agree at {z3_sites} sites"
-    side = "narrower" if z3_sites < enum_sites else "wider"
-    return f"{name}: z3 {side} than pixenum ({z3_sites} against {enum_sites} sites)"
+# SOLVERS
+def run_z3(build, template, cell, scratch):
+    pixgen = build / "pixgen"
+    executable(pixgen, "pixgen", cell)
+    stdout = call([pixgen, "--template", template, "--cell", cell, "--minimum"], "pixgen", cell)
+    return result_line("z3", "pixgen", cell, stdout)
+
+
+def run_cpsat(build, template, cell, scratch, solver=CPSAT):
+    pixgen = build / "pixgen"
+    executable(pixgen, "pixgen", cell)
+    problem = scratch / f"{cell.name}.json"
+    call([pixgen, "--template", template, "--cell", cell, "--dump-problem", problem], "pixgen --dump-problem", cell)
+    if not problem.is_file():
+        raise AgreementError(f"{cell.name}: pixgen --dump-problem wrote no problem file")
+
+    if not solver.is_file():
+        raise AgreementError(f"{cell.name}: {solver.name} is missing at {solver}")
+    stdout = call([sys.executable, solver, problem], solver.name, cell)
+    found = result_line("CP-SAT", solver.name, cell, stdout)
+    if found["status"] != "OPTIMAL":
+        raise AgreementError(f"{cell.name}: {solver.name} status {found['status']} is not OPTIMAL", found)
+    return found
+
+
+def run_pixenum(build, template, cell, scratch):
+    pixenum = build / "pixenum"
+    executable(pixenum, "pixenum", cell)
+    stdout = call([pixenum, "--template", template, "--cell", cell], "pixenum", cell)
+    return result_line("pixenum", "pixenum", cell, stdout)
+
+
+# VERDICT
+def verdict(name, sites):
+    values = list(sites.values())
+    if len(set(values)) == 1:
+        return f"{name}: agree at {values[0]} sites"
+    for odd, odd_sites in sites.items():
+        others = [solver for solver in sites if solver != odd]
+        if len({sites[solver] for solver in others}) == 1:
+            common = sites[others[0]]
+            side = "narrower" if odd_sites < common else "wider"
+            return f"{name}: {odd} {side} than {' and '.join(others)} ({odd_sites} against {common} sites)"
+    figures = ", ".join(f"{solver} {value}" for solver, value in sites.items())
+    return f"{name}: all three differ ({figures} sites)"
 
 
 # TABLE
-HEADER = ("cell", "z3 sites", "z3 rlimit", "z3 time", "pixenum sites", "pixenum nm", "orders visited", "pixenum time")
+HEADER = ("cell", "z3 sites", "z3 rlimit", "z3 time", "CP-SAT sites", "CP-SAT status", "deterministic time",
+          "CP-SAT time", "pixenum sites", "pixenum nm", "orders visited", "pixenum time")
 
 
-def row(name, z3, enum):
-    z3, enum = z3 or {}, enum or {}
-    z3_time = f"{z3['seconds']} s" if z3 else "-"
-    enum_time = f"{enum['seconds']} s" if enum else "-"
-    return (name, z3.get("sites", "-"), z3.get("rlimit", "-"), z3_time,
-            enum.get("sites", "-"), enum.get("nm", "-"), enum.get("orders", "-"), enum_time)
+def row(name, z3, cpsat, enum):
+    z3, cpsat, enum = z3 or {}, cpsat or {}, enum or {}
+
+    def seconds(found):
+        return f"{found['seconds']} s" if "seconds" in found else "-"
+
+    return (name, z3.get("sites", "-"), z3.get("rlimit", "-"), seconds(z3),
+            cpsat.get("sites", "-"), cpsat.get("status", "-"), cpsat.get("dtime", "-"), seconds(cpsat),
+            enum.get("sites", "-"), enum.get("nm", "-"), enum.get("orders", "-"), seconds(enum))
 
 
 def print_table(rows):
@@ -83,28 +141,36 @@ def print_table(rows):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Compare the least cell width of pixgen (z3) and pixenum.")
+    parser = argparse.ArgumentParser(description="Compare the least cell width of z3 (pixgen), CP-SAT and pixenum.")
     parser.add_argument("--build", type=Path, required=True, help="folder holding pixgen and pixenum")
     parser.add_argument("--template", type=Path, default=TEMPLATE)
+    parser.add_argument("--cpsat", type=Path, default=CPSAT, help="CP-SAT solver script")
     parser.add_argument("cells", nargs="*", type=Path, metavar="CELLDIR")
     arguments = parser.parse_args()
     cells = arguments.cells or CELLS
+    solvers = {
+        "z3": run_z3,
+        "CP-SAT": functools.partial(run_cpsat, solver=arguments.cpsat.resolve()),
+        "pixenum": run_pixenum,
+    }
 
     rows, verdicts, errors = [], [], []
     disagree = False
-    for cell in cells:
-        cell = cell.resolve()
-        found = {}
-        for program in ("pixgen", "pixenum"):
-            try:
-                found[program] = run(program, arguments.build, arguments.template, cell)
-            except AgreementError as error:
-                errors.append(str(error))
-        rows.append(row(cell.name, found.get("pixgen"), found.get("pixenum")))
-        if len(found) == 2:
-            z3_sites, enum_sites = int(found["pixgen"]["sites"]), int(found["pixenum"]["sites"])
-            verdicts.append(verdict(cell.name, z3_sites, enum_sites))
-            disagree |= z3_sites != enum_sites
+    with tempfile.TemporaryDirectory(prefix="agreement-") as scratch:
+        for cell in cells:
+            cell = cell.resolve()
+            found, shown = {}, {}
+            for solver, run in solvers.items():
+                try:
+                    found[solver] = shown[solver] = run(arguments.build, arguments.template, cell, Path(scratch))
+                except AgreementError as error:
+                    errors.append(str(error))
+                    shown[solver] = error.found
+            rows.append(row(cell.name, shown.get("z3"), shown.get("CP-SAT"), shown.get("pixenum")))
+            if len(found) == len(solvers):
+                sites = {solver: int(found[solver]["sites"]) for solver in SOLVERS}
+                verdicts.append(verdict(cell.name, sites))
+                disagree |= len(set(sites.values())) > 1
 
     print_table(rows)
     print()

@@ -52,7 +52,7 @@ CellSource load_cell_source(const std::string& path) {
         fail(path, std::string(error.description()));
     }
     const toml::table& top = root;
-    only_keys(top, {"cell", "pins", "function", "bar", "riser"}, path, "");
+    only_keys(top, {"cell", "pins", "function"}, path, "");
 
     CellSource cell;
     cell.path = path;
@@ -92,35 +92,6 @@ CellSource load_cell_source(const std::string& path) {
         fail(path, "function must be a table");
     }
 
-    // FIXED ROUTING
-    auto segments = [&](const char* key, auto add) {
-        const toml::node* node = top.get(key);
-        if (!node) return;
-        const toml::array* entries = node->as_array();
-        if (!entries) fail(path, std::string(key) + " must be an array of tables");
-        for (size_t i = 0; i < entries->size(); ++i) {
-            const toml::table* entry = (*entries)[i].as_table();
-            const std::string where = std::string(key) + "[" + std::to_string(i) + "]";
-            if (!entry) fail(path, where + " is not a table");
-            only_keys(*entry, {"net", "track", "from", "to"}, path, where + ".");
-            const toml::node_view<const toml::node> b{*entry};
-            const std::string net = text(b["net"], path, where + ".net");
-            const int track = integer(b["track"], path, where + ".track");
-            const int from = integer(b["from"], path, where + ".from");
-            const int to = integer(b["to"], path, where + ".to");
-            if (to < from) fail(path, where + " runs backwards");
-            add(net, track, from, to, static_cast<int>(entry->source().begin.line));
-        }
-    };
-    segments("bar", [&](const std::string& net, int track, int from, int to, int line) {
-        cell.bars.push_back({net, track, from, to, line});
-    });
-    segments("riser", [&](const std::string& net, int track, int from, int to, int line) {
-        cell.risers.push_back({net, track, from, to, line});
-    });
-
-    if (cell.kind == "tap" && (!cell.bars.empty() || !cell.risers.empty()))
-        fail(path, "a tap cell holds no bars or risers");
     return cell;
 }
 

@@ -9,6 +9,7 @@
 #include <set>
 
 #include "access.hpp"
+#include "route.hpp"
 
 namespace pix {
 
@@ -44,14 +45,8 @@ std::vector<std::pair<Coord, Coord>> contact_stack(Coord lo, Coord hi, const Rul
     return spans;
 }
 
-// Metal1 around a Via1: half its width across the wire, and its reach past the cut along the wire
+// Metal1 half width of a Via1 landing, across the wire
 Coord via_side(const Template& t) { return t.rules.v1_a / 2 + t.rules.v1_c; }
-Coord via_end(const Template& t) { return t.rules.v1_a / 2 + t.rules.v1_c1; }
-
-Rect bar_box(const Template& t, const Bar& bar) {
-    const Coord y = t.metal1_tracks.at(bar.track - 1);
-    return {t.metal2_track(bar.from) - via_end(t), y - via_side(t), t.metal2_track(bar.to) + via_end(t), y + via_side(t)};
-}
 
 // Left edge of the contact centred between two gates that share a contacted diffusion
 Coord shared_contact_x0(const Template& t, Coord left_gate, Coord right_gate) {
@@ -64,6 +59,8 @@ struct Builder {
     const CellSource& src;
     CellLayout cell;
     std::string power, ground;
+    int metal2_shapes = 0;  // drawn by the router
+    long long wiring = 0;   // area the router drew on Metal1 and Metal2, nm2
 
     Builder(const Template& tmpl, const Subckt& schematic, const CellSource& source)
         : t(tmpl), sch(schematic), src(source) {}
@@ -160,59 +157,12 @@ struct Builder {
     }
 
     std::vector<std::pair<Rect, std::string>> gate_contacts;
-    std::vector<Rect> fixed_metal;  // bars and risers, in source order
-    std::vector<std::string> fixed_net;
-    std::vector<std::string> fixed_where;
-
-    // A riser end that meets a bar of its own net stops at the bar's edge, so that it does not poke out
-    // towards a neighbouring track.
-    Rect riser_box(const Riser& riser) const {
-        const Coord landing = via_side(t), end = via_end(t);
-        const Coord x = t.metal2_track(riser.track);
-        auto reach = [&](int track) {
-            for (const Bar& bar : src.bars)
-                if (bar.net == riser.net && bar.track == track && bar.from <= riser.track && bar.to >= riser.track)
-                    return landing;
-            return end;
-        };
-        return {x - landing, t.metal1_tracks.at(riser.from - 1) - reach(riser.from), x + landing,
-                t.metal1_tracks.at(riser.to - 1) + reach(riser.to)};
-    }
-
-    // Bars and risers of the cell source, refused where they leave the cell
-    void fixed_routing(const std::set<std::string>& nets) {
-        const int tracks = static_cast<int>(t.metal1_tracks.size());
-        auto place = [&](const std::string& kind, const std::string& net, int line, Rect box, bool inside) {
-            const std::string where = src.path + ":" + std::to_string(line) + ": " + kind + " of " + net;
-            if (!nets.count(net)) fail(src, where.substr(src.path.size() + 2) + " names no net of the schematic");
-            if (!inside || box.x0 < t.edge_metal1 || box.x1 > cell.width - t.edge_metal1)
-                throw Rejected(where + " leaves the cell");
-            fixed_metal.push_back(box);
-            fixed_net.push_back(net);
-            fixed_where.push_back(where);
-            add("Metal1", box, net);
-        };
-        for (const Bar& bar : src.bars) {
-            const bool inside = bar.track >= 1 && bar.track <= tracks && bar.from >= 0;
-            place("bar", bar.net, bar.line, inside ? bar_box(t, bar) : Rect{}, inside);
-        }
-        for (const Riser& riser : src.risers) {
-            const bool inside = riser.track >= 0 && riser.from >= 1 && riser.to <= tracks;
-            place("riser", riser.net, riser.line, inside ? riser_box(riser) : Rect{}, inside);
-        }
-    }
+    std::vector<Station> stations;  // contact columns and pads, where routing may land
 
     void logic(const PlacementProblem& problem, const Placement& placement, bool routed) {
         const Rules& r = t.rules;
         const Coord w = cell.width, h = cell.height, gl = t.gate_length;
         add("pSD", {-t.psd_overhang, t.well_split, w + t.psd_overhang, h + t.psd_overhang});
-
-        std::set<std::string> nets;
-        for (const Finger& f : problem.fingers)
-            for (const std::string& net : {f.gate, f.source, f.drain}) nets.insert(net);
-        nets.insert(power);
-        nets.insert(ground);
-        if (routed) fixed_routing(nets);
 
         // ROWS
         std::vector<ContactColumn> contacts;
@@ -243,7 +193,8 @@ struct Builder {
                     if (o0 <= y0 && y1 <= o1) return;
                     full = to_left ? std::max(edge, other_x + gl / 2 + r.gat_d) : std::min(edge, other_x - gl / 2 - r.gat_d);
                     const Coord c0 = std::max(y0, o0), c1 = std::min(y1, o1);
-                    add("Activ", to_left ? Rect{edge, c0, full, c1} : Rect{full, c0, edge, c1});
+                    const Rect common = to_left ? Rect{edge, c0, full, c1} : Rect{full, c0, edge, c1};
+                    if (!common.empty()) add("Activ", common);
                 };
 
                 // left side
@@ -348,31 +299,32 @@ struct Builder {
             if (!done[j]) strap(contacts[j], nullptr, rail_top, row_low, row_high);
 
         // GATE CONTACT METAL
+        // Routing lands on the track through the contact row, so a routed cell covers its gate contacts along
+        // x. Unrouted, they are covered along y, the narrower way.
         for (const auto& [contact, net] : gate_contacts) {
-            const std::vector<Rect> metal = metal1_of(net);
             const Rect along_x{contact.x0 - r.m1_c1, contact.y0, contact.x1 + r.m1_c1, contact.y1};
             const Rect along_y{contact.x0, contact.y0 - r.m1_c1, contact.x1, contact.y1 + r.m1_c1};
-            if (covered(along_x, metal) || covered(along_y, metal)) continue;
-            if (routed) throw Rejected("the gate contact of net " + net + " has no Metal1 over it");
-            add("Metal1", along_y, net);
+            add("Metal1", routed ? along_x : along_y, net);
+            stations.push_back({(contact.x0 + contact.x1) / 2, along_x.width() / 2});
         }
-        if (routed) judge_metal();
+        if (routed) wire();
     }
 
     // One strap over an NMOS contact column, joined through the contact row to a PMOS one of the same
-    // net at the same x, or over a PMOS column alone. A supply strap stops short of a foreign bar or riser
-    // it would cross on its way to the rail.
-    void strap(const ContactColumn& first, const ContactColumn* joined, Coord rail_top, Coord row_low, Coord row_high) {
+    // net at the same x, or over a PMOS column alone. A supply strap stops short of routed Metal1 of other
+    // nets on its way to the rail.
+    void strap(const ContactColumn& first, const ContactColumn* joined, Coord rail_top, Coord row_low, Coord row_high,
+               const std::vector<Shape>& routed = {}) {
         const Rules& r = t.rules;
         const Coord h = cell.height;
         const Coord x0 = first.x0, x1 = x0 + r.cnt_a;
+        const size_t start = cell.shapes.size();
         auto stack = [&](const ContactColumn& c, Coord lo, Coord hi) {
             const bool down = c.net == ground && !c.pmos, up = c.net == power && c.pmos;
-            for (size_t k = 0; k < fixed_metal.size() && (down || up); ++k) {
-                const Rect& o = fixed_metal[k];
-                if (fixed_net[k] == c.net || o.x0 >= x1 + r.m1_b || o.x1 <= x0 - r.m1_b) continue;
-                if (down && o.y0 < hi) hi = o.y0 - r.m1_b;
-                if (up && o.y1 > lo) lo = o.y1 + r.m1_b;
+            for (const Shape& o : routed) {
+                if (o.layer != "Metal1" || o.net == c.net || o.box.x0 >= x1 + r.m1_b || o.box.x1 <= x0 - r.m1_b) continue;
+                if (down && o.box.y0 < hi) hi = o.box.y0 - r.m1_b;
+                if (up && o.box.y1 > lo) lo = o.box.y1 + r.m1_b;
             }
             return contact_stack(std::max(c.band0 + r.cnt_c, lo + r.m1_c1), std::min(c.band1 - r.cnt_c, hi - r.m1_c1), r,
                                  t.grid);
@@ -398,56 +350,67 @@ struct Builder {
         if (first.net == ground) box.y0 = 0;
         if (first.net == power) box.y1 = h;
         widen(box, first.net);
-
-        // A bar of the same net that ends on the strap would leave a neck below M1.a, so the strap
-        // takes in the bar's full height.
-        for (size_t k = 0; k < fixed_metal.size(); ++k) {
-            const Rect& o = fixed_metal[k];
-            if (fixed_net[k] != first.net || o.x0 >= box.x1 || o.x1 <= box.x0) continue;
-            if (o.y1 >= box.y0 && o.y0 <= box.y1) {
-                box.y0 = std::min(box.y0, o.y0);
-                box.y1 = std::max(box.y1, o.y1);
-            }
-        }
         add("Metal1", box, first.net);
+        if (!routed.empty()) return;
+        stations.push_back({x0 + r.cnt_a / 2, r.cnt_a / 2});
+
+        // The contact nearest the rail is kept whatever the routing does
+        if (joined || (first.net != ground && first.net != power)) return;
+        const Coord reach = r.cnt_c + r.cnt_a + r.m1_c1;
+        const Rect core = first.pmos ? Rect{x0, first.band1 - reach, x1, h} : Rect{x0, 0, x1, first.band0 + reach};
+        supply_straps.push_back({first, start, cell.shapes.size(), core, box});
     }
 
-    // FIXED ROUTING CHECKS
-    // The fixed bars stand in for the router, so a placement they do not fit is passed over.
-    void judge_metal() {
-        const Rules& r = t.rules;
-        std::vector<const Shape*> metal;
-        for (const Shape& s : cell.shapes)
-            if (s.layer == "Metal1") metal.push_back(&s);
+    struct SupplyStrap {
+        ContactColumn column;
+        size_t begin, end;  // its contacts and Metal1 in cell.shapes
+        Rect core, full;
+    };
+    std::vector<SupplyStrap> supply_straps;
 
-        for (size_t i = 0; i < metal.size(); ++i)
-            for (size_t j = i + 1; j < metal.size(); ++j)
-                if (metal[i]->net != metal[j]->net && gap(metal[i]->box, metal[j]->box) < r.m1_b)
-                    throw Rejected("Metal1 of " + metal[i]->net + " and " + metal[j]->net + " closer than M1.b");
-
-        for (size_t k = 0; k < fixed_metal.size(); ++k) {
-            bool lands = false;
-            for (const Shape* s : metal)
-                if (s->net == fixed_net[k] && !(s->box == fixed_metal[k]) && gap(s->box, fixed_metal[k]) == 0) lands = true;
-            for (const auto& [contact, net] : gate_contacts)
-                if (net == fixed_net[k] && fixed_metal[k].overlaps(contact)) lands = true;
-            if (!lands) throw Rejected(fixed_where[k] + " does not land on " + fixed_net[k]);
+    void wire() {
+        RouteProblem job;
+        job.cell = cell.name;
+        job.width = cell.width;
+        std::set<size_t> straps;
+        for (const SupplyStrap& s : supply_straps) {
+            for (size_t i = s.begin; i < s.end; ++i) straps.insert(i);
+            job.fixed.push_back({"Metal1", s.core, s.column.net});
+            job.soft.push_back({"Metal1", s.full, s.column.net});
         }
+        for (size_t i = 0; i < cell.shapes.size(); ++i)
+            if (cell.shapes[i].layer == "Metal1" && !straps.count(i)) job.fixed.push_back(cell.shapes[i]);
+        job.stations = stations;
+        for (const Pin& pin : cell.pins)
+            if (pin.use == "SIGNAL") job.signals.push_back(pin.name);
+        job.supplies = {power, ground};
+        try {
+            const RouteResult result = route(t, job);
+            for (const Shape& shape : result.shapes) {
+                if (shape.layer == "Metal2") ++metal2_shapes;
+                if (shape.layer != "Via1") wiring += shape.box.width() * shape.box.height();
+            }
 
-        // Every net is one piece of Metal1
-        std::vector<size_t> parent(metal.size());
-        for (size_t i = 0; i < parent.size(); ++i) parent[i] = i;
-        auto root = [&](size_t i) {
-            while (parent[i] != i) i = parent[i] = parent[parent[i]];
-            return i;
-        };
-        for (size_t i = 0; i < metal.size(); ++i)
-            for (size_t j = i + 1; j < metal.size(); ++j)
-                if (metal[i]->net == metal[j]->net && gap(metal[i]->box, metal[j]->box) == 0) parent[root(i)] = root(j);
-        std::map<std::string, std::set<size_t>> pieces;
-        for (size_t i = 0; i < metal.size(); ++i) pieces[metal[i]->net].insert(root(i));
-        for (const auto& [net, roots] : pieces)
-            if (roots.size() > 1) throw Rejected("net " + net + " is in " + std::to_string(roots.size()) + " pieces");
+            // SUPPLY STRAPS CUT BACK
+            std::set<size_t> drop;
+            const Coord rail_top = t.rail_width / 2;
+            for (const SupplyStrap& s : supply_straps) {
+                bool crossed = false;
+                for (const Shape& o : result.shapes)
+                    if (o.layer == "Metal1" && o.net != s.column.net && gap(o.box, s.full) < t.rules.m1_b) crossed = true;
+                if (!crossed) continue;
+                for (size_t i = s.begin; i < s.end; ++i) drop.insert(i);
+                strap(s.column, nullptr, rail_top, 0, 0, result.shapes);
+            }
+            std::vector<Shape> kept;
+            for (size_t i = 0; i < cell.shapes.size(); ++i)
+                if (!drop.count(i)) kept.push_back(cell.shapes[i]);
+            cell.shapes = kept;
+            cell.shapes.insert(cell.shapes.end(), result.shapes.begin(), result.shapes.end());
+            check_spacing(t, cell.name, cell.shapes);
+        } catch (const RouteError& error) {
+            throw Rejected(error.what());
+        }
     }
 
     // A signal strap takes in the Via1 landing of the nearest Metal2 track, where that track runs over it
@@ -475,6 +438,9 @@ struct Builder {
             const std::vector<Rect> metal = metal1_of(pin.name);
             if (metal.empty()) throw Rejected("pin " + pin.name + " has no Metal1");
             for (const Rect& box : metal) add("Metal1.pin", box, pin.name);
+            for (size_t i = 0, n = cell.shapes.size(); i < n; ++i)
+                if (cell.shapes[i].layer == "Metal2" && cell.shapes[i].net == pin.name)
+                    add("Metal2.pin", cell.shapes[i].box, pin.name);
             pin.access = access_points(cell, t, pin.name);
             if (static_cast<int>(pin.access.size()) < t.min_access_points)
                 throw Rejected("pin " + pin.name + " has " + std::to_string(pin.access.size()) +
@@ -495,20 +461,6 @@ Builder start(const Template& tmpl, const Subckt& schematic, const CellSource& s
     b.ports();
     b.frame();
     return b;
-}
-
-// Pad windows from the bars on the contact row, with the Metal1 end cap of the gate contact inside
-std::vector<PadWindow> pad_windows(const Template& tmpl, const CellSource& source) {
-    std::vector<PadWindow> windows;
-    const Coord reach = tmpl.rules.cnt_a / 2 + tmpl.rules.m1_c1;
-    for (const Bar& bar : source.bars) {
-        if (bar.track < 1 || bar.track > static_cast<int>(tmpl.metal1_tracks.size())) continue;
-        const Rect box = bar_box(tmpl, bar);
-        if (box.y0 > tmpl.contact_row_y - tmpl.rules.cnt_a / 2 || box.y1 < tmpl.contact_row_y + tmpl.rules.cnt_a / 2)
-            continue;
-        windows.push_back({bar.net, box.x0 + reach, box.x1 - reach});
-    }
-    return windows;
 }
 
 PlacementProblem logic_problem(const Template& tmpl, const Subckt& schematic, const CellSource& source) {
@@ -542,51 +494,55 @@ CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const Cel
     GenerationReport& out = report ? *report : local;
     out.minimum_sites = placer.minimum().sites;
 
-    // DRAWN PLACEMENTS
-    const std::vector<PadWindow> windows = pad_windows(tmpl, source);
+    // ROUTED PLACEMENTS
     std::vector<std::string> reasons;
     for (int sites = out.minimum_sites; sites <= out.minimum_sites + tmpl.placer.extra_sites; ++sites) {
-        const std::vector<Placement> placements = placer.placements(sites, windows, tmpl.placer.candidates);
-        std::optional<CellLayout> best;
-        std::pair<size_t, size_t> best_score{0, 0};
+        const std::vector<Placement> placements = placer.placements(sites, tmpl.placer.candidates);
+        std::vector<CellLayout> routed;
+        std::vector<AccessScore> scores;
+        std::vector<int> index;
         for (size_t k = 0; k < placements.size(); ++k) {
             Builder b = start(tmpl, schematic, source, sites * tmpl.site_width);
             try {
                 b.logic(problem, placements[k], true);
                 b.pins_and_labels();
             } catch (const Rejected& error) {
-                if (std::find(reasons.begin(), reasons.end(), error.what()) == reasons.end())
-                    reasons.push_back(error.what());
+                // The first failure of each width is enough to show why
+                if (reasons.size() < static_cast<size_t>(sites - out.minimum_sites + 1))
+                    reasons.push_back("placement " + std::to_string(k + 1) + " of " + std::to_string(sites) +
+                                      " sites: " + error.what());
                 continue;
             }
-            size_t worst = SIZE_MAX, total = 0;
+            AccessScore score{std::numeric_limits<int>::max(), 0};
             for (const Pin& pin : b.cell.pins)
                 if (pin.use == "SIGNAL") {
-                    worst = std::min(worst, pin.access.size());
-                    total += pin.access.size();
+                    score.worst = std::min(score.worst, static_cast<int>(pin.access.size()));
+                    score.total += static_cast<int>(pin.access.size());
                 }
-            const std::pair<size_t, size_t> score{worst, total};
-            if (!best || score > best_score) {
-                best = b.cell;
-                best_score = score;
-                out.chosen = static_cast<int>(k) + 1;
-            }
+            score.metal2 = b.metal2_shapes;
+            score.wiring = b.wiring;
+            routed.push_back(b.cell);
+            scores.push_back(score);
+            index.push_back(static_cast<int>(k) + 1);
+            if (b.metal2_shapes) ++out.metal2;
         }
-        if (best) {
-            out.sites = sites;
-            out.placements = static_cast<int>(placements.size());
-            out.rlimit = placer.rlimit_used();
-            if (source.sites && source.sites != sites)
-                fail(source, "comes out in " + std::to_string(sites) + " sites, the cell source gives " +
-                                 std::to_string(source.sites));
-            return *best;
-        }
+        if (routed.empty()) continue;
+        const size_t best = keep_best(scores);
+        out.sites = sites;
+        out.placements = static_cast<int>(placements.size());
+        out.routed = static_cast<int>(routed.size());
+        out.chosen = index[best];
+        out.rlimit = placer.rlimit_used();
+        if (source.sites && source.sites != sites)
+            fail(source, "comes out in " + std::to_string(sites) + " sites, the cell source gives " +
+                             std::to_string(source.sites));
+        return routed[best];
     }
+
     std::string why = reasons.empty() ? "z3 found none" : reasons.front();
     for (size_t k = 1; k < reasons.size(); ++k) why += "; " + reasons[k];
     fail(source, "no placement of " + std::to_string(out.minimum_sites) + " to " +
-                     std::to_string(out.minimum_sites + tmpl.placer.extra_sites) +
-                     " sites fits the fixed routing: " + why);
+                     std::to_string(out.minimum_sites + tmpl.placer.extra_sites) + " sites routes: " + why);
 }
 
 CellLayout build_placement(const Template& tmpl, const Subckt& schematic, const CellSource& source,
@@ -594,7 +550,7 @@ CellLayout build_placement(const Template& tmpl, const Subckt& schematic, const 
     const PlacementProblem problem = logic_problem(tmpl, schematic, source);
     Placer placer(tmpl, problem);
     const int sites = placer.minimum().sites;
-    const std::vector<Placement> placements = placer.placements(sites, {}, 1);
+    const std::vector<Placement> placements = placer.placements(sites, 1);
     if (placements.empty()) fail(source, "z3 found no placement at its own least width");
     Builder b = start(tmpl, schematic, source, sites * tmpl.site_width);
     try {

@@ -19,12 +19,14 @@ struct GenerationReport {
     int minimum_sites = 0;   // the placement model's least width
     int sites = 0;           // the drawn width
     long long rlimit = 0;    // z3 resource count, every call
-    int placements = 0;      // placements drawn and compared at the drawn width
+    int placements = 0;      // placements found at the drawn width
+    int routed = 0;          // of those, the ones that routed
+    int metal2 = 0;          // of those, the ones that needed Metal2
     int chosen = 0;          // the kept one, counted from 1
 };
 
-// Places a logic cell, draws every placement of the least width that the fixed routing fits and keeps
-// the one with the most access points on its worst pin, then in total. Pins come in the schematic's
+// Places a logic cell, routes every placement of the least width and keeps the one with the most access
+// points on its worst pin, then in total. If none routes, the next width is tried. Pins come in the schematic's
 // port order, with their access points filled in.
 CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const CellSource& source,
                         GenerationReport* report = nullptr);

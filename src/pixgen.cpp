@@ -13,6 +13,7 @@
 #include "layout.hpp"
 #include "lef.hpp"
 #include "place.hpp"
+#include "problem_json.hpp"
 #include "tmpl.hpp"
 
 namespace fs = std::filesystem;
@@ -21,7 +22,7 @@ namespace {
 
 void usage() {
     std::cerr << "usage: pixgen --template tech/template.toml --cell cells/NAME [--gds FILE] [--lef FILE] [--dump FILE]\n"
-                 "              [--writer own|klayout] [--minimum | --placement-only]\n";
+                 "              [--writer own|klayout] [--minimum | --placement-only | --dump-problem FILE]\n";
 }
 
 void make_parent(const std::string& path) {
@@ -51,7 +52,7 @@ void write_gds_through_klayout(const pix::CellLayout& cell, const pix::LayerMap&
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string template_path, cell_dir, gds_path, lef_path, dump_path, writer = "own";
+    std::string template_path, cell_dir, gds_path, lef_path, dump_path, problem_path, writer = "own";
     bool minimum_only = false, placement_only = false;
     for (int i = 1; i < argc; ++i) {
         const std::string arg = argv[i];
@@ -68,6 +69,7 @@ int main(int argc, char** argv) {
         else if (arg == "--lef") value(lef_path);
         else if (arg == "--dump") value(dump_path);
         else if (arg == "--writer") value(writer);
+        else if (arg == "--dump-problem") value(problem_path);
         else if (arg == "--minimum") minimum_only = true;
         else if (arg == "--placement-only") placement_only = true;
         else {
@@ -76,7 +78,7 @@ int main(int argc, char** argv) {
         }
     }
     if (template_path.empty() || cell_dir.empty() || (writer != "own" && writer != "klayout") ||
-        (minimum_only && placement_only)) {
+        (minimum_only && placement_only) || (!problem_path.empty() && (minimum_only || placement_only))) {
         usage();
         return 2;
     }
@@ -92,6 +94,13 @@ int main(int argc, char** argv) {
         limits.gate_length = pix::to_um(tmpl.gate_length);
         const pix::Subckt schematic = pix::read_cdl(base + ".cdl", limits);
         const pix::CellSource source = pix::load_cell_source(base + ".cell.toml");
+
+        if (!problem_path.empty()) {
+            const pix::PlacementProblem problem = pix::build_problem(tmpl, schematic);
+            make_parent(problem_path);
+            pix::write_problem(tmpl, problem, problem_path);
+            return 0;
+        }
 
         if (minimum_only) {
             const auto start = std::chrono::steady_clock::now();
@@ -114,8 +123,10 @@ int main(int argc, char** argv) {
                     static_cast<int>(cell.width / tmpl.site_width), pix::to_um(cell.width), pix::to_um(cell.height),
                     pix::to_um(cell.width) * pix::to_um(cell.height));
         if (source.kind == "logic")
-            std::printf("  placement: minimum %d sites, drawn %d sites, placement %d of %d kept, z3 rlimit %lld\n",
-                        report.minimum_sites, report.sites, report.chosen, report.placements, report.rlimit);
+            std::printf("  placement: minimum %d sites, drawn %d sites, %d of %d placements routed (%d with Metal2), "
+                        "placement %d kept, z3 rlimit %lld\n",
+                        report.minimum_sites, report.sites, report.routed, report.placements, report.metal2,
+                        report.chosen, report.rlimit);
         for (const pix::Pin& pin : cell.pins) {
             if (pin.use != "SIGNAL" || placement_only) continue;
             std::printf("  pin %s: %zu access points", pin.name.c_str(), pin.access.size());

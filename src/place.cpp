@@ -217,6 +217,16 @@ struct Placer::Model {
         }
         return z3::mk_and(terms);
     }
+
+    // Which side of its gate each used column's pad lies on
+    z3::expr same_sides(const Placement& placement) {
+        z3::expr_vector terms(ctx);
+        for (int c = 0; c < placement.columns(); ++c) {
+            const z3::expr right = pad_x[c] >= gate_x[c];
+            terms.push_back(placement.pad_x[c] >= placement.gate_x[c] ? right : !right);
+        }
+        return z3::mk_and(terms);
+    }
 };
 
 Placer::Placer(const Template& tmpl, const PlacementProblem& problem) : tmpl_(tmpl), problem_(problem) {}
@@ -284,35 +294,21 @@ bool Placer::admits(const Placement& placement) {
     return answer == z3::sat;
 }
 
-std::vector<Placement> Placer::placements(int sites, const std::vector<PadWindow>& windows, int count) {
+std::vector<Placement> Placer::placements(int sites, int count) {
     Model model(tmpl_, problem_);
     z3::params params(model.ctx);
     model.tune(params, tmpl_);
     z3::expr_vector rules = model.rules;
     rules.push_back(model.width == model.value(sites * tmpl_.site_width));
 
-    // PAD WINDOWS
-    std::map<std::string, std::vector<const PadWindow*>> by_net;
-    for (const PadWindow& w : windows) by_net[w.net].push_back(&w);
-    for (int c = 0; c < model.fingers; ++c) {
-        for (const auto& [net, list] : by_net) {
-            z3::expr_vector inside(model.ctx);
-            for (const PadWindow* w : list)
-                inside.push_back(model.pad_x[c] >= model.value(w->x0) && model.pad_x[c] <= model.value(w->x1));
-            z3::expr_vector gates(model.ctx);
-            for (int f = 0; f < model.fingers; ++f)
-                if (problem_.fingers[f].gate == net) gates.push_back(model.column[f] == c);
-            if (!gates.empty()) rules.push_back(z3::implies(z3::mk_or(gates), z3::mk_or(inside)));
-        }
-    }
-
-    // The solver picks columns and flips, and the optimiser then packs that choice to the left, so that
-    // equal choices give equal drawings.
+    // The solver picks columns, flips and the side of each pad. The optimiser then moves each pad as far
+    // from its gate as it can, to its side, and packs the gates to the left, so that equal choices give
+    // equal drawings. The pad sides are part of the choice because the router needs room beside the gates.
     z3::solver solver(model.ctx);
     solver.set(params);
     solver.add(rules);
-    z3::expr total = model.value(0);
-    for (int c = 0; c < model.fingers; ++c) total = total + model.gate_x[c] + model.pad_x[c];
+    z3::expr gates = model.value(0);
+    for (int c = 0; c < model.fingers; ++c) gates = gates + model.gate_x[c];
 
     std::vector<Placement> found;
     while (static_cast<int>(found.size()) < count) {
@@ -326,14 +322,21 @@ std::vector<Placement> Placer::placements(int sites, const std::vector<PadWindow
         optimize.set(params);
         optimize.add(rules);
         optimize.add(model.same_choice(choice));
-        optimize.minimize(total);
+        optimize.add(model.same_sides(choice));
+        z3::expr offsets = model.value(0);
+        for (int c = 0; c < choice.columns(); ++c) {
+            const z3::expr offset = model.pad_x[c] - model.gate_x[c];
+            offsets = offsets + (choice.pad_x[c] >= choice.gate_x[c] ? -offset : offset);
+        }
+        optimize.minimize(offsets);
+        optimize.minimize(gates);
         const z3::check_result packed = optimize.check();
         rlimit_used_ += rlimit_count(optimize.statistics());
         if (packed != z3::sat)
             fail(problem_.cell, "z3 could not pack " + which + " (" +
                                     std::string(Z3_optimize_get_reason_unknown(model.ctx, optimize)) + ")");
         found.push_back(model.read(optimize.get_model(), sites));
-        solver.add(!model.same_choice(choice));
+        solver.add(!(model.same_choice(choice) && model.same_sides(choice)));
     }
     rlimit_used_ += rlimit_count(solver.statistics());
     return found;

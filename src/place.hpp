@@ -60,12 +60,6 @@ struct Placement {
     int columns() const { return static_cast<int>(gate_x.size()); }
 };
 
-// Where the pad centre of a gate on `net` may go, from the fixed routing
-struct PadWindow {
-    std::string net;
-    Coord x0 = 0, x1 = 0;
-};
-
 struct Solve {
     int sites = 0;
     long long rlimit = 0;  // z3 resource count used
@@ -83,7 +77,7 @@ public:
 
     // Placements of exactly `sites`, up to `count`, each packed to the left and differing from the
     // others in a column or a flip
-    std::vector<Placement> placements(int sites, const std::vector<PadWindow>& windows, int count);
+    std::vector<Placement> placements(int sites, int count);
 
     // Whether the model takes these columns, flips and gate positions at this width, with the pads free
     bool admits(const Placement& placement);

@@ -154,10 +154,25 @@ Template load_template(const std::string& path) {
     placer.seed = in.integer("placer.seed");
     placer.candidates = in.integer("placer.candidates");
     placer.extra_sites = in.integer("placer.extra_sites");
+    placer.cpsat_time = in.number("placer.cpsat_time");
     if (placer.max_fingers < 1) in.fail("placer.max_fingers", "must be positive");
     if (placer.rlimit < 1) in.fail("placer.rlimit", "must be positive");
     if (placer.candidates < 1) in.fail("placer.candidates", "must be positive");
     if (placer.extra_sites < 0) in.fail("placer.extra_sites", "must not be negative");
+    if (!(placer.cpsat_time > 0)) in.fail("placer.cpsat_time", "must be positive");
+
+    RouterLimits& router = t.router;
+    router.iterations = in.integer("router.iterations");
+    router.present_cost = in.integer("router.present_cost");
+    router.history_cost = in.integer("router.history_cost");
+    router.metal2_cost = in.integer("router.metal2_cost");
+    router.via_cost = in.integer("router.via_cost");
+    router.access_paths = in.integer("router.access_paths");
+    router.strap_cost = in.integer("router.strap_cost");
+    if (router.iterations < 1) in.fail("router.iterations", "must be positive");
+    for (const char* key : {"router.present_cost", "router.history_cost", "router.metal2_cost", "router.via_cost",
+                            "router.access_paths", "router.strap_cost"})
+        if (in.integer(key) < 1) in.fail(key, "must be positive");
 
     t.min_access_points = in.integer("access.min_points");
 

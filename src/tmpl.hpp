@@ -29,6 +29,17 @@ struct PlacerLimits {
     int seed;
     int candidates;
     int extra_sites;
+    double cpsat_time;  // CP-SAT deterministic time limit
+};
+
+struct RouterLimits {
+    int iterations;      // negotiation rounds per phase
+    int present_cost;    // per conflicting net, this round
+    int history_cost;    // added to an element per round in conflict
+    int metal2_cost;     // per nm of Metal2, against 1 per nm of Metal1
+    int via_cost;        // per Via1
+    int access_paths;    // extensions tried per pin when growing access
+    int strap_cost;      // per grid element that cuts back a supply strap
 };
 
 struct Template {
@@ -55,6 +66,7 @@ struct Template {
     Rules rules;
     TapRules tap;
     PlacerLimits placer;
+    RouterLimits router;
     int min_access_points;
     LayerMap layers;
 

@@ -201,15 +201,25 @@ def test_hand_count_of_inv_x1():
         x, y = texts[name]
         return [box for box in metal1 if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
 
-    # count with the cut on the strap, either enclosure 0.18 from other Metal1 and 0.09 from the sides
+    # the pin's Metal1 is every box that touches the labelled one
+    def piece(name):
+        found = holding(name)
+        while True:
+            more = [box for box in metal1 if box not in found and any(space(box, own) == 0 for own in found)]
+            if not more:
+                return found
+            found += more
+
+    # count with the cut on one box of the pin, either enclosure 0.18 from other Metal1 and 0.09 from the sides
     counts = {}
     for pin in ("A", "Y"):
-        (strap,) = holding(pin)
-        others = [box for box in metal1 if space(box, strap) > 0]
+        own = piece(pin)
+        others = [box for box in metal1 if box not in own]
         counts[pin] = 0
         for x in range(240, width, 480):
             for y in range(420, 2940, 420):
-                if not (strap[0] <= x - 95 and x + 95 <= strap[2] and strap[1] <= y - 95 and y + 95 <= strap[3]):
+                if not any(box[0] <= x - 95 and x + 95 <= box[2] and box[1] <= y - 95 and y + 95 <= box[3]
+                           for box in own):
                     continue
                 enclosures = [(x - 145, y - 105, x + 145, y + 105), (x - 105, y - 145, x + 105, y + 145)]
                 counts[pin] += any(box[0] >= 90 and box[2] <= width - 90

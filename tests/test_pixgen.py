@@ -1,4 +1,5 @@
 import filecmp
+import json
 import subprocess
 from pathlib import Path
 
@@ -72,3 +73,29 @@ def test_unknown_writer_is_refused(tmp_path):
     result = run_pixgen(ROOT / "cells" / "INV_X1", tmp_path, "--writer", "gdstk")
     assert result.returncode == 2
     assert not (tmp_path / "cell.gds").exists()
+
+
+# PROBLEM DUMP
+def dump_problem(cell_dir, path, *extra):
+    if not PIXGEN.is_file():
+        pytest.fail(f"{PIXGEN} is missing, run make pixgen first")
+    return subprocess.run([str(PIXGEN), "--template", str(TEMPLATE), "--cell", str(cell_dir),
+                           "--dump-problem", str(path), *extra], capture_output=True, text=True)
+
+
+def test_dump_problem_writes_the_folded_fingers(tmp_path):
+    path = tmp_path / "problem" / "FOLD_X1.json"
+    result = dump_problem(ROOT / "tests" / "cases" / "placement" / "FOLD_X1", path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+    problem = json.loads(path.read_text())
+    assert problem["cell"] == "FOLD_X1"
+    assert [(finger["device"], finger["fold"], finger["type"], finger["width"]) for finger in problem["fingers"]] == [
+        ("MN0", 0, "nmos", 365), ("MN0", 1, "nmos", 365), ("MN1", 0, "nmos", 720)]
+
+
+@pytest.mark.parametrize("mode", ["--minimum", "--placement-only"])
+def test_dump_problem_goes_alone(tmp_path, mode):
+    result = dump_problem(ROOT / "cells" / "INV_X1", tmp_path / "INV_X1.json", mode)
+    assert result.returncode == 2
+    assert not (tmp_path / "INV_X1.json").exists()

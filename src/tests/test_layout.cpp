@@ -158,16 +158,16 @@ TEST(Layout, SameInputGivesSameShapes) {
     }
 }
 
-TEST(Layout, OneAccessPointIsTooFew) {
-    const Template t = tmpl();
-    CellSource src = source("INV_X1");
-    src.bars[0].to = 1;
+TEST(Layout, TooFewAccessPointsNameTheCellAndPin) {
+    const Template t = load_template(template_with("min_points = 2", "min_points = 30"));
     try {
-        build_layout(t, schematic(t, "INV_X1"), src);
-        FAIL() << "a pin with one access point was accepted";
+        build_layout(t, schematic(t, "INV_X1"), source("INV_X1"));
+        FAIL() << "a pin short of access points was accepted";
     } catch (const LayoutError& error) {
-        EXPECT_NE(std::string(error.what()).find("pin A has 1 Metal2 access points, fewer than 2"), std::string::npos)
-            << error.what();
+        const std::string what = error.what();
+        EXPECT_NE(what.find("no placement of 3 to 5 sites routes"), std::string::npos) << what;
+        EXPECT_NE(what.find("INV_X1: pin A has "), std::string::npos) << what;
+        EXPECT_NE(what.find(" access points, fewer than 30"), std::string::npos) << what;
     }
 }
 
@@ -177,13 +177,11 @@ TEST(Layout, SourceFaultsFail) {
     narrow.sites = 2;
     EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), narrow), LayoutError);
 
-    CellSource unrouted = source("INV_X1");
-    unrouted.bars.clear();
-    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), unrouted), LayoutError);
-
-    CellSource stranger = source("INV_X1");
-    stranger.bars[0].net = "Z";
-    EXPECT_THROW(build_layout(t, schematic(t, "INV_X1"), stranger), LayoutError);
+    // Fixed routing is gone from the cell sources
+    std::ifstream in(root + "/cells/INV_X1/INV_X1.cell.toml");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    text += "\n[[bar]]\nnet = \"A\"\ntrack = 3\nfrom = 1\nto = 2\n";
+    EXPECT_THROW(load_cell_source(scratch_file("INV_X1.cell.toml", text)), std::runtime_error);
 }
 
 // NAND2_X1
@@ -203,25 +201,6 @@ TEST(Layout, NandIsFourSitesWithTwoPointsOnEveryPin) {
     int activ = 0;
     for (const Shape& s : cell.shapes) activ += s.layer == "Activ";
     EXPECT_EQ(activ, 4);
-}
-
-TEST(Layout, BarThatLandsNowhereNamesItsLine) {
-    const Template t = tmpl();
-    std::ifstream in(root + "/cells/NAND2_X1/NAND2_X1.cell.toml");
-    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-    const std::string from = "[[bar]]\nnet = \"Y\"\ntrack = 4\nfrom = 0\nto = 2";
-    const size_t at = text.find(from);
-    ASSERT_NE(at, std::string::npos);
-    text.replace(at, from.size(), "[[bar]]\nnet = \"Y\"\ntrack = 5\nfrom = 1\nto = 1");
-    const size_t line = std::count(text.begin(), text.begin() + static_cast<long>(at), '\n') + 1;
-    const std::string path = scratch_file("NAND2_X1.cell.toml", text);
-    try {
-        build_layout(t, schematic(t, "NAND2_X1"), load_cell_source(path));
-        FAIL() << "a bar off its net was accepted";
-    } catch (const LayoutError& error) {
-        const std::string expected = path + ":" + std::to_string(line) + ": bar of Y does not land on Y";
-        EXPECT_NE(std::string(error.what()).find(expected), std::string::npos) << error.what();
-    }
 }
 
 // TAP

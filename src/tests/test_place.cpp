@@ -167,16 +167,36 @@ TEST(Place, ContactedShareAndBreak) {
     EXPECT_TRUE(placer.admits(two(false, false, 1020)));
 }
 
-TEST(Place, PlacementsDifferAndFitTheWidth) {
+TEST(Place, PlacementsDifferInChoiceOrPadSideAndFitTheWidth) {
     const Template t = tmpl();
     const PlacementProblem nand = build_problem(t, read(t, "cells/NAND2_X1/NAND2_X1.cdl"));
     Placer placer(t, nand);
-    const std::vector<Placement> found = placer.placements(4, {}, 64);
+    const std::vector<Placement> found = placer.placements(4, 64);
     ASSERT_GT(found.size(), 1u);
     for (size_t i = 0; i < found.size(); ++i) {
         EXPECT_TRUE(placer.admits(found[i]));
-        for (size_t j = 0; j < i; ++j)
-            EXPECT_FALSE(found[i].column == found[j].column && found[i].flip == found[j].flip);
+        for (size_t j = 0; j < i; ++j) {
+            bool same_sides = true;
+            for (int c = 0; c < found[i].columns() && c < found[j].columns(); ++c)
+                same_sides = same_sides && (found[i].pad_x[c] >= found[i].gate_x[c]) ==
+                                               (found[j].pad_x[c] >= found[j].gate_x[c]);
+            EXPECT_FALSE(found[i].column == found[j].column && found[i].flip == found[j].flip && same_sides);
+        }
     }
-    EXPECT_TRUE(placer.placements(3, {}, 64).empty());
+    EXPECT_TRUE(placer.placements(3, 64).empty());
+}
+
+TEST(Place, PadsGoAsFarFromTheirGateAsTheyCan) {
+    const Template t = tmpl();
+    Placer placer(t, build_problem(t, read(t, "cells/INV_X1/INV_X1.cdl")));
+    bool left = false, right = false;
+    for (const Placement& p : placer.placements(3, 64)) {
+        if (p.columns() != 1) continue;
+        EXPECT_EQ(p.gate_x[0], 510);
+        EXPECT_TRUE(p.pad_x[0] == 510 - 215 || p.pad_x[0] == 510 + 215) << p.pad_x[0];
+        left = left || p.pad_x[0] < p.gate_x[0];
+        right = right || p.pad_x[0] > p.gate_x[0];
+    }
+    EXPECT_TRUE(left);
+    EXPECT_TRUE(right);
 }

@@ -85,26 +85,26 @@ From `char/compare_kit.py --cell INV_X1 --kit-cell sg13g2_inv_1 --output Y --inp
 | fall delay (ps) | 175.1 | 196.2 | 241.5 | 268.3 |
 | rise slew (ps) | 175.3 | 182.7 | 266.8 | 261.7 |
 | fall slew (ps) | 130.1 | 149.7 | 207.7 | 218.0 |
-| input capacitance (fF) | 2.962 | 2.867 | 2.848 | 2.703 |
+| input capacitance (fF) | 2.964 | 2.867 | 2.850 | 2.703 |
 | leakage, mean of states (pW) | 55.53 | 63.00 | 288.5 | 306.5 |
 | area (um2) | 4.234 | 5.443 | 4.234 | 5.443 |
 
 ### NAND2_X1 beside sg13g2_nand2_1
 
-From `char/compare_kit.py --cell NAND2_X1 --kit-cell sg13g2_nand2_1 --output Y --input A`, and the same with `--input B`. Both cells have one unconditional arc per input, so each delay is that of the one state that sensitises it (the other input high).
+From `char/compare_kit.py --cell NAND2_X1 --kit-cell sg13g2_nand2_1 --output Y --input A`, and the same with `--input B`, on the Liberty of the routed NAND2_X1. Both cells have one unconditional arc per input, so each delay is that of the one state that sensitises it (the other input high).
 
 | figure | tt NAND2_X1 | tt sg13g2_nand2_1 | ss NAND2_X1 | ss sg13g2_nand2_1 |
 |---|---|---|---|---|
-| A to Y rise delay (ps) | 202.0 | 213.4 | 277.8 | 289.2 |
-| A to Y fall delay (ps) | 251.9 | 270.2 | 374.8 | 389.2 |
-| A to Y rise slew (ps) | 178.8 | 184.4 | 273.0 | 264.6 |
-| A to Y fall slew (ps) | 233.8 | 239.6 | 386.4 | 375.3 |
-| B to Y rise delay (ps) | 204.9 | 217.5 | 282.0 | 294.8 |
-| B to Y fall delay (ps) | 251.5 | 264.0 | 379.9 | 390.4 |
-| B to Y rise slew (ps) | 181.9 | 187.8 | 277.9 | 269.9 |
-| B to Y fall slew (ps) | 233.9 | 234.1 | 386.4 | 373.3 |
-| A capacitance (fF) | 2.589 | 2.886 | 2.504 | 2.722 |
-| B capacitance (fF) | 2.626 | 2.978 | 2.518 | 2.787 |
+| A to Y rise delay (ps) | 201.1 | 213.4 | 276.0 | 289.2 |
+| A to Y fall delay (ps) | 250.2 | 270.2 | 371.8 | 389.2 |
+| A to Y rise slew (ps) | 177.4 | 184.4 | 270.6 | 264.6 |
+| A to Y fall slew (ps) | 231.9 | 239.6 | 382.8 | 375.3 |
+| B to Y rise delay (ps) | 203.6 | 217.5 | 279.7 | 294.8 |
+| B to Y fall delay (ps) | 249.4 | 264.0 | 376.2 | 390.4 |
+| B to Y rise slew (ps) | 180.5 | 187.8 | 275.4 | 269.9 |
+| B to Y fall slew (ps) | 231.8 | 234.1 | 382.7 | 373.3 |
+| A capacitance (fF) | 2.588 | 2.886 | 2.503 | 2.722 |
+| B capacitance (fF) | 2.554 | 2.978 | 2.445 | 2.787 |
 | leakage, mean of states (pW) | 70.43 | 81.25 | 296.5 | 316.2 |
 | area (um2) | 5.645 | 7.258 | 5.645 | 7.258 |
 

@@ -60,48 +60,74 @@ clearance (510) from the left edge, and the same from the right edge W. Every pa
 P >= pad/2 + the GatPoly edge clearance (240), and the same from W. The width is W = sites x 480, and
 the model minimises the sites.
 
-## Fixed routing
-
-Until the router is built, a cell source may hold fixed Metal1 bars and risers. For such a cell pixgen
-adds one constraint to the model when it draws: the pad contact of a gate whose net has bars on the
-contact row lies inside one of them with the Metal1 end cap (M1.c1) on both sides. The minimum width is
-always reported for the model without this constraint, and the drawn width beside it.
-
 ## Agreement
 
 pixenum (src/pixenum.cpp) enumerates the same model with its own folding, width and pad code and shares
 only the readers with pixgen. It tries every pairing and every column order, and for each order finds
 the best flips exactly by dynamic programming, keeping every state that no other state beats in the
 last gate, pad and row positions. A prefix is dropped only when a proven lower bound of its width is
-past the best width found. `make agreement` runs `pixgen --minimum` and pixenum on INV_X1, NAND2_X1 and
-MUX2_X1 and fails unless they give the same sites.
+past the best width found. CP-SAT solves the model a third way, from a problem file that pixgen writes
+(next section).
 
-| cell | sites | z3 rlimit | z3 time | pixenum least width | orders visited | pixenum time |
-|---|---|---|---|---|---|---|
-| INV_X1 | 3 | 1,690 | 0.02 s | 1020 nm | 3 | below 0.01 s |
-| NAND2_X1 | 4 | 30,858 | 0.06 s | 1530 nm | 2 | below 0.01 s |
-| MUX2_X1 | 9 | 50,618,379 | 12.5 s | 4080 nm | 239 | 0.07 s |
+`make agreement` runs `pixgen --minimum`, CP-SAT and pixenum on INV_X1, NAND2_X1 and MUX2_X1 and fails
+unless all three give the same sites. A missing or garbled answer from any of them fails as well. When
+two agree and the third differs, the verdict names the odd one (for example "MUX2_X1: z3 narrower than
+CP-SAT and pixenum (7 against 9 sites)", which the planted fault drop_diffusion_sharing gives), and when
+all three differ it names the three figures.
 
-The figures come from `make agreement` on 8 cores. z3's time on MUX2_X1 is almost all the proof that
-8 sites cannot hold it.
+| cell | sites | z3 rlimit | z3 time | CP-SAT status | CP-SAT deterministic time | CP-SAT time | pixenum least width | orders visited | pixenum time |
+|---|---|---|---|---|---|---|---|---|---|
+| INV_X1 | 3 | 1,690 | 0.02 s | OPTIMAL | below 0.0001 | 0.01 s | 1020 nm | 3 | below 0.01 s |
+| NAND2_X1 | 4 | 30,858 | 0.04 s | OPTIMAL | 0.0016 | 0.05 s | 1530 nm | 2 | below 0.01 s |
+| MUX2_X1 | 9 | 50,618,379 | 10.4 s | OPTIMAL | 0.79 | 3.8 s | 4080 nm | 239 | 0.07 s |
+
+The figures come from `make agreement AGREEMENT_BUILD=build/helper-cpsat/cmake` on 8 cores. z3's time
+on MUX2_X1 is almost all the proof that 8 sites cannot hold it. The CP-SAT time runs from reading the
+problem file to the answer and leaves out the start of Python.
+
+## CP-SAT
+
+`pixgen --dump-problem FILE` writes the placement problem of a cell as JSON and draws nothing.
+solver/cpsat_place.py reads it and minimises the sites with OR-Tools CP-SAT. Its encoding is written
+from this note, not from the code of pixgen or pixenum, and it derives every pitch, pad distance and
+edge clearance above from the raw rules in the file. All lengths in the file are in nm.
+
+| key | contents |
+|---|---|
+| cell | cell name |
+| grid | manufacturing grid (5) |
+| max_sites | upper bound of the search, the width with every finger in a column of its own at the widest pitch |
+| cpsat_time | deterministic time limit, from `placer.cpsat_time` |
+| rules | site width, gate length, Gat.b, Cnt.a, Cnt.c, Cnt.f, Act.b, pad, pad_offset_max, and the Activ and GatPoly edge clearances |
+| nets | name, whether it is a port and whether it drives a gate |
+| fingers | device, fold, nmos or pmos, gate, source, drain and width, after folding |
+
+The solver finds the uncontacted nets itself from the net list and the fingers' terminals. Positions
+are integers in grid steps. Each finger has a column and a flip, and each column a gate and a pad
+position. The fingers of a row form one path (a circuit constraint through a start node) along rising
+columns, so a finger's successor on the path is its right neighbour, and the pitch of each such pair
+follows from the two flips and whether the columns are adjacent. Every pad takes a side of every other
+gate line and pad, one Boolean per pair. Fingers of one row with the same nets are kept in list order,
+because swapping them changes nothing.
+
+The solve uses one worker, random seed 1 and `max_deterministic_time` from the file (`--time`
+overrides it). Only OPTIMAL counts. FEASIBLE, UNKNOWN, INFEASIBLE and MODEL_INVALID print the status
+and the deterministic time used and exit 1, because a feasible width that happens to equal z3's would
+otherwise pass as agreement. MUX2_X1 with a limit of 0.5 is such a case, with 9 sites found and 8 not
+yet refuted. Before the result line is printed, the placement found is checked once more against the
+rules in plain Python, so that a loose encoding cannot report a width the model does not allow. A
+missing or garbled file, a finger on a net that the net list lacks, or a rule that puts a derived
+length off the grid fails with a message. The limit of 30 is about 38 times what MUX2_X1 needs.
 
 ## Drawing
 
 pixgen first proves the least width with a plain z3 solver: every narrower width is refuted before the
 first one that holds is accepted. An unknown answer or an exhausted rlimit count is an error that names
-the cell, and nothing is written. It then asks z3 for the placements of that width, with the pad windows
-of the fixed routing added. Each answer differs from the earlier ones in a column or a flip, and each is
-packed to the left by z3's optimiser before it is drawn, so that equal choices give equal drawings. Every
-placement is drawn with the cell source's bars and risers, and one is passed over when:
-
-- a bar or riser touches no Metal1 or gate contact of its own net (the error gives the cell source's line);
-- Metal1 of two nets comes closer than M1.b, or a net's Metal1 falls into more than one piece;
-- a gate contact has no Metal1 over it with its end cap, or a signal pin has fewer than two access points.
-
-The kept placement has the most access points on its worst pin, then in total. When none of up to
-`placer.candidates` placements fits, the next width is tried, up to `placer.extra_sites` past the least.
-The width in sites that a cell source gives is then required, so INV_X1 must come out in 3 sites and
-NAND2_X1 in 4.
+the cell, and nothing is written. It then asks z3 for the placements of that width. Each answer differs
+from the earlier ones in a column, a flip or the side of its gate that a pad lies on. z3's optimiser then
+moves every pad as far from its gate as the rules allow, on its side, and packs the gates to the left, so
+that equal choices give equal drawings. Every placement is drawn and routed, and the choice among the
+routed ones is described in the routing note (doc/routing.md).
 
 A few drawing details matter for DRC.
 
@@ -110,17 +136,16 @@ A few drawing details matter for DRC.
   narrower Activ, and only the common band reaches the contact.
 - An NMOS and a PMOS contact of one net at the same x share one strap through the contact row.
   Otherwise a strap ends M1.b short of a Via1 landing on the contact row.
-- A VDD or VSS strap stops short of a bar of another net that crosses it on the way to its rail, so the
-  fixed routing can pass under the supply contacts (the Y bar of NAND2_X1 on track 4).
-- A strap that a bar of its own net ends on takes in the bar's full height, to avoid a neck below M1.a.
-- A riser ends at the edge of a bar of its own net on that track, and elsewhere carries the Via1 end cap.
+- A signal strap within a Via1 landing's half width of a Metal2 track takes in that landing.
+- A VDD or VSS strap keeps its contact nearest the rail, and gives up the others where routing of another
+  net crosses it.
 
 ## Study
 
 The study checks that the least-width placement of each agreement cell can be drawn. INV_X1 and
-NAND2_X1 are taken as `make cells` draws them (build/gds), because pixgen draws these cells at their
-least width with their fixed routing. MUX2_X1 (tests/cases/placement/MUX2_X1) has no routing yet, so
-pixgen draws its placement alone with `--placement-only`: diffusion, gate poly and pads, contacts,
+NAND2_X1 are taken as `make cells` draws them (build/gds), because pixgen routes these cells at their
+least width. MUX2_X1 (tests/cases/placement/MUX2_X1) does not route yet, so pixgen draws its first
+placement alone with `--placement-only`: diffusion, gate poly and pads, contacts,
 pSD and NWell, and Metal1 only as the straps over diffusion contacts and small covers over gate
 contacts. Each cell is placed between two TAP cells in its own row, the rows are stacked 30 um apart
 and the kit's run_drc.py runs once over the stack in flat mode. Every marker goes back to its row by its
@@ -142,11 +167,11 @@ the drawn MUX2_X1 does not already show.
 |---|---|---|
 | INV_X1 | 3 | none |
 | NAND2_X1 | 4 | none |
-| MUX2_X1 | 9 | M1.d on the six gate-contact covers that stand alone (0.16 x 0.26 um) |
+| MUX2_X1 | 9 | M1.d on the five gate-contact covers that stand alone (0.16 x 0.26 um) |
 
 The figures come from `$PYTHON_EXE -m pytest -q -rx --runxfail tests/test_placement_drc.py`. The
 MUX2_X1 case is a listed miss (a strict xfail): without routing, a gate contact's Metal1 can only be a
 small cover, because the pads leave no room to grow it along the contact row and the straps leave none
 across it. Every front-end rule passes on it, and an earlier run of the study found Gat.d on fingers of
-unequal width, which the drawing rule above fixed. The MUX2_X1 case will pass once the router joins the
-covers to their nets.
+unequal width, which the drawing rule above fixed. The MUX2_X1 case will pass once the router can join
+the covers to their nets in this cell.

@@ -122,3 +122,21 @@ The access study in tests/test_access_drc.py checks the count against the kit's 
 | 0.010 off track, 0.175 from a foreign shape | 2 | M1.b |
 
 The track 1 and 6 landings with end caps along x are legal, but pixgen does not count them, because the via cut there runs past the end of the Y strap. pixgen's count for INV_X1 (A 2, Y 4) is therefore a lower bound.
+
+A second count reads the access points off the drawn GDS, so that pixgen's own count can be checked against the layout it writes. scripts/count_access.py takes the cell width from the prBoundary and traces the net of every pin from its Metal1.text label through Metal1, Via1 and Metal2. The three conditions above become KLayout region operations:
+
+- the cut must lie inside the pin's Metal1,
+- each enclosure gets a Euclidean separation check against the Metal1 or Metal2 of other nets,
+- the Metal1 enclosure must lie inside the side keep-out.
+
+Metal1 that meets a pin only through GatPoly or Activ is taken as another net, as the kit's M1.b check takes it. The script fails on a GDS it cannot read, on a cell without a prBoundary and on a pin label that sits on no Metal1.
+
+tests/test_count_access.py runs pixgen (build/cmake/pixgen, or the binary named by PIXGEN) on INV_X1 and NAND2_X1 and compares the points it prints with the second count on the GDS it wrote. With pixgen built at commit 9f207e3 both counts give the same points for every signal pin:
+
+| cell | pin | pixgen | count_access.py | points (um) |
+|---|---|---|---|---|
+| INV_X1 | A | 2 | 2 | (0.72, 1.26) (1.20, 1.26) |
+| INV_X1 | Y | 4 | 4 | (0.24, 0.84) (0.24, 1.26) (0.24, 1.68) (0.24, 2.10) |
+| NAND2_X1 | A | 2 | 2 | (0.72, 0.84) (0.72, 1.26) |
+| NAND2_X1 | B | 2 | 2 | (1.20, 1.26) (1.68, 1.26) |
+| NAND2_X1 | Y | 6 | 6 | (0.24, 0.84) (0.24, 1.26) (0.24, 1.68) (0.24, 2.10) (0.72, 1.68) (1.20, 1.68) |
