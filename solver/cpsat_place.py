@@ -65,7 +65,7 @@ def field(entry, key, kind, where):
     if not isinstance(entry, dict) or key not in entry:
         raise ProblemError(f"{where} has no '{key}'")
     value = entry[key]
-    # bool is a subclass of int, so it is kept out of the numeric fields by hand
+    # bool is a subclass of int, so it is kept out of the numeric fields explicitly
     if isinstance(value, bool) and kind is not bool:
         raise ProblemError(f"{where}: '{key}' must be a number, not {json.dumps(value)}")
     if kind is float:

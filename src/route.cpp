@@ -87,6 +87,18 @@ bool notch(const Template& t, const Shape& a, const Shape& b, const std::vector<
     return !covered(between(a.box, b.box), net_metal);
 }
 
+// Sets of shapes joined by touching
+struct Pieces {
+    std::vector<size_t> parent;
+
+    explicit Pieces(size_t count) : parent(count) { std::iota(parent.begin(), parent.end(), 0); }
+    size_t root(size_t i) {
+        while (parent[i] != i) i = parent[i] = parent[parent[i]];
+        return i;
+    }
+    void join(size_t a, size_t b) { parent[root(a)] = root(b); }
+};
+
 struct Router {
     const Template& t;
     const RouteProblem& p;
@@ -251,24 +263,19 @@ struct Router {
             std::vector<const Shape*> own;
             for (const Shape& s : p.fixed)
                 if (s.layer == "Metal1" && s.net == nets[n]) own.push_back(&s);
-            std::vector<size_t> parent(own.size());
-            std::iota(parent.begin(), parent.end(), 0);
-            auto root = [&](size_t i) {
-                while (parent[i] != i) i = parent[i] = parent[parent[i]];
-                return i;
-            };
+            Pieces touching(own.size());
             for (size_t i = 0; i < own.size(); ++i)
                 for (size_t j = i + 1; j < own.size(); ++j)
-                    if (gap(own[i]->box, own[j]->box) == 0) parent[root(i)] = root(j);
+                    if (gap(own[i]->box, own[j]->box) == 0) touching.join(i, j);
             std::map<size_t, std::vector<int>> pieces;
-            for (size_t i = 0; i < own.size(); ++i) pieces[root(i)];
+            for (size_t i = 0; i < own.size(); ++i) pieces[touching.root(i)];
             // A grid point on a piece is a terminal of it
             for (const auto& [key, v] : vertex_at) {
                 if (std::get<0>(key) != 1 || !legal[n][v]) continue;
                 const Coord x = xs[std::get<2>(key)], y = t.metal1_tracks[std::get<1>(key)];
                 for (size_t i = 0; i < own.size(); ++i)
                     if (own[i]->box.x0 <= x && x <= own[i]->box.x1 && own[i]->box.y0 <= y && y <= own[i]->box.y1) {
-                        auto& list = pieces[root(i)];
+                        auto& list = pieces[touching.root(i)];
                         if (list.empty() || list.back() != v) list.push_back(v);
                     }
             }
@@ -572,22 +579,17 @@ struct Router {
             for (const Shape& s : all)
                 if (s.net == nets[n] && (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1"))
                     mine.push_back(&s);
-            std::vector<size_t> parent(mine.size());
-            std::iota(parent.begin(), parent.end(), 0);
-            auto root = [&](size_t i) {
-                while (parent[i] != i) i = parent[i] = parent[parent[i]];
-                return i;
-            };
+            Pieces joined(mine.size());
             for (size_t i = 0; i < mine.size(); ++i)
                 for (size_t j = i + 1; j < mine.size(); ++j) {
                     const Shape &a = *mine[i], &b = *mine[j];
                     const bool touch = a.layer == b.layer && gap(a.box, b.box) == 0;
                     const bool through = a.layer != b.layer && (a.layer == "Via1" || b.layer == "Via1") &&
                                          a.box.overlaps(b.box);
-                    if (touch || through) parent[root(i)] = root(j);
+                    if (touch || through) joined.join(i, j);
                 }
             std::set<size_t> roots;
-            for (size_t i = 0; i < mine.size(); ++i) roots.insert(root(i));
+            for (size_t i = 0; i < mine.size(); ++i) roots.insert(joined.root(i));
             if (roots.size() > 1) fail("net " + nets[n] + " is left in " + std::to_string(roots.size()) + " pieces");
         }
     }
