@@ -73,8 +73,8 @@ the placements routed and the access points of every pin.
 | NAND2_X1 | 4 (4) | 3 of 16 | 0 | 15 | A 2, B 2, Y 3 |
 
 The figures come from `build/cmake/pixgen --template tech/template.toml --cell cells/NAME`, and each cell
-takes 0.4 s. Both kept placements use Metal1 only. INV_X1 keeps one column with the pad moved right, the
-same drawing as the fixed routing before it. scripts/count_access.py counts the access points again from
+takes 0.4 s. Both kept placements use Metal1 only. INV_X1 keeps one column with the pad moved right and
+draws the same Metal1 as its fixed routing did before, with the gate contact cover now inside the A wire. scripts/count_access.py counts the access points again from
 the written GDS with KLayout region checks, and tests/test_count_access.py requires both counts to give
 the same points for every pin of both cells.
 
