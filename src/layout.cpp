@@ -1,11 +1,9 @@
 #include "layout.hpp"
 
 #include <algorithm>
-#include <cmath>
 #include <cstdlib>
 #include <limits>
 #include <map>
-#include <optional>
 #include <set>
 
 #include "access.hpp"
@@ -17,7 +15,7 @@ namespace {
 
 constexpr Coord unbounded = std::numeric_limits<Coord>::max() / 4;
 
-// A placement that the fixed routing does not fit
+// A placement that cannot be drawn or routed, so the next one is tried
 class Rejected : public std::runtime_error {
 public:
     using std::runtime_error::runtime_error;
