@@ -9,7 +9,7 @@ TIMED := bash scripts/timed
 AGREEMENT_BUILD ?= $(BUILD)/cmake
 AGREEMENT_CELLS := cells/INV_X1 cells/NAND2_X1 tests/cases/placement/MUX2_X1
 
-.PHONY: all pixgen cells extract liberty verilog views tech check unit agreement pytest signoff clean
+.PHONY: all pixgen cells extract liberty verilog views tech check unit agreement sd-study pytest signoff clean
 
 # LIBRARY
 all: views tech
@@ -55,6 +55,7 @@ check:
 	@$(TIMED) "z3, CP-SAT and pixenum agreement" $(MAKE) --no-print-directory agreement
 	@$(TIMED) "generation of $(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
 	@$(TIMED) "extraction and characterisation" $(MAKE) --no-print-directory verilog
+	@$(TIMED) "S/D study" $(MAKE) --no-print-directory sd-study
 	@$(TIMED) "pytest" $(MAKE) --no-print-directory pytest
 	@$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
 
@@ -64,6 +65,10 @@ unit: pixgen
 # No prerequisite, so that a fault's own build folder is used as it is
 agreement:
 	$(PYTHON) scripts/agreement.py --build $(AGREEMENT_BUILD) $(AGREEMENT_CELLS)
+
+# The kit's LVS deck and pixcmp on every S/D variant, and on the shared-diffusion case
+sd-study: cells
+	$(PYTHON) scripts/sd_study.py --jobs $(JOBS)
 
 pytest: extract
 	$(PYTHON) -m pytest -q -rx tests

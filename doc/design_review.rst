@@ -17,14 +17,14 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - A tapless cell alone in the kit's LVS deck leaves NWell and substrate on unnamed nets while the reference ties them to VDD and VSS. Every S/D variant fails, and the PMOS-on-VSS variant fails for the bulk rather than its source, while run_lvs.py exits 1 for a mismatch and a bad input alike.
      - high
      - The study places the cell between two TAP cells and needs the unflipped reference to match in the same run. The expected failure counts only when the compare report names the PMOS source net, and the exit code alone is never read as a verdict.
-     - S/D study on INV_X1 and NAND2_X1, with a test that a garbled variant is reported as an error and not as a mismatch.
-     - open
+     - S/D study on INV_X1, NAND2_X1 and TAP, each between two TAP cells (make sd-study, a CI step, results in the S/D study report). The references and all 20 orientations of INV_X1 and NAND2_X1 match in one KLayout process per layout, each PMOS-on-VSS variant is a mismatch whose report names VDD and VSS, and a garbled INV_X1 variant is an error. run_lvs.py was measured to exit 0 on the PMOS-on-VSS variant, so the study reads the report and the log only. TAP's one variant cannot be judged, because the deck extracts an empty netlist from a layout without devices, and it is a listed miss.
+     - closed, TAP listed
    * - DR2
      - With about 24 devices, TFFR_X1 has 2^24 (16.8 million) S/D variants, about 485 days of kit LVS at 2.5 s each.
      - high
      - CI runs the full sets of INV_X1 (4), NAND2_X1 (16), EBUFN_X2 (256) and TAP (1). For TFFR_X1 it runs the reference, every single flip and a strength-2 covering array (about 33), and the full set is listed in signoff/pending.
-     - S/D study for TFFR_X1, and its row in signoff/pending.
-     - open
+     - S/D study for TFFR_X1, and its row in signoff/pending. The study runs the full sets of INV_X1, NAND2_X1 and TAP now, in 5 to 6 s of KLayout per layout.
+     - open until EBUFN_X2 and TFFR_X1 are drawn
    * - DR3
      - The width model charged 0.31 um between uncontacted gates, but every gate carries a 0.30 um pad on the single contact row, so two different gates need 0.48 um. The solvers and the enumerator shared the rule and would agree on a width that cannot be drawn (EBUFN_X2, MUX2_X1).
      - high

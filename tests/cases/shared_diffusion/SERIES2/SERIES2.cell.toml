@@ -1,0 +1,10 @@
+[cell]
+name = "SERIES2"
+kind = "logic"
+
+[pins]
+A = "input"
+B = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"
