@@ -1,5 +1,7 @@
 #include "cdl.hpp"
 
+#include "spice.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <charconv>
@@ -15,17 +17,6 @@ namespace pix {
 
 namespace {
 
-struct Statement {
-    int line = 0;
-    std::vector<std::string> tokens;
-};
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 bool ends_with(const std::string& text, const std::string& tail) {
     return text.size() >= tail.size() && text.compare(text.size() - tail.size(), tail.size(), tail) == 0;
 }
@@ -34,142 +25,21 @@ bool ends_with(const std::string& text, const std::string& tail) {
     throw CdlError(file + ":" + std::to_string(line) + ": " + message);
 }
 
-std::vector<std::string> split(const std::string& text) {
-    std::istringstream stream(text);
-    std::vector<std::string> tokens;
-    std::string token;
-    while (stream >> token)
-        tokens.push_back(token);
-    return tokens;
-}
-
-// A '$' opens a comment only at the start of a field, so node names such as net$1 survive
-std::string strip_inline_comment(const std::string& text) {
-    for (std::size_t i = 0; i < text.size(); ++i) {
-        if (text[i] == '$' && (i == 0 || std::isspace(static_cast<unsigned char>(text[i - 1]))))
-            return text.substr(0, i);
-    }
-    return text;
-}
-
-bool is_pininfo(const std::string& text) {
-    const std::string key = "*.pininfo";
-    if (text.size() < key.size() || lower(text.substr(0, key.size())) != key)
-        return false;
-    return text.size() == key.size() || std::isspace(static_cast<unsigned char>(text[key.size()]));
-}
-
 // LOGICAL STATEMENTS
 std::vector<Statement> join_lines(const std::string& text, const std::string& file, int& last_line) {
-    std::vector<Statement> statements;
-    std::istringstream stream(text);
-    std::string raw;
-    int number = 0;
-
-    while (std::getline(stream, raw)) {
-        ++number;
-        if (!raw.empty() && raw.back() == '\r')
-            raw.pop_back();
-
-        std::size_t start = raw.find_first_not_of(" \t");
-        if (start == std::string::npos)
-            continue;
-        std::string body = raw.substr(start);
-
-        if (body[0] == '*') {
-            if (!is_pininfo(body))
-                continue;
-            statements.push_back({number, split(strip_inline_comment(body))});
-            continue;
-        }
-
-        body = strip_inline_comment(body);
-        if (body.find_first_not_of(" \t") == std::string::npos)
-            continue;
-
-        if (body[0] == '+') {
-            if (statements.empty())
-                fail(file, number, "continuation line with no statement before it");
-            for (auto& token : split(body.substr(1)))
-                statements.back().tokens.push_back(token);
-            continue;
-        }
-
-        statements.push_back({number, split(body)});
+    try {
+        return join_statements(text, StatementRules{true, true}, last_line);
+    } catch (const SpiceLineError& error) {
+        fail(file, error.line, error.what());
     }
-
-    last_line = number;
-    return statements;
 }
 
 // NUMBERS
-std::size_t scan_digits(const std::string& text, std::size_t pos) {
-    while (pos < text.size() && std::isdigit(static_cast<unsigned char>(text[pos])))
-        ++pos;
-    return pos;
-}
-
-// Returns a length in um. The scale suffix is folded into the exponent before one
-// from_chars call, so 740.00n comes out as the double nearest 0.74 and not 740 * 0.001.
+// Returns a length in um
 double parse_length(const std::string& value, const std::string& key, const std::string& file, int line) {
-    auto garbled = [&]() { fail(file, line, key + "=" + value + " is not a number"); };
-
-    std::size_t pos = 0;
-    if (pos < value.size() && (value[pos] == '+' || value[pos] == '-'))
-        ++pos;
-    std::size_t int_end = scan_digits(value, pos);
-    std::size_t mantissa_end = int_end;
-    bool has_digits = int_end > pos;
-    if (mantissa_end < value.size() && value[mantissa_end] == '.') {
-        std::size_t frac_end = scan_digits(value, mantissa_end + 1);
-        has_digits = has_digits || frac_end > mantissa_end + 1;
-        mantissa_end = frac_end;
-    }
-    if (!has_digits)
-        garbled();
-
-    long exponent = 0;
-    std::size_t number_end = mantissa_end;
-    if (number_end < value.size() && (value[number_end] == 'e' || value[number_end] == 'E')) {
-        std::size_t exp_start = number_end + 1;
-        if (exp_start < value.size() && (value[exp_start] == '+' || value[exp_start] == '-'))
-            ++exp_start;
-        std::size_t exp_end = scan_digits(value, exp_start);
-        if (exp_end > exp_start) {
-            if (exp_end - exp_start > 4)
-                garbled();
-            const char* first = value.data() + number_end + 1;
-            if (*first == '+')
-                ++first;
-            std::from_chars(first, value.data() + exp_end, exponent);
-            number_end = exp_end;
-        }
-    }
-
-    const std::string suffix = lower(value.substr(number_end));
-    int shift = 0;  // power of ten from the written unit to um
-    if (suffix.empty())
-        shift = 6;
-    else if (suffix == "m")
-        shift = 3;
-    else if (suffix == "u")
-        shift = 0;
-    else if (suffix == "n")
-        shift = -3;
-    else if (suffix == "p")
-        shift = -6;
-    else if (suffix == "f")
-        shift = -9;
-    else
-        garbled();
-
-    std::size_t mantissa_start = value[0] == '+' ? 1 : 0;
-    std::string scaled = value.substr(mantissa_start, mantissa_end - mantissa_start) + "e" +
-                         std::to_string(exponent + shift);
-    double result = 0;
-    auto [end, error] = std::from_chars(scaled.data(), scaled.data() + scaled.size(), result);
-    if (error != std::errc() || end != scaled.data() + scaled.size() || !std::isfinite(result))
-        garbled();
+    const double result = spice_number(value, -6, 0);
+    if (std::isnan(result))
+        fail(file, line, key + "=" + value + " is not a number");
     if (result <= 0)
         fail(file, line, key + "=" + value + " must be greater than zero");
     return result;
@@ -236,7 +106,7 @@ Mosfet parse_mosfet(const Statement& statement, const std::string& file, const C
         std::size_t equals = token.find('=');
         if (equals == std::string::npos)
             fail(file, line, device.name + " has field " + token + " among its parameters");
-        std::string key = lower(token.substr(0, equals));
+        std::string key = lower_case(token.substr(0, equals));
         std::string value = token.substr(equals + 1);
         if (value.empty())
             fail(file, line, device.name + " parameter " + key + " has no value");
@@ -298,7 +168,7 @@ void parse_pininfo(const Statement& statement, const std::string& file, Subckt& 
 }  // namespace
 
 bool Mosfet::is_pmos() const {
-    return ends_with(lower(model), "pmos");
+    return ends_with(lower_case(model), "pmos");
 }
 
 Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimits& limits) {
@@ -317,7 +187,7 @@ Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimi
 
     for (const Statement& statement : statements) {
         const std::string& head = statement.tokens[0];
-        const std::string keyword = lower(head);
+        const std::string keyword = lower_case(head);
         const int line = statement.line;
 
         if (keyword == ".subckt") {
@@ -331,7 +201,7 @@ Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimi
                 const std::string& port = statement.tokens[i];
                 if (port.find('=') != std::string::npos)
                     fail(name, line, ".SUBCKT parameter " + port + " is not supported");
-                if (!port_names.insert(lower(port)).second)
+                if (!port_names.insert(lower_case(port)).second)
                     fail(name, line, "port " + port + " is listed twice");
                 subckt.ports.push_back({port, 'B'});
             }
@@ -368,7 +238,7 @@ Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimi
             fail(name, line, "device " + head + " outside .SUBCKT and .ENDS");
 
         Mosfet device = parse_mosfet(statement, name, limits);
-        if (!device_names.insert(lower(device.name)).second)
+        if (!device_names.insert(lower_case(device.name)).second)
             fail(name, line, "device " + device.name + " is defined twice");
         subckt.devices.push_back(device);
     }

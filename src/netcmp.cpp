@@ -2,18 +2,15 @@
 
 #include <algorithm>
 #include <cctype>
-#include <charconv>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <iterator>
-#include <limits>
 #include <map>
 #include <numeric>
 #include <set>
 #include <sstream>
-#include <system_error>
 #include <tuple>
 
 // GCC 12 reports a false -Wmaybe-uninitialized inside Boost Graph's edge iterators once they are inlined
@@ -26,23 +23,8 @@ namespace pix {
 
 namespace {
 
-std::string upper(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::toupper(c)); });
-    return text;
-}
-
 [[noreturn]] void fail(const std::string& file, int line, const std::string& message) {
     throw NetlistError(file + ":" + std::to_string(line) + ": " + message);
-}
-
-std::vector<std::string> split(const std::string& text) {
-    std::istringstream stream(text);
-    std::vector<std::string> tokens;
-    std::string token;
-    while (stream >> token)
-        tokens.push_back(token);
-    return tokens;
 }
 
 std::string joined(const std::vector<std::string>& names) {
@@ -53,47 +35,12 @@ std::string joined(const std::vector<std::string>& names) {
 }
 
 // LOGICAL STATEMENTS
-struct Statement {
-    int line = 0;
-    std::vector<std::string> tokens;
-};
-
 std::vector<Statement> join_lines(const std::string& text, const std::string& file, int& last_line) {
-    std::vector<Statement> statements;
-    std::istringstream stream(text);
-    std::string raw;
-    int number = 0;
-
-    while (std::getline(stream, raw)) {
-        ++number;
-        if (!raw.empty() && raw.back() == '\r')
-            raw.pop_back();
-
-        const std::size_t start = raw.find_first_not_of(" \t");
-        if (start == std::string::npos || raw[start] == '*')
-            continue;
-
-        if (raw[start] == '+') {
-            if (statements.empty())
-                fail(file, number, "continuation line with no statement before it");
-            for (auto& token : split(raw.substr(start + 1)))
-                statements.back().tokens.push_back(token);
-            continue;
-        }
-
-        std::vector<std::string> tokens = split(raw);
-        if (!tokens.empty())
-            statements.push_back({number, std::move(tokens)});
+    try {
+        return join_statements(text, StatementRules{}, last_line);
+    } catch (const SpiceLineError& error) {
+        fail(file, error.line, error.what());
     }
-
-    last_line = number;
-    return statements;
-}
-
-std::size_t scan_digits(const std::string& text, std::size_t pos) {
-    while (pos < text.size() && std::isdigit(static_cast<unsigned char>(text[pos])))
-        ++pos;
-    return pos;
 }
 
 // DEFINITIONS
@@ -155,7 +102,7 @@ Element parse_device(const Statement& statement, const std::string& file) {
         const std::size_t equals = token.find('=');
         if (equals == std::string::npos)
             fail(file, device.line, "device " + device.name + " has field " + token + " among its parameters");
-        const std::string key = upper(token.substr(0, equals));
+        const std::string key = upper_case(token.substr(0, equals));
         const std::string value = token.substr(equals + 1);
         if (key.empty() || value.empty())
             fail(file, device.line, "parameter " + token + " of " + device.name + " is not KEY=VALUE");
@@ -208,7 +155,7 @@ Library parse_library(const std::string& text, const std::string& file) {
 
     for (const Statement& statement : statements) {
         const std::string& head = statement.tokens[0];
-        const std::string keyword = upper(head);
+        const std::string keyword = upper_case(head);
         const int line = statement.line;
         if (ended)
             fail(file, line, "statement " + head + " after .END");
@@ -226,11 +173,11 @@ Library parse_library(const std::string& text, const std::string& file) {
                 const std::string& port = statement.tokens[i];
                 if (port.find('=') != std::string::npos)
                     fail(file, line, ".SUBCKT parameter " + port + " is not supported");
-                if (!ports.insert(upper(port)).second)
+                if (!ports.insert(upper_case(port)).second)
                     fail(file, line, "port " + port + " is listed twice");
                 definition.ports.push_back(port);
             }
-            const auto [known, added] = library.index.try_emplace(upper(definition.name), library.definitions.size());
+            const auto [known, added] = library.index.try_emplace(upper_case(definition.name), library.definitions.size());
             if (!added)
                 fail(file, line, ".SUBCKT " + definition.name + " is defined twice, first on line " +
                                      std::to_string(library.definitions[known->second].line));
@@ -245,7 +192,7 @@ Library parse_library(const std::string& text, const std::string& file) {
                 fail(file, line, ".ENDS without .SUBCKT");
             if (statement.tokens.size() > 2)
                 fail(file, line, ".ENDS has extra fields");
-            if (statement.tokens.size() == 2 && upper(statement.tokens[1]) != upper(open->name))
+            if (statement.tokens.size() == 2 && upper_case(statement.tokens[1]) != upper_case(open->name))
                 fail(file, line, ".ENDS " + statement.tokens[1] + " does not close " + open->name);
             open = nullptr;
             continue;
@@ -286,7 +233,7 @@ void check_instances(const Library& library) {
         for (const Element& element : definition.elements) {
             if (element.kind != Kind::instance)
                 continue;
-            const auto found = library.index.find(upper(element.target));
+            const auto found = library.index.find(upper_case(element.target));
             if (found == library.index.end())
                 fail(library.file, element.line,
                      "instance " + element.name + " uses " + element.target + ", which is not defined");
@@ -304,7 +251,7 @@ void visit(const Library& library, std::size_t current, std::vector<int>& state,
     for (const Element& element : library.definitions[current].elements) {
         if (element.kind != Kind::instance)
             continue;
-        const std::size_t target = library.index.at(upper(element.target));
+        const std::size_t target = library.index.at(upper_case(element.target));
         if (state[target] == 1) {
             std::string cycle;
             const auto start = std::find(path.begin(), path.end(), target);
@@ -330,7 +277,7 @@ void check_cycles(const Library& library) {
 
 const Definition& find_top(const Library& library, const std::string& top) {
     if (!top.empty()) {
-        const auto found = library.index.find(upper(top));
+        const auto found = library.index.find(upper_case(top));
         if (found == library.index.end())
             fail(library.file, 0, "no .SUBCKT " + top);
         return library.definitions[found->second];
@@ -340,11 +287,11 @@ const Definition& find_top(const Library& library, const std::string& top) {
     for (const Definition& definition : library.definitions)
         for (const Element& element : definition.elements)
             if (element.kind == Kind::instance)
-                used.insert(upper(element.target));
+                used.insert(upper_case(element.target));
     std::vector<std::string> candidates;
     std::size_t chosen = 0;
     for (std::size_t d = 0; d < library.definitions.size(); ++d)
-        if (!used.count(upper(library.definitions[d].name))) {
+        if (!used.count(upper_case(library.definitions[d].name))) {
             candidates.push_back(library.definitions[d].name);
             chosen = d;
         }
@@ -358,9 +305,9 @@ void flatten(const Library& library, const Definition& definition, const std::st
              const std::vector<int>& pins, FlatCircuit& circuit) {
     std::map<std::string, int> local;
     for (std::size_t i = 0; i < pins.size(); ++i)
-        local[upper(definition.ports[i])] = pins[i];
+        local[upper_case(definition.ports[i])] = pins[i];
     auto net = [&](const std::string& name) {
-        const auto [entry, added] = local.try_emplace(upper(name), static_cast<int>(circuit.nets.size()));
+        const auto [entry, added] = local.try_emplace(upper_case(name), static_cast<int>(circuit.nets.size()));
         if (added)
             circuit.nets.push_back(prefix + name);
         return entry->second;
@@ -383,7 +330,7 @@ void flatten(const Library& library, const Definition& definition, const std::st
         std::vector<int> inner;
         for (const std::string& name : element.nets)
             inner.push_back(net(name));
-        const Definition& target = library.definitions[library.index.at(upper(element.target))];
+        const Definition& target = library.definitions[library.index.at(upper_case(element.target))];
         flatten(library, target, prefix + element.name + "/", inner, circuit);
     }
 }
@@ -532,11 +479,11 @@ private:
         std::vector<std::tuple<int, std::string, int, int>> keys, shapes;
         for (int v = 0; v < vertices_; ++v) {
             if (is_port(v))
-                keys.emplace_back(0, upper(net_name(v)), 0, 0);
+                keys.emplace_back(0, upper_case(net_name(v)), 0, 0);
             else if (is_net_[v])
                 keys.emplace_back(1, "", 0, 0);
             else
-                keys.emplace_back(2, upper(device_of(v).model), w_class[v], l_class[v]);
+                keys.emplace_back(2, upper_case(device_of(v).model), w_class[v], l_class[v]);
             shapes.push_back(keys.back());
             if (!is_net_[v])
                 std::get<2>(shapes.back()) = std::get<3>(shapes.back()) = 0;
@@ -712,7 +659,7 @@ private:
         const auto labels = boost::get(boost::edge_name, graph_);
         for (auto [edge, end] = boost::out_edges(vertex, graph_); edge != end; ++edge) {
             const FlatDevice& device = device_of(static_cast<int>(boost::target(*edge, graph_)));
-            auto& entry = terminals[{upper(device.model), labels[*edge]}];
+            auto& entry = terminals[{upper_case(device.model), labels[*edge]}];
             entry.first = device.model;
             ++entry.second;
         }
@@ -734,7 +681,7 @@ private:
         std::sort(vertices.begin(), vertices.end(), [&](int x, int y) {
             auto key = [&](int v) {
                 const std::string& name = is_net_[v] ? net_name(v) : device_of(v).name;
-                return std::make_tuple(is_net_[v] ? 0 : 1, is_port(v) ? 0 : 1, upper(name), v);
+                return std::make_tuple(is_net_[v] ? 0 : 1, is_port(v) ? 0 : 1, upper_case(name), v);
             };
             return key(x) < key(y);
         });
@@ -772,7 +719,7 @@ std::vector<std::string> Matcher::parameter_differences() const {
         if (!is_net_[v] && partner_[v] >= 0)
             devices.push_back(v);
     std::sort(devices.begin(), devices.end(), [&](int x, int y) {
-        return std::make_pair(upper(device_of(x).name), x) < std::make_pair(upper(device_of(y).name), y);
+        return std::make_pair(upper_case(device_of(x).name), x) < std::make_pair(upper_case(device_of(y).name), y);
     });
 
     std::vector<std::string> lines;
@@ -821,59 +768,6 @@ std::vector<std::string> Matcher::net_findings() const {
 
 }  // namespace
 
-// NUMBERS
-double spice_number(const std::string& text) {
-    const double garbled = std::numeric_limits<double>::quiet_NaN();
-
-    std::size_t pos = 0;
-    if (pos < text.size() && (text[pos] == '+' || text[pos] == '-'))
-        ++pos;
-    const std::size_t int_end = scan_digits(text, pos);
-    std::size_t mantissa_end = int_end;
-    bool has_digits = int_end > pos;
-    if (mantissa_end < text.size() && text[mantissa_end] == '.') {
-        const std::size_t frac_end = scan_digits(text, mantissa_end + 1);
-        has_digits = has_digits || frac_end > mantissa_end + 1;
-        mantissa_end = frac_end;
-    }
-    if (!has_digits)
-        return garbled;
-
-    long exponent = 0;
-    std::size_t number_end = mantissa_end;
-    if (number_end < text.size() && (text[number_end] == 'e' || text[number_end] == 'E')) {
-        std::size_t digits = number_end + 1;
-        const bool negative = digits < text.size() && text[digits] == '-';
-        if (digits < text.size() && (text[digits] == '+' || text[digits] == '-'))
-            ++digits;
-        const std::size_t exp_end = scan_digits(text, digits);
-        if (exp_end > digits) {
-            if (exp_end - digits > 4)
-                return garbled;
-            std::from_chars(text.data() + digits, text.data() + exp_end, exponent);
-            if (negative)
-                exponent = -exponent;
-            number_end = exp_end;
-        }
-    }
-
-    // The scale suffix is folded into the exponent, so 130n and 0.13u give the same double
-    static const std::map<std::string, int> scales = {{"", 0},   {"F", -15}, {"P", -12}, {"N", -9}, {"U", -6},
-                                                       {"M", -3}, {"K", 3},   {"MEG", 6}, {"G", 9},  {"T", 12}};
-    const auto scale = scales.find(upper(text.substr(number_end)));
-    if (scale == scales.end())
-        return garbled;
-
-    const std::size_t mantissa_start = text[0] == '+' ? 1 : 0;
-    const std::string scaled =
-        text.substr(mantissa_start, mantissa_end - mantissa_start) + "e" + std::to_string(exponent + scale->second);
-    double result = 0;
-    const auto [end, error] = std::from_chars(scaled.data(), scaled.data() + scaled.size(), result);
-    if (error != std::errc() || end != scaled.data() + scaled.size() || !std::isfinite(result))
-        return garbled;
-    return result;
-}
-
 bool within_tolerance(double a, double b, double tolerance) {
     return std::fabs(a - b) <= tolerance * (std::fabs(a) + std::fabs(b)) / 2;
 }
@@ -916,7 +810,7 @@ FlatCircuit merge_parallel(const FlatCircuit& circuit, double tolerance) {
     std::map<std::tuple<std::string, int, int, int, int>, std::vector<std::size_t>> groups;
     for (std::size_t d = 0; d < circuit.devices.size(); ++d) {
         const FlatDevice& device = circuit.devices[d];
-        groups[{upper(device.model), device.gate, device.bulk, std::min(device.drain, device.source),
+        groups[{upper_case(device.model), device.gate, device.bulk, std::min(device.drain, device.source),
                 std::max(device.drain, device.source)}]
             .push_back(d);
     }
@@ -971,9 +865,9 @@ Comparison compare_circuits(const FlatCircuit& a, const FlatCircuit& b, const Co
     // PORTS
     std::map<std::string, std::string> ports[2];
     for (int port = 0; port < a.ports; ++port)
-        ports[0][upper(a.nets[port])] = a.nets[port];
+        ports[0][upper_case(a.nets[port])] = a.nets[port];
     for (int port = 0; port < b.ports; ++port)
-        ports[1][upper(b.nets[port])] = b.nets[port];
+        ports[1][upper_case(b.nets[port])] = b.nets[port];
     for (int s = 0; s < 2; ++s) {
         const char self = s == 0 ? 'A' : 'B', other = s == 0 ? 'B' : 'A';
         std::size_t shown = 0, hidden = 0;

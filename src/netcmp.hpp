@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "spice.hpp"
+
 namespace pix {
 
 // Thrown for every input fault, with "FILE:LINE: message" as its text
@@ -35,9 +37,6 @@ FlatCircuit read_netlist(const std::string& path, const std::string& top = "");
 
 // The same from text, with `file` standing for the file in messages
 FlatCircuit parse_netlist(const std::string& text, const std::string& file, const std::string& top = "");
-
-// A SPICE number with an optional scale suffix (0.13u, 130n, 1.3e-7, 2meg), or NaN
-double spice_number(const std::string& text);
 
 // |a - b| <= tolerance * (|a| + |b|) / 2
 bool within_tolerance(double a, double b, double tolerance);

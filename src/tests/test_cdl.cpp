@@ -345,8 +345,9 @@ TEST(Cdl, MissingWidthOrLength) {
 }
 
 TEST(Cdl, ValueNotNumber) {
-    for (const std::string value : {"abc", "0.5um", "1meg", "1e", "1e-", ".", "u", "0.5uu", "--1u", "0x1p-1",
-                                    "nan", "inf", "1e99999", "1e4000", "1,5u"}) {
+    // k, meg, g and t are scales above a metre, which no length may take
+    for (const std::string value : {"abc", "0.5um", "1meg", "1k", "1g", "1t", "1e", "1e-", ".", "u", "0.5uu", "--1u",
+                                    "0x1p-1", "nan", "inf", "1e99999", "1e4000", "1,5u"}) {
         SCOPED_TRACE(value);
         expect_error(cell(nmos("w=" + value + " l=0.13u")), 2, "not a number");
     }
