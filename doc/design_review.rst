@@ -17,13 +17,13 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - A tapless cell alone in the kit's LVS deck leaves NWell and substrate on unnamed nets while the reference ties them to VDD and VSS. Every S/D variant fails, and the PMOS-on-VSS variant fails for the bulk rather than its source, while run_lvs.py exits 1 for a mismatch and a bad input alike.
      - high
      - The study places the cell between two TAP cells and needs the unflipped reference to match in the same run. The expected failure counts only when the compare report names the PMOS source net, and the exit code alone is never read as a verdict.
-     - S/D study on INV_X1, NAND2_X1 and TAP, each between two TAP cells (make sd-study, a CI step, results in the S/D study report). The references and all 20 orientations of INV_X1 and NAND2_X1 match in one KLayout process per layout, each PMOS-on-VSS variant is a mismatch whose report names VDD and VSS, and a garbled INV_X1 variant is an error. run_lvs.py was measured to exit 0 on the PMOS-on-VSS variant, so the study reads the report and the log only. TAP's one variant cannot be judged, because the deck extracts an empty netlist from a layout without devices, and it is a listed miss.
+     - S/D study on INV_X1, NAND2_X1 and TAP, each between two TAP cells (make sd-study, a CI step, results in the S/D study report). In the two-core CI run of commit 6d11e8d the references and all 20 orientations of INV_X1 and NAND2_X1 match in one KLayout process per layout, each PMOS-on-VSS variant is a mismatch whose report names VDD and VSS, and a garbled INV_X1 variant is an error. run_lvs.py exits 0 on the PMOS-on-VSS variant (a test of the study runs it), so the study reads the report and the log only. TAP's one variant cannot be judged, because the deck extracts an empty netlist from a layout without devices, and it is a listed miss.
      - closed, TAP listed
    * - DR2
      - With about 24 devices, TFFR_X1 has 2^24 (16.8 million) S/D variants, about 485 days of kit LVS at 2.5 s each.
      - high
      - CI runs the full sets of INV_X1 (4), NAND2_X1 (16), EBUFN_X2 (256) and TAP (1). For TFFR_X1 it runs the reference, every single flip and a strength-2 covering array (about 33), and the full set is listed in signoff/pending.
-     - S/D study for TFFR_X1, and its row in signoff/pending. The study runs the full sets of INV_X1, NAND2_X1 and TAP now, in 5 to 6 s of KLayout per layout.
+     - S/D study for TFFR_X1, and its row in signoff/pending. The study runs the full sets of INV_X1, NAND2_X1 and TAP now, in 3.7 to 5.5 s of KLayout per layout in the two-core CI run of commit 6d11e8d.
      - open until EBUFN_X2 and TFFR_X1 are drawn
    * - DR3
      - The width model charged 0.31 um between uncontacted gates, but every gate carries a 0.30 um pad on the single contact row, so two different gates need 0.48 um. The solvers and the enumerator shared the rule and would agree on a width that cannot be drawn (EBUFN_X2, MUX2_X1).
@@ -41,8 +41,8 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - On two cores, characterisation alone (about 3,400 runs at 1.1 s) takes 32 minutes and CI about 70 minutes, against the 60-minute limit.
      - high
      - The budget is set for two cores. One transient per grid point covers both edges and every output, constraints use a secant search of about 6 runs, a fault that touches C++ configures a fresh build folder, and .ci/run prints the time of each step. Each ngspice run holds the seven transients of one slew row, because loading the kit's models takes about 0.3 s of every run.
-     - reports/ci_times.md with measured step times from a CI run on two cores. Characterisation of INV_X1 and TAP took 0.71 s per run of seven grid points on two cores, about 0.10 s per grid point against the 0.4 s of the plan. The run of commit b2ba068 took 592 s on two cores, with z3, CP-SAT and pixenum in 15 s and the two faults so far in 159 s.
-     - characterisation, pixenum and two faults measured, other steps open
+     - reports/ci_times.md with measured step times from a CI run on two cores. Characterisation of INV_X1 and TAP took 0.71 s per run of seven grid points on two cores, about 0.10 s per grid point against the 0.4 s of the plan. The run of commit 6d11e8d took 562 s on two cores, with z3, CP-SAT and pixenum in 14 s, the S/D study in 12 s and the two faults so far in 107 s.
+     - characterisation, pixenum, the S/D study and two faults measured, other steps open
    * - DR6
      - PMOS Activ may reach y = 2.67 um while NWell and pSD stopped at the top edge, 0.27 um away, so a cell checked alone or a pair of rows fails NW.c (0.31) and pSD.i (0.30).
      - high

@@ -72,6 +72,34 @@ reversed (SERIES2_reversed.cdl). Both must match in the kit's deck and in pixcmp
 SERIES2 has no logic function, because Y floats while A and B differ, so it is a test case and not a
 library cell.
 
+## pixcmp
+
+pixcmp (src/pixcmp.cpp, with the reader and compare in src/netcmp.cpp) compares the top circuits of two
+SPICE netlists on a net-neighbourhood graph, as KLayout's compare does. It reads the project's CDL and
+the netlist that the kit's deck writes, and flattens subcircuit instances. Parallel fingers (one model,
+one gate, one bulk, one unordered source/drain pair, L within the tolerance) are merged into one device
+with the summed W, and multiplier M scales W as in the kit's reader.
+
+The graph holds a vertex per net and per device and an edge per device terminal, labelled G, SD or B,
+so source and drain are interchangeable. Ports start with their upper-cased names as colours and are
+therefore paired by name. Devices start with their model and their W and L classes, where a sorted
+value further than the tolerance from its neighbour opens a new class. Colours are refined from each
+vertex's neighbourhood until the number of classes stops growing. A class with unequal counts in the
+two netlists is a mismatch. Where classes stay ambiguous, pixcmp pairs one vertex with each candidate
+in turn and backtracks, and every paired W and L is checked against the tolerance at the end.
+
+| exit | meaning | first line |
+|---|---|---|
+| 0 | match | `pixcmp: match (N nets, M devices)` |
+| 1 | mismatch, followed by at most 8 nets or devices per side | `pixcmp: mismatch` |
+| 2 | unreadable input or bad usage | `pixcmp: FILE:LINE: message` on standard error |
+| 3 | undecided, the guess limit (--max-guesses, 100000) was reached | `pixcmp: undecided after N guesses` on standard error |
+
+The default tolerance (--tolerance) is 1e-6 relative to the mean of the two values, the default of
+KLayout's compare for primary device parameters. KLayout adds a slack of about 1e-10 of the value on
+top, which pixcmp does not. pixcmp reads only M and X elements, and refuses a title line, inline
+comments, `.GLOBAL` and `.include`, so the input is read in full or not at all.
+
 ## Listed miss
 
 TAP's one variant does not match in the kit's deck. The deck extracts an empty netlist from a layout
