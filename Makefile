@@ -7,14 +7,19 @@ BUILD := build
 PIXGEN := $(BUILD)/cmake/pixgen
 TIMED := bash scripts/timed
 AGREEMENT_BUILD ?= $(BUILD)/cmake
-AGREEMENT_CELLS := cells/INV_X1 cells/NAND2_X1 tests/cases/placement/MUX2_X1
+AGREEMENT_CELLS := cells/INV_X1 cells/NAND2_X1 tests/cases/placement/MUX2_X1 tests/cases/placement/STACK8
+ROUTING_SUITE := tests/cases/routing
 
-.PHONY: all pixgen cells extract liberty verilog views tech check unit agreement sd-study pytest signoff clean
+.PHONY: all packages pixgen cells extract liberty verilog views tech check unit agreement routing-suite sd-study pytest signoff clean
 
 # LIBRARY
 all: views tech
 
-pixgen:
+# The same script as CI, and a no-op when every package is there
+packages:
+	PYTHON_EXE=$(PYTHON) bash scripts/packages.sh
+
+pixgen: packages
 	cmake -S . -B $(BUILD)/cmake -G "Unix Makefiles" -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
@@ -46,14 +51,16 @@ views: cells verilog
 	mkdir -p lib
 	cp $(BUILD)/lib/*.lib lib/
 
-tech:
+tech: packages
 	$(PYTHON) tech/make_tech.py
 
 # CHECKS
 check:
+	@$(TIMED) "packages" $(MAKE) --no-print-directory packages
 	@$(TIMED) "C++ build and unit tests" $(MAKE) --no-print-directory unit
 	@$(TIMED) "z3, CP-SAT and pixenum agreement" $(MAKE) --no-print-directory agreement
 	@$(TIMED) "generation of $(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
+	@$(TIMED) "routing suite" $(MAKE) --no-print-directory routing-suite
 	@$(TIMED) "extraction and characterisation" $(MAKE) --no-print-directory verilog
 	@$(TIMED) "S/D study" $(MAKE) --no-print-directory sd-study
 	@$(TIMED) "pytest" $(MAKE) --no-print-directory pytest
@@ -64,7 +71,11 @@ unit: pixgen
 
 # No prerequisite, so that a fault's own build folder is used as it is
 agreement:
-	$(PYTHON) scripts/agreement.py --build $(AGREEMENT_BUILD) $(AGREEMENT_CELLS)
+	$(PYTHON) scripts/agreement.py --build $(AGREEMENT_BUILD) --suite $(ROUTING_SUITE) $(AGREEMENT_CELLS)
+
+# A score: cases that miss are listed, and only a failure to run fails
+routing-suite: pixgen
+	$(PYTHON) scripts/routing_suite.py --pixgen $(PIXGEN) --cases $(ROUTING_SUITE) --jobs $(JOBS)
 
 # The kit's LVS deck and pixcmp on every S/D variant, and on the shared-diffusion case
 sd-study: cells

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows DR1 to DR11 are the findings of the design review of the plan (the pixcount architecture), which worked concrete cases through it before any design work. Each finding was checked against the layout rules, the kit's files or the help of ``signoff`` before the plan was changed, and the table keeps the result. Row R2-1 is a case from a second reading of the plan, on the tap rule.
+The rows DR1 to DR11 are the findings of the design review of the plan (the pixcount architecture), which worked concrete cases through it before any design work. Each finding was checked against the layout rules, the kit's files or the help of ``signoff`` before the plan was changed, and the table keeps the result. Row R2-1 is a case from a second reading of the plan, on the tap rule. Rows R3-1 and R3-2 came from running the generator on gates it was not built for.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - The width model charged 0.31 um between uncontacted gates, but every gate carries a 0.30 um pad on the single contact row, so two different gates need 0.48 um. The solvers and the enumerator shared the rule and would agree on a width that cannot be drawn (EBUFN_X2, MUX2_X1).
      - high
      - Every width function places each gate pad, and 0.31 um holds only between two gates of one net. The minimum placements of INV_X1, NAND2_X1 and MUX2_X1 are drawn at the model's width and must pass the kit's DRC.
-     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width (clean) and on the placement of MUX2_X1 at its least width, which breaks only M1.d on five gate-contact covers that no routing joins yet, because the router does not route MUX2_X1 yet.
+     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width (clean) and on the placement of MUX2_X1 at its least width, which breaks only M1.d on gate-contact covers that no routing joins. MUX2_X1 still does not route at 9 to 11 sites. With the fixes of rows R3-1 and R3-2 its placements at 9 sites route but leave A0 or A1 with one access point, and those at 10 and 11 sites end in conflicts between the series nodes n0 and n1 and the inner node m.
      - cells closed, MUX2_X1 open
    * - DR4
      - Enumerating every order and flip of MUX2_X1 is about 3.7e12 placements, 10 hours on one core, and it runs again in the copy for the solver fault.
@@ -85,3 +85,15 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - A TAP at both ends of every row and row segment, and at most 36 um between neighbouring TAPs.
      - The row study in tests/test_tap_row.py, where the kit's DRC flags LU.a and LU.b at the right end of a 60 um row under the old rule and finds nothing under the new one. The tap script of the block must hold the same rule.
      - rule shown by the row study, block open
+   * - R3-1
+     - Pad and gate positions were whole nanometres in the z3 model. Where two pads are held apart by the 0.48 um rule the optimiser's objective is flat, and z3 put a pad of FLAT_X1 at 906 nm, so a drawing put GatPoly and Cont off the 5 nm grid and failed the kit's DRC. INV_X1 and NAND2_X1 passed only because their optima are single points.
+     - high
+     - Every length of the z3 model is a whole number of grid steps, and a length that is not is an error naming the cell, in pixgen, pixenum and CP-SAT alike. pixgen refuses to write a shape or label off the grid, naming the cell, layer and box.
+     - Place.FlatOptimumStaysOnTheGrid, Place.GateOffTheGridIsRefused (one grid step and one nanometre off), Place.PitchOffTheGridNamesTheCell, EnumGrid.LengthOffTheGridNamesTheCell, the off-grid case of test_cpsat.py and Layout.ShapeOffTheGridIsRefused (1 and 4 nm off). The routing suite runs every routed case through signoff drc.
+     - closed
+   * - R3-2
+     - The model had no rule between a gate pad and a strap that joins NMOS and PMOS through the contact row. In MUX2_X1, 152 of 175 failed placements had the pad's contact on top of such a strap, so the router had no legal node for the gate.
+     - high
+     - The drawing joins NMOS and PMOS straps through the contact row only where the joined strap keeps M1.b from the gate contact cover of every other net. Otherwise the two straps are drawn apart and the router joins them. The placement model is unchanged.
+     - Layout.ThroughRowStrapKeepsClearOfPads (at M1.b and one grid step closer). MUX2_X1 no longer fails on a gate without a legal node, but it does not route yet (row DR3), so the placement study still draws it unrouted.
+     - fix closed, MUX2_X1 open under DR3

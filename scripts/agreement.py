@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "tech" / "template.toml"
 CPSAT = ROOT / "solver" / "cpsat_place.py"
 CELLS = [ROOT / "cells" / "INV_X1", ROOT / "cells" / "NAND2_X1", ROOT / "tests" / "cases" / "placement" / "MUX2_X1"]
-SOLVERS = ("z3", "CP-SAT", "pixenum")
 
 # RESULT LINES
 SECONDS = r"(?P<seconds>\d+(?:\.\d+)?) s"
@@ -120,24 +119,80 @@ def verdict(name, sites):
 # TABLE
 HEADER = ("cell", "z3 sites", "z3 rlimit", "z3 time", "CP-SAT sites", "CP-SAT status", "deterministic time",
           "CP-SAT time", "pixenum sites", "pixenum nm", "orders visited", "pixenum time")
+SUITE_HEADER = ("cell", "z3 sites", "z3 rlimit", "z3 time", "CP-SAT sites", "CP-SAT status", "deterministic time")
+
+
+def seconds(found):
+    return f"{found['seconds']} s" if "seconds" in found else "-"
 
 
 def row(name, z3, cpsat, enum):
     z3, cpsat, enum = z3 or {}, cpsat or {}, enum or {}
-
-    def seconds(found):
-        return f"{found['seconds']} s" if "seconds" in found else "-"
-
     return (name, z3.get("sites", "-"), z3.get("rlimit", "-"), seconds(z3),
             cpsat.get("sites", "-"), cpsat.get("status", "-"), cpsat.get("dtime", "-"), seconds(cpsat),
             enum.get("sites", "-"), enum.get("nm", "-"), enum.get("orders", "-"), seconds(enum))
 
 
-def print_table(rows):
-    widths = [max(len(str(line[k])) for line in [HEADER, *rows]) for k in range(len(HEADER))]
-    for line in [HEADER, *rows]:
+def suite_row(name, z3, cpsat):
+    z3, cpsat = z3 or {}, cpsat or {}
+    return (name, z3.get("sites", "-"), z3.get("rlimit", "-"), seconds(z3),
+            cpsat.get("sites", "-"), cpsat.get("status", "-"), cpsat.get("dtime", "-"))
+
+
+def print_table(rows, header=HEADER):
+    widths = [max(len(str(line[k])) for line in [header, *rows]) for k in range(len(header))]
+    for line in [header, *rows]:
         print("  ".join(str(value).rjust(width) if k else str(value).ljust(width)
                         for k, (value, width) in enumerate(zip(line, widths))).rstrip())
+
+
+# CELLS
+def solve_cell(solvers, build, template, cell, scratch):
+    found, shown, errors = {}, {}, []
+    for solver, run in solvers.items():
+        try:
+            found[solver] = shown[solver] = run(build, template, cell, scratch)
+        except AgreementError as error:
+            errors.append(str(error))
+            shown[solver] = error.found
+    sites = {solver: int(found[solver]["sites"]) for solver in solvers} if len(found) == len(solvers) else None
+    return shown, sites, errors
+
+
+# Every folder in the suite is a cell and must hold NAME.cdl and NAME.cell.toml.
+def suite_cells(folder):
+    if not folder.is_dir():
+        raise AgreementError(f"suite folder {folder} is missing")
+    cells = sorted(entry for entry in folder.iterdir() if entry.is_dir() and not entry.name.startswith("."))
+    if not cells:
+        raise AgreementError(f"suite folder {folder} holds no cell folders")
+    for cell in cells:
+        for part in (f"{cell.name}.cdl", f"{cell.name}.cell.toml"):
+            if not (cell / part).is_file():
+                raise AgreementError(f"suite cell {cell.name} has no {part}")
+    return cells
+
+
+# A suite cell that fails or disagrees is printed as a listed miss and leaves the exit status alone.
+def run_suite(cells, solvers, arguments, scratch):
+    rows, verdicts, misses = [], [], []
+    for cell in cells:
+        shown, sites, failed = solve_cell(solvers, arguments.build, arguments.template, cell, scratch)
+        rows.append(suite_row(cell.name, shown.get("z3"), shown.get("CP-SAT")))
+        misses += failed
+        if sites and len(set(sites.values())) > 1:
+            misses.append(verdict(cell.name, sites))
+        elif sites:
+            verdicts.append(verdict(cell.name, sites))
+
+    print()
+    print(f"suite {arguments.suite}: {len(cells)} cells, z3 and CP-SAT")
+    print_table(rows, SUITE_HEADER)
+    print()
+    for line in verdicts:
+        print(line)
+    for line in misses:
+        print(f"miss: {line}")
 
 
 def main():
@@ -145,37 +200,41 @@ def main():
     parser.add_argument("--build", type=Path, required=True, help="folder holding pixgen and pixenum")
     parser.add_argument("--template", type=Path, default=TEMPLATE)
     parser.add_argument("--cpsat", type=Path, default=CPSAT, help="CP-SAT solver script")
+    parser.add_argument("--suite", type=Path, metavar="DIR",
+                        help="folder of cell folders for z3 and CP-SAT alone, where a disagreement is a listed miss")
     parser.add_argument("cells", nargs="*", type=Path, metavar="CELLDIR")
     arguments = parser.parse_args()
     cells = arguments.cells or CELLS
-    solvers = {
-        "z3": run_z3,
-        "CP-SAT": functools.partial(run_cpsat, solver=arguments.cpsat.resolve()),
-        "pixenum": run_pixenum,
-    }
+    suite = []
+    if arguments.suite is not None:
+        try:
+            suite = suite_cells(arguments.suite.resolve())
+        except AgreementError as error:
+            print(f"agreement: {error}", file=sys.stderr)
+            return 1
+    cpsat = functools.partial(run_cpsat, solver=arguments.cpsat.resolve())
+    solvers = {"z3": run_z3, "CP-SAT": cpsat, "pixenum": run_pixenum}
 
     rows, verdicts, errors = [], [], []
     disagree = False
     with tempfile.TemporaryDirectory(prefix="agreement-") as scratch:
         for cell in cells:
             cell = cell.resolve()
-            found, shown = {}, {}
-            for solver, run in solvers.items():
-                try:
-                    found[solver] = shown[solver] = run(arguments.build, arguments.template, cell, Path(scratch))
-                except AgreementError as error:
-                    errors.append(str(error))
-                    shown[solver] = error.found
+            shown, sites, failed = solve_cell(solvers, arguments.build, arguments.template, cell, Path(scratch))
+            errors += failed
             rows.append(row(cell.name, shown.get("z3"), shown.get("CP-SAT"), shown.get("pixenum")))
-            if len(found) == len(solvers):
-                sites = {solver: int(found[solver]["sites"]) for solver in SOLVERS}
+            if sites:
                 verdicts.append(verdict(cell.name, sites))
                 disagree |= len(set(sites.values())) > 1
 
-    print_table(rows)
-    print()
-    for line in verdicts:
-        print(line)
+        print_table(rows)
+        print()
+        for line in verdicts:
+            print(line)
+
+        if suite:
+            run_suite(suite, {"z3": run_z3, "CP-SAT": cpsat}, arguments, Path(scratch))
+
     for error in errors:
         print(f"agreement: {error}", file=sys.stderr)
     return 1 if disagree or errors else 0

@@ -81,7 +81,7 @@ def positive(value, name):
     return value
 
 
-def derived_lengths(rules, grid):
+def derived_lengths(rules, grid, cell):
     r = {}
     for key in RULES:
         value = field(rules, key, int, "rules")
@@ -89,7 +89,7 @@ def derived_lengths(rules, grid):
             raise ProblemError(f"rule {key} of {value} nm is out of range")
         r[key] = Fraction(value)
 
-    # Pitch, pad and edge rules of doc/placement.md, in nm
+    # Pitch, pad and edge rules of the placement note, in nm
     nm = {
         "site": r["site_width"],
         "same_gate": r["gate_length"] + r["gat_b"],
@@ -105,7 +105,7 @@ def derived_lengths(rules, grid):
     steps = {}
     for key, value in nm.items():
         if (value / grid).denominator != 1:
-            raise ProblemError(f"{key} of {float(value):g} nm is off the {grid} nm grid")
+            raise ProblemError(f"{cell}: {key} of {float(value):g} nm is off the {grid} nm grid")
         steps[key] = int(value / grid)
     return Lengths(**steps)
 
@@ -126,7 +126,7 @@ def read_problem(path):
     grid = positive(field(data, "grid", int, "problem"), "grid")
     max_sites = positive(field(data, "max_sites", int, "problem"), "max_sites")
     time_limit = positive(field(data, "cpsat_time", float, "problem"), "cpsat_time")
-    lengths = derived_lengths(field(data, "rules", dict, "problem"), grid)
+    lengths = derived_lengths(field(data, "rules", dict, "problem"), grid, cell)
 
     nets = {}
     for index, entry in enumerate(field(data, "nets", list, "problem")):

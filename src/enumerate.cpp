@@ -28,9 +28,13 @@ std::string decimal(double value) {
     return text.str();
 }
 
-Coord half(const Template& tmpl, Coord length, const std::string& key) {
-    if (length % 2 != 0) fail(tmpl.path + ": " + key + " is an odd number of nm, so its half is off the database grid");
-    return length / 2;
+// A length given at twice its value, so that halves of the pad and the gate length stay exact
+Coord in_grid(const Template& tmpl, const std::string& cell, const std::string& key, Coord twice) {
+    if (tmpl.grid <= 0) fail(cell + ": the manufacturing grid of " + std::to_string(tmpl.grid) + " nm is not positive");
+    if (twice % (2 * tmpl.grid) != 0)
+        fail(cell + ": " + key + " of " + decimal(static_cast<double>(twice) / 2) + " nm is not a whole number of " +
+             std::to_string(tmpl.grid) + " nm grid steps");
+    return twice / 2;
 }
 
 }  // namespace
@@ -69,23 +73,23 @@ std::vector<Finger> fold_devices(const Template& tmpl, const Subckt& netlist) {
 }
 
 // MODEL
-Spacing spacing(const Template& tmpl) {
+Spacing spacing(const Template& tmpl, const std::string& cell) {
     const Rules& r = tmpl.rules;
-    const Coord half_gate = half(tmpl, tmpl.gate_length, "devices.gate_length");
-    const Coord half_pad = half(tmpl, tmpl.pad, "contact_row.pad");
+    auto length = [&](const std::string& key, Coord twice) { return in_grid(tmpl, cell, key, twice); };
 
+    // Every position the search makes is a sum of these lengths, so checking them keeps the search on the grid.
     Spacing s;
     s.grid = tmpl.grid;
-    s.site = tmpl.site_width;
-    s.gate_edge = half_gate + r.cnt_f + r.cnt_a + r.cnt_c + tmpl.edge_activ;
-    s.pad_edge = half_pad + tmpl.edge_gatpoly;
-    s.same_gate = tmpl.gate_length + r.gat_b;
-    s.other_gate = tmpl.pad + r.gat_b;
-    s.contacted = tmpl.gate_length + 2 * r.cnt_f + r.cnt_a;
-    s.diffusion_break = tmpl.gate_length + 2 * (r.cnt_f + r.cnt_a + r.cnt_c) + r.act_b;
-    s.pad_offset = tmpl.pad_offset_max;
-    s.pad_line = half_pad + r.gat_b + half_gate;
-    s.pad_pitch = tmpl.pad + r.gat_b;
+    s.site = length("site width", 2 * tmpl.site_width);
+    s.gate_edge = length("gate to cell edge", tmpl.gate_length + 2 * (r.cnt_f + r.cnt_a + r.cnt_c + tmpl.edge_activ));
+    s.pad_edge = length("pad to cell edge", tmpl.pad + 2 * tmpl.edge_gatpoly);
+    s.same_gate = length("same-gate pitch", 2 * (tmpl.gate_length + r.gat_b));
+    s.other_gate = length("different-gate pitch", 2 * (tmpl.pad + r.gat_b));
+    s.contacted = length("contacted pitch", 2 * (tmpl.gate_length + 2 * r.cnt_f + r.cnt_a));
+    s.diffusion_break = length("diffusion break", 2 * (tmpl.gate_length + 2 * (r.cnt_f + r.cnt_a + r.cnt_c) + r.act_b));
+    s.pad_offset = length("pad offset", 2 * tmpl.pad_offset_max);
+    s.pad_line = length("pad to gate line", tmpl.pad + 2 * r.gat_b + tmpl.gate_length);
+    s.pad_pitch = length("pad to pad", 2 * (tmpl.pad + r.gat_b));
 
     // The position pass and the search lean on pads keeping the order of their gates,
     // which holds only while a pad cannot reach past the next gate line.
@@ -99,7 +103,7 @@ Spacing spacing(const Template& tmpl) {
 Model build_model(const Template& tmpl, const Subckt& netlist) {
     Model model;
     model.cell = netlist.name;
-    model.rule = spacing(tmpl);
+    model.rule = spacing(tmpl, netlist.name);
     model.fingers = fold_devices(tmpl, netlist);
     if (model.fingers.empty()) fail(netlist.file + ": " + netlist.name + " has no devices");
 
@@ -262,6 +266,8 @@ std::optional<std::vector<Coord>> fit_pads(const Spacing& rule, const std::vecto
 
 std::optional<Positions> fit(const Model& model, const Placement& placement, const std::vector<Coord>& gates) {
     if (!placement_fault(model, placement).empty() || gates.size() != placement.size()) return std::nullopt;
+    for (Coord x : gates)
+        if (x % model.rule.grid != 0) return std::nullopt;
 
     const Spacing& s = model.rule;
     State state;

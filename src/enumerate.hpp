@@ -38,7 +38,8 @@ struct Spacing {
     Coord pad_pitch;        // pad centre to pad centre, at least
 };
 
-Spacing spacing(const Template& tmpl);
+// Throws naming the cell when a length is not a whole number of grid steps
+Spacing spacing(const Template& tmpl, const std::string& cell);
 
 struct Model {
     std::string cell;
@@ -74,7 +75,8 @@ std::optional<Positions> place(const Model& model, const Placement& placement);
 // Pads for given gate centres under the pad rules alone, nothing when no pads fit
 std::optional<std::vector<Coord>> fit_pads(const Spacing& rule, const std::vector<Coord>& gates);
 
-// Least pads and width for given gate centres under every rule, nothing when they break one
+// Least pads and width for given gate centres under every rule, nothing when they break one or leave
+// the manufacturing grid
 std::optional<Positions> fit(const Model& model, const Placement& placement, const std::vector<Coord>& gates);
 
 // Every rule checked between every pair of columns, one line per broken rule

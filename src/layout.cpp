@@ -2,8 +2,10 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <functional>
 #include <limits>
 #include <map>
+#include <optional>
 #include <set>
 
 #include "access.hpp"
@@ -25,11 +27,35 @@ public:
     throw LayoutError(source.path + ": " + what);
 }
 
+// Area covered by a set of boxes, nm2
+long long union_area(const std::vector<Rect>& boxes) {
+    std::vector<Coord> xs, ys;
+    for (const Rect& b : boxes) {
+        xs.push_back(b.x0), xs.push_back(b.x1);
+        ys.push_back(b.y0), ys.push_back(b.y1);
+    }
+    std::sort(xs.begin(), xs.end());
+    std::sort(ys.begin(), ys.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+    long long area = 0;
+    for (size_t i = 0; i + 1 < xs.size(); ++i)
+        for (size_t j = 0; j + 1 < ys.size(); ++j)
+            for (const Rect& b : boxes)
+                if (b.x0 <= xs[i] && xs[i + 1] <= b.x1 && b.y0 <= ys[j] && ys[j + 1] <= b.y1) {
+                    area += (xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]);
+                    break;
+                }
+    return area;
+}
+
 Coord floor_to(Coord value, Coord grid) {
     Coord q = value / grid;
     if (value % grid != 0 && value < 0) --q;
     return q * grid;
 }
+
+using Span = std::pair<Coord, Coord>;
 
 // A column of contacts centred in [lo, hi], as many as fit at Cnt.a plus Cnt.b pitch
 std::vector<std::pair<Coord, Coord>> contact_stack(Coord lo, Coord hi, const Rules& r, Coord grid) {
@@ -155,10 +181,13 @@ struct Builder {
     }
 
     std::vector<std::pair<Rect, std::string>> gate_contacts;
+    std::vector<Rect> gate_covers;  // Metal1 over each gate contact, as drawn
     std::vector<Station> stations;  // contact columns and pads, where routing may land
+    bool routed_cell = false;
 
     void logic(const PlacementProblem& problem, const Placement& placement, bool routed) {
         const Rules& r = t.rules;
+        routed_cell = routed;
         const Coord w = cell.width, h = cell.height, gl = t.gate_length;
         add("pSD", {-t.psd_overhang, t.well_split, w + t.psd_overhang, h + t.psd_overhang});
 
@@ -247,13 +276,14 @@ struct Builder {
         }
 
         // GATES AND PADS
+        std::vector<std::string> gate_nets(placement.columns());
+        for (size_t f = 0; f < problem.fingers.size(); ++f) gate_nets[placement.column[f]] = problem.fingers[f].gate;
+        const std::vector<Coord> pads = routed ? slide_pads(placement, gate_nets, contacts) : placement.pad_x;
         std::vector<Rect> polys;
         const Coord pad_y0 = t.contact_row_y - t.pad / 2, pad_y1 = t.contact_row_y + t.pad / 2;
         for (int c = 0; c < placement.columns(); ++c) {
-            std::string net;
-            for (size_t f = 0; f < problem.fingers.size(); ++f)
-                if (placement.column[f] == c) net = problem.fingers[f].gate;
-            const Coord x = placement.gate_x[c], pad_x = placement.pad_x[c];
+            const std::string& net = gate_nets[c];
+            const Coord x = placement.gate_x[c], pad_x = pads[c];
             const Rect line{x - gl / 2, column_nmos[c] ? t.nmos_activ_bottom - r.gat_c : pad_y0, x + gl / 2,
                             column_pmos[c] ? t.pmos_activ_top + r.gat_c : pad_y1};
             const Rect pad{pad_x - t.pad / 2, pad_y0, pad_x + t.pad / 2, pad_y1};
@@ -272,13 +302,11 @@ struct Builder {
             const Rect contact{pad_x - half, t.contact_row_y - half, pad_x + half, t.contact_row_y + half};
             add("Cont", contact);
             gate_contacts.push_back({contact, net});
+            gate_covers.push_back(routed ? Rect{contact.x0 - r.m1_c1, contact.y0, contact.x1 + r.m1_c1, contact.y1}
+                                         : Rect{contact.x0, contact.y0 - r.m1_c1, contact.x1, contact.y1 + r.m1_c1});
         }
 
         // DIFFUSION CONTACTS AND STRAPS
-        const Coord rail_top = t.rail_width / 2;
-        const Coord landing = via_side(t);
-        const Coord row_low = t.contact_row_y - landing - r.m1_b;
-        const Coord row_high = t.contact_row_y + landing + r.m1_b;
         std::vector<bool> done(contacts.size());
         for (size_t i = 0; i < contacts.size(); ++i) {
             if (done[i] || contacts[i].pmos) continue;
@@ -291,49 +319,152 @@ struct Builder {
                     done[j] = true;
                     break;
                 }
-            strap(n, p, rail_top, row_low, row_high);
+            strap(n, p);
         }
         for (size_t j = 0; j < contacts.size(); ++j)
-            if (!done[j]) strap(contacts[j], nullptr, rail_top, row_low, row_high);
+            if (!done[j]) strap(contacts[j], nullptr);
 
         // GATE CONTACT METAL
         // Routing lands on the track through the contact row, so a routed cell covers its gate contacts along
         // x. Unrouted, they are covered along y, the narrower way.
-        for (const auto& [contact, net] : gate_contacts) {
-            const Rect along_x{contact.x0 - r.m1_c1, contact.y0, contact.x1 + r.m1_c1, contact.y1};
-            const Rect along_y{contact.x0, contact.y0 - r.m1_c1, contact.x1, contact.y1 + r.m1_c1};
-            add("Metal1", routed ? along_x : along_y, net);
-            stations.push_back({(contact.x0 + contact.x1) / 2, along_x.width() / 2});
+        for (size_t g = 0; g < gate_contacts.size(); ++g) {
+            const auto& [contact, net] = gate_contacts[g];
+            add("Metal1", gate_covers[g], net);
+            stations.push_back({(contact.x0 + contact.x1) / 2, (contact.x1 - contact.x0) / 2 + r.m1_c1});
         }
         if (routed) wire();
     }
 
+    // PAD POSITIONS
+    // The model leaves each pad free within its rules, and z3 pushes it as far from its gate as it can. That
+    // often puts the gate contact right beside a strap of another net, with pads on both sides along the
+    // contact row, so the router cannot reach it. Each pad is slid along the contact row, within the same
+    // rules, to the grid position that gives its contact the most ways out: up or down past the straps, or
+    // a Via1 on a Metal2 track. Ties keep the position nearest to z3's.
+    int exits(Coord pad_x, const std::string& net, const std::vector<ContactColumn>& contacts) const {
+        const Rules& r = t.rules;
+        const Coord cover = r.cnt_a / 2 + r.m1_c1;
+        bool up = true, down = true;
+        for (const ContactColumn& c : contacts) {
+            if (c.net == net || c.net == power || c.net == ground) continue;
+            Rect strap{c.x0, 0, c.x0 + r.cnt_a, 1};
+            widen(strap, c.net);
+            if (strap.x1 + r.m1_b > pad_x - cover && pad_x + cover > strap.x0 - r.m1_b) (c.pmos ? up : down) = false;
+        }
+        // A Via1 landing on the track keeps M1.b from the covers of the pads 0.48 away on either side
+        const Coord slack = pitches(t).pad_to_pad - cover - (r.v1_a / 2 + r.v1_c1) - r.m1_b;
+        const Coord index = (pad_x - t.metal2_offset + t.metal2_pitch / 2) / t.metal2_pitch;
+        const bool via = std::llabs(t.metal2_track(static_cast<int>(index)) - pad_x) <= slack;
+        return up + down + via;
+    }
+
+    std::vector<Coord> slide_pads(const Placement& placement, const std::vector<std::string>& nets,
+                                  const std::vector<ContactColumn>& contacts) const {
+        const Pitches p = pitches(t);
+        const int columns = placement.columns();
+        struct Choice {
+            Coord x;
+            int reached, exits;  // pads with a way out, and ways out, up to here
+            Coord moved;
+            int from;
+        };
+        auto ahead = [](const Choice& a, const Choice& b) {
+            if (a.reached != b.reached) return a.reached > b.reached;
+            if (a.exits != b.exits) return a.exits > b.exits;
+            return a.moved < b.moved;
+        };
+        std::vector<std::vector<Choice>> table(columns);
+        for (int c = 0; c < columns; ++c) {
+            const Coord gate = placement.gate_x[c];
+            for (Coord x = floor_to(gate - p.pad_offset, t.grid); x <= gate + p.pad_offset; x += t.grid) {
+                if (x < gate - p.pad_offset || x < p.pad_edge || x > cell.width - p.pad_edge) continue;
+                bool clear = true;
+                for (int d = 0; d < columns; ++d)
+                    if (d != c && std::llabs(x - placement.gate_x[d]) < p.pad_to_line) clear = false;
+                if (!clear) continue;
+                const int ways = exits(x, nets[c], contacts);
+                Choice best{x, -1, 0, 0, -1};
+                if (c == 0) {
+                    best = {x, ways > 0, ways, std::llabs(x - placement.pad_x[c]), -1};
+                } else {
+                    for (size_t k = 0; k < table[c - 1].size(); ++k) {
+                        const Choice& before = table[c - 1][k];
+                        if (x - before.x < p.pad_to_pad) continue;
+                        const Choice next{x, before.reached + (ways > 0), before.exits + ways,
+                                          before.moved + std::llabs(x - placement.pad_x[c]), static_cast<int>(k)};
+                        if (best.reached < 0 || ahead(next, best)) best = next;
+                    }
+                    if (best.reached < 0) continue;
+                }
+                table[c].push_back(best);
+            }
+            if (table[c].empty()) return placement.pad_x;
+        }
+        int at = 0;
+        for (size_t k = 1; k < table.back().size(); ++k)
+            if (ahead(table.back()[k], table.back()[at])) at = static_cast<int>(k);
+        std::vector<Coord> pads(columns);
+        for (int c = columns - 1; c >= 0; --c) {
+            pads[c] = table[c][at].x;
+            at = table[c][at].from;
+        }
+        return pads;
+    }
+
+    // Metal1 limits of a strap: the rails, and the Via1 landings on the contact row
+    Coord rail_top() const { return t.rail_width / 2; }
+    Coord row_low() const { return t.contact_row_y - via_side(t) - t.rules.m1_b; }
+    Coord row_high() const { return t.contact_row_y + via_side(t) + t.rules.m1_b; }
+
+    bool crowds_a_pad(const Rect& box, const std::string& net) const {
+        return pix::crowds_a_pad(box, net, gate_contacts, gate_covers, t.rules.m1_b);
+    }
+
+    void reach_track(Rect& box) const { pix::reach_track(box, t.metal1_tracks, via_side(t)); }
+
+    // The contact a signal strap keeps: centred on the track of its row nearest the rail, and inside the
+    // diffusion and M1.b from the rail. None where no track allows it, and then the strap stays whole.
+    std::optional<Span> kept_contact(const ContactColumn& c) const {
+        const Rules& r = t.rules;
+        const Coord lo = std::max(c.band0 + r.cnt_c, c.pmos ? row_high() : rail_top() + r.m1_b);
+        const Coord hi = std::min(c.band1 - r.cnt_c, c.pmos ? cell.height - rail_top() - r.m1_b : row_low());
+        const Coord y = c.pmos ? t.metal1_tracks.back() : t.metal1_tracks.front();
+        Coord y0 = floor_to(y - r.cnt_a / 2, t.grid);
+        y0 = std::max(y0, lo);
+        y0 = std::min(y0, hi - r.cnt_a);
+        if (y0 < lo || y0 > y || y0 + r.cnt_a < y) return std::nullopt;
+        return Span{y0, y0 + r.cnt_a};
+    }
+
     // One strap over an NMOS contact column, joined through the contact row to a PMOS one of the same
-    // net at the same x, or over a PMOS column alone. A supply strap stops short of routed Metal1 of other
-    // nets on its way to the rail.
-    void strap(const ContactColumn& first, const ContactColumn* joined, Coord rail_top, Coord row_low, Coord row_high,
-               const std::vector<Shape>& routed = {}) {
+    // net at the same x, or over a PMOS column alone. Redrawn after routing (`routed` not empty), a strap
+    // that is not joined gives up the contacts farthest from the rail where metal of other nets crosses it.
+    void strap(const ContactColumn& first, const ContactColumn* joined, const std::vector<Shape>& routed = {}) {
         const Rules& r = t.rules;
         const Coord h = cell.height;
         const Coord x0 = first.x0, x1 = x0 + r.cnt_a;
         const size_t start = cell.shapes.size();
+        constexpr Coord open = unbounded;
+        auto limits = [&](const ContactColumn& c, bool through) {
+            if (!c.pmos) return std::make_pair(c.net == ground ? -open : rail_top() + r.m1_b, through ? open : row_low());
+            return std::make_pair(through ? -open : row_high(), c.net == power ? open : h - rail_top() - r.m1_b);
+        };
         auto stack = [&](const ContactColumn& c, Coord lo, Coord hi) {
-            const bool down = c.net == ground && !c.pmos, up = c.net == power && c.pmos;
             for (const Shape& o : routed) {
                 if (o.layer != "Metal1" || o.net == c.net || o.box.x0 >= x1 + r.m1_b || o.box.x1 <= x0 - r.m1_b) continue;
-                if (down && o.box.y0 < hi) hi = o.box.y0 - r.m1_b;
-                if (up && o.box.y1 > lo) lo = o.box.y1 + r.m1_b;
+                if (!c.pmos) hi = std::min(hi, o.box.y0 - r.m1_b);
+                if (c.pmos) lo = std::max(lo, o.box.y1 + r.m1_b);
             }
             return contact_stack(std::max(c.band0 + r.cnt_c, lo + r.m1_c1), std::min(c.band1 - r.cnt_c, hi - r.m1_c1), r,
                                  t.grid);
         };
-        constexpr Coord open = unbounded;
-        auto limits = [&](const ContactColumn& c, bool through) {
-            if (!c.pmos) return std::make_pair(c.net == ground ? -open : rail_top + r.m1_b, through ? open : row_low);
-            return std::make_pair(through ? -open : row_high, c.net == power ? open : h - rail_top - r.m1_b);
-        };
         const auto [lo1, hi1] = limits(first, joined != nullptr);
-        const auto spans1 = stack(first, lo1, hi1);
+        std::vector<Span> spans1 = stack(first, lo1, hi1);
+
+        // A signal strap that routing crosses keeps one contact on the track nearest the rail, covered along x
+        // with no Metal1 past it along y, so that it blocks that track alone
+        const bool alone = !routed.empty() && first.net != power && first.net != ground;
+        if (alone) spans1 = {kept_spans.at({x0, first.pmos})};
         if (spans1.empty()) throw Rejected("the " + first.net + " diffusion at x " + std::to_string(x0) + " has no room for a contact");
         for (const auto& [y0, y1] : spans1) add("Cont", {x0, y0, x1, y1});
         Coord bottom = spans1.front().first - r.m1_c1, top = spans1.back().second + r.m1_c1;
@@ -344,34 +475,51 @@ struct Builder {
             for (const auto& [y0, y1] : spans2) add("Cont", {x0, y0, x1, y1});
             top = spans2.back().second + r.m1_c1;
         }
-        Rect box{x0, bottom, x1, top};
+        Rect box = alone ? Rect{x0 - r.m1_c1, spans1.front().first, x1 + r.m1_c1, spans1.front().second}
+                         : Rect{x0, bottom, x1, top};
         if (first.net == ground) box.y0 = 0;
         if (first.net == power) box.y1 = h;
         widen(box, first.net);
+        if (joined && crowds_a_pad(box, first.net)) {
+            cell.shapes.resize(start);
+            strap(first, nullptr, routed);
+            strap(*joined, nullptr, routed);
+            return;
+        }
+        if (routed_cell && !alone && first.net != ground && first.net != power) reach_track(box);
         add("Metal1", box, first.net);
         if (!routed.empty()) return;
         stations.push_back({x0 + r.cnt_a / 2, r.cnt_a / 2});
+        if (joined) return;
 
-        // The contact nearest the rail is kept whatever the routing does
-        if (joined || (first.net != ground && first.net != power)) return;
+        // The part nearest the rail is kept whatever the routing does
+        const bool supply = first.net == ground || first.net == power;
         const Coord reach = r.cnt_c + r.cnt_a + r.m1_c1;
-        const Rect core = first.pmos ? Rect{x0, first.band1 - reach, x1, h} : Rect{x0, 0, x1, first.band0 + reach};
-        supply_straps.push_back({first, start, cell.shapes.size(), core, box});
+        Rect core = first.pmos ? Rect{x0, first.band1 - reach, x1, h} : Rect{x0, 0, x1, first.band0 + reach};
+        if (!supply) {
+            const std::optional<Span> kept = kept_contact(first);
+            if (!kept) return;
+            kept_spans[{x0, first.pmos}] = *kept;
+            core = {x0 - r.m1_c1, kept->first, x1 + r.m1_c1, kept->second};
+            widen(core, first.net);
+        }
+        soft_straps.push_back({first, start, cell.shapes.size(), core, box});
     }
 
-    struct SupplyStrap {
+    struct SoftStrap {
         ContactColumn column;
         size_t begin, end;  // its contacts and Metal1 in cell.shapes
         Rect core, full;
     };
-    std::vector<SupplyStrap> supply_straps;
+    std::vector<SoftStrap> soft_straps;
+    std::map<std::pair<Coord, bool>, Span> kept_spans;  // of each signal strap, by x and row
 
     void wire() {
         RouteProblem job;
         job.cell = cell.name;
         job.width = cell.width;
         std::set<size_t> straps;
-        for (const SupplyStrap& s : supply_straps) {
+        for (const SoftStrap& s : soft_straps) {
             for (size_t i = s.begin; i < s.end; ++i) straps.insert(i);
             job.fixed.push_back({"Metal1", s.core, s.column.net});
             job.soft.push_back({"Metal1", s.full, s.column.net});
@@ -391,23 +539,91 @@ struct Builder {
 
             // SUPPLY STRAPS CUT BACK
             std::set<size_t> drop;
-            const Coord rail_top = t.rail_width / 2;
-            for (const SupplyStrap& s : supply_straps) {
+            for (const SoftStrap& s : soft_straps) {
                 bool crossed = false;
                 for (const Shape& o : result.shapes)
                     if (o.layer == "Metal1" && o.net != s.column.net && gap(o.box, s.full) < t.rules.m1_b) crossed = true;
                 if (!crossed) continue;
                 for (size_t i = s.begin; i < s.end; ++i) drop.insert(i);
-                strap(s.column, nullptr, rail_top, 0, 0, result.shapes);
+                strap(s.column, nullptr, result.shapes);
             }
             std::vector<Shape> kept;
             for (size_t i = 0; i < cell.shapes.size(); ++i)
                 if (!drop.count(i)) kept.push_back(cell.shapes[i]);
             cell.shapes = kept;
             cell.shapes.insert(cell.shapes.end(), result.shapes.begin(), result.shapes.end());
+            fill_area("Metal1", t.rules.m1_d);
+            fill_area("Metal2", t.rules.m2_d);
             check_spacing(t, cell.name, cell.shapes);
         } catch (const RouteError& error) {
             throw Rejected(error.what());
+        }
+    }
+
+    // LEAST AREA
+    // A piece of one net's metal below M1.d or M2.d (a gate contact cover with a Via1 landing, or one hop of
+    // Metal2) is lengthened along its wire, Metal1 along x and Metal2 along y, by the fewest grid steps that
+    // keep the space rule to other nets and Metal1 off the cell sides.
+    void fill_area(const std::string& layer, long long least) {
+        const bool metal1 = layer == "Metal1";
+        const Coord space = metal1 ? t.rules.m1_b : t.rules.m2_b;
+        std::vector<size_t> mine;
+        for (size_t i = 0; i < cell.shapes.size(); ++i)
+            if (cell.shapes[i].layer == layer && !cell.shapes[i].net.empty() && cell.shapes[i].net != power &&
+                cell.shapes[i].net != ground)
+                mine.push_back(i);
+        std::vector<size_t> parent(mine.size());
+        for (size_t i = 0; i < parent.size(); ++i) parent[i] = i;
+        std::function<size_t(size_t)> root = [&](size_t i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
+        for (size_t i = 0; i < mine.size(); ++i)
+            for (size_t j = i + 1; j < mine.size(); ++j) {
+                const Shape &a = cell.shapes[mine[i]], &b = cell.shapes[mine[j]];
+                if (a.net == b.net && gap(a.box, b.box) == 0) parent[root(i)] = root(j);
+            }
+        std::map<size_t, std::vector<size_t>> pieces;
+        for (size_t i = 0; i < mine.size(); ++i) pieces[root(i)].push_back(mine[i]);
+
+        for (const auto& [key, members] : pieces) {
+            std::vector<Rect> boxes;
+            for (size_t i : members) boxes.push_back(cell.shapes[i].box);
+            if (union_area(boxes) >= least) continue;
+            const std::string& net = cell.shapes[members.front()].net;
+            auto clear = [&](const Rect& box) {
+                if (metal1 && (box.x0 < t.edge_metal1 || box.x1 > cell.width - t.edge_metal1)) return false;
+                if (!metal1 && (box.y0 < 0 || box.y1 > cell.height)) return false;
+                for (const Shape& other : cell.shapes)
+                    if (other.layer == layer && other.net != net && gap(box, other.box) < static_cast<double>(space))
+                        return false;
+                return true;
+            };
+
+            // The fewest steps over every box and both directions
+            int best_box = -1, best_side = 0;
+            Coord best_steps = 0;
+            const Coord most = cell.width / t.grid;
+            for (size_t k = 0; k < boxes.size(); ++k) {
+                if (metal1 && boxes[k].height() > 2 * via_side(t)) continue;
+                if (!metal1 && boxes[k].width() > 2 * via_side(t)) continue;
+                for (int side : {-1, 1})
+                    for (Coord steps = 1; steps <= most && (best_box < 0 || steps < best_steps); ++steps) {
+                        Rect grown = boxes[k];
+                        const Coord by = steps * t.grid;
+                        if (metal1) (side < 0 ? grown.x0 : grown.x1) += side * by;
+                        else (side < 0 ? grown.y0 : grown.y1) += side * by;
+                        if (!clear(grown)) break;
+                        std::vector<Rect> trial = boxes;
+                        trial[k] = grown;
+                        if (union_area(trial) < least) continue;
+                        best_box = static_cast<int>(k), best_side = side, best_steps = steps;
+                        break;
+                    }
+            }
+            if (best_box < 0)
+                throw Rejected(layer + " of net " + net + " is below its least area with no room to grow");
+            Rect& box = cell.shapes[members[best_box]].box;
+            const Coord by = best_steps * t.grid;
+            if (metal1) (best_side < 0 ? box.x0 : box.x1) += best_side * by;
+            else (best_side < 0 ? box.y0 : box.y1) += best_side * by;
         }
     }
 
@@ -473,6 +689,41 @@ PlacementProblem logic_problem(const Template& tmpl, const Subckt& schematic, co
 
 }  // namespace
 
+bool crowds_a_pad(const Rect& strap, const std::string& net,
+                  const std::vector<std::pair<Rect, std::string>>& gate_contacts, const std::vector<Rect>& covers,
+                  Coord space) {
+    for (size_t g = 0; g < covers.size(); ++g)
+        if (gate_contacts[g].second != net && gap(strap, covers[g]) < static_cast<double>(space)) return true;
+    return false;
+}
+
+void reach_track(Rect& box, const std::vector<Coord>& tracks, Coord half) {
+    Coord best = 0, best_distance = unbounded;
+    for (Coord y : tracks) {
+        if (box.y0 <= y && y <= box.y1) return;
+        const Coord distance = y < box.y0 ? box.y0 - y : y - box.y1;
+        if (distance < best_distance) best = y, best_distance = distance;
+    }
+    if (best_distance == unbounded) return;
+    if (best < box.y0) box.y0 = best - half;
+    else box.y1 = best + half;
+}
+
+void on_grid(const CellLayout& cell, Coord grid) {
+    auto off = [grid](Coord v) { return v % grid != 0; };
+    for (const Shape& shape : cell.shapes) {
+        const Rect& b = shape.box;
+        if (off(b.x0) || off(b.y0) || off(b.x1) || off(b.y1))
+            throw LayoutError(cell.name + ": " + shape.layer + " box (" + std::to_string(b.x0) + ", " + std::to_string(b.y0) +
+                              ", " + std::to_string(b.x1) + ", " + std::to_string(b.y1) + ") nm is off the " +
+                              std::to_string(grid) + " nm grid");
+    }
+    for (const Label& label : cell.labels)
+        if (off(label.x) || off(label.y))
+            throw LayoutError(cell.name + ": label " + label.text + " at (" + std::to_string(label.x) + ", " +
+                              std::to_string(label.y) + ") nm is off the " + std::to_string(grid) + " nm grid");
+}
+
 CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const CellSource& source,
                         GenerationReport* report) {
     if (source.kind == "tap") {
@@ -484,6 +735,7 @@ CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const Cel
         } catch (const Rejected& error) {
             fail(source, error.what());
         }
+        on_grid(b.cell, tmpl.grid);
         return b.cell;
     }
     const PlacementProblem problem = logic_problem(tmpl, schematic, source);
@@ -534,6 +786,7 @@ CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const Cel
         if (source.sites && source.sites != sites)
             fail(source, "comes out in " + std::to_string(sites) + " sites, the cell source gives " +
                              std::to_string(source.sites));
+        on_grid(routed[best], tmpl.grid);
         return routed[best];
     }
 
@@ -556,6 +809,7 @@ CellLayout build_placement(const Template& tmpl, const Subckt& schematic, const 
     } catch (const Rejected& error) {
         fail(source, error.what());
     }
+    on_grid(b.cell, tmpl.grid);
     if (report) {
         report->minimum_sites = report->sites = sites;
         report->rlimit = placer.rlimit_used();

@@ -1,6 +1,9 @@
 #pragma once
 
 #include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
 
 #include "cdl.hpp"
 #include "cellsrc.hpp"
@@ -30,6 +33,19 @@ struct GenerationReport {
 // port order, with their access points filled in.
 CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const CellSource& source,
                         GenerationReport* report = nullptr);
+
+// A strap joined through the contact row keeps `space` from the gate contact cover of every other net.
+// Where it would come closer, the NMOS and PMOS straps are drawn apart and the router joins them.
+bool crowds_a_pad(const Rect& strap, const std::string& net,
+                  const std::vector<std::pair<Rect, std::string>>& gate_contacts, const std::vector<Rect>& covers,
+                  Coord space);
+
+// A signal strap that holds no Metal1 track reaches along its diffusion to the nearest one, `half` past
+// the track's centre, because the router lands only on tracks
+void reach_track(Rect& box, const std::vector<Coord>& tracks, Coord half);
+
+// Throws a LayoutError naming the cell, layer and box of the first shape or label off the grid
+void on_grid(const CellLayout& cell, Coord grid);
 
 // The first placement of the least width, with Metal1 only over the contacts and no routing or pins
 CellLayout build_placement(const Template& tmpl, const Subckt& schematic, const CellSource& source,

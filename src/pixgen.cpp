@@ -9,6 +9,7 @@
 #include "cdl.hpp"
 #include "cellsrc.hpp"
 #include "dump.hpp"
+#include "fileio.hpp"
 #include "gds.hpp"
 #include "layout.hpp"
 #include "lef.hpp"
@@ -16,13 +17,17 @@
 #include "problem_json.hpp"
 #include "tmpl.hpp"
 
+#include <nlohmann/json.hpp>
+
 namespace fs = std::filesystem;
+using Json = nlohmann::ordered_json;
 
 namespace {
 
 void usage() {
     std::cerr << "usage: pixgen --template tech/template.toml --cell cells/NAME [--gds FILE] [--lef FILE] [--dump FILE]\n"
-                 "              [--writer own|klayout] [--minimum | --placement-only | --dump-problem FILE]\n";
+                 "              [--writer own|klayout] [--report FILE]\n"
+                 "              [--minimum | --placement-only | --dump-problem FILE]\n";
 }
 
 void make_parent(const std::string& path) {
@@ -49,10 +54,21 @@ void write_gds_through_klayout(const pix::CellLayout& cell, const pix::LayerMap&
     if (status != 0) throw std::runtime_error("gds_klayout.py failed for " + path);
 }
 
+double seconds_since(std::chrono::steady_clock::time_point start) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+// A failed run writes its report too, with the error and the figures known by then, so that a caller can
+// tell a refused cell from a crash.
+void write_report(const Json& figures, const std::string& path) {
+    make_parent(path);
+    pix::write_file(path, figures.dump(1) + "\n", "report");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string template_path, cell_dir, gds_path, lef_path, dump_path, problem_path, writer = "own";
+    std::string template_path, cell_dir, gds_path, lef_path, dump_path, problem_path, report_path, writer = "own";
     bool minimum_only = false, placement_only = false;
     for (int i = 1; i < argc; ++i) {
         const std::string arg = argv[i];
@@ -70,6 +86,7 @@ int main(int argc, char** argv) {
         else if (arg == "--dump") value(dump_path);
         else if (arg == "--writer") value(writer);
         else if (arg == "--dump-problem") value(problem_path);
+        else if (arg == "--report") value(report_path);
         else if (arg == "--minimum") minimum_only = true;
         else if (arg == "--placement-only") placement_only = true;
         else {
@@ -78,14 +95,21 @@ int main(int argc, char** argv) {
         }
     }
     if (template_path.empty() || cell_dir.empty() || (writer != "own" && writer != "klayout") ||
-        (minimum_only && placement_only) || (!problem_path.empty() && (minimum_only || placement_only))) {
+        (minimum_only && placement_only) ||
+        (!problem_path.empty() && (minimum_only || placement_only || !report_path.empty()))) {
         usage();
         return 2;
     }
 
+    const auto start = std::chrono::steady_clock::now();
+    const std::string name = fs::path(cell_dir).filename().string();
+    Json figures;
+    bool reporting = false;  // the report itself is being written
+    figures["generator"] = "pixgen";
+    figures["cell"] = name;
+    figures["mode"] = minimum_only ? "minimum" : placement_only ? "placement" : "layout";
     try {
         const pix::Template tmpl = pix::load_template(template_path);
-        const std::string name = fs::path(cell_dir).filename().string();
         const std::string base = (fs::path(cell_dir) / name).string();
 
         pix::CdlLimits limits;
@@ -94,6 +118,8 @@ int main(int argc, char** argv) {
         limits.gate_length = pix::to_um(tmpl.gate_length);
         const pix::Subckt schematic = pix::read_cdl(base + ".cdl", limits);
         const pix::CellSource source = pix::load_cell_source(base + ".cell.toml");
+        figures["kind"] = source.kind;
+        figures["devices"] = schematic.devices.size();
 
         if (!problem_path.empty()) {
             const pix::PlacementProblem problem = pix::build_problem(tmpl, schematic);
@@ -103,21 +129,36 @@ int main(int argc, char** argv) {
         }
 
         if (minimum_only) {
-            const auto start = std::chrono::steady_clock::now();
+            const auto solve_start = std::chrono::steady_clock::now();
             const pix::PlacementProblem problem = pix::build_problem(tmpl, schematic);
             pix::Placer placer(tmpl, problem);
             const pix::Solve solve = placer.minimum();
-            const double seconds =
-                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            const double seconds = seconds_since(solve_start);
             std::printf("%s: minimum %d sites, z3 rlimit %lld, %.3f s\n", schematic.name.c_str(), solve.sites,
                         solve.rlimit, seconds);
+            if (!report_path.empty()) {
+                figures["fingers"] = problem.fingers.size();
+                figures["minimum_sites"] = solve.sites;
+                figures["rlimit"] = solve.rlimit;
+                figures["seconds"] = seconds;
+                reporting = true;
+                write_report(figures, report_path);
+            }
             return 0;
         }
 
         // Everything is built before the first file is written, so a failed cell leaves no views.
         pix::GenerationReport report;
-        const pix::CellLayout cell = placement_only ? pix::build_placement(tmpl, schematic, source, &report)
-                                                    : pix::build_layout(tmpl, schematic, source, &report);
+        const pix::CellLayout cell = [&] {
+            try {
+                return placement_only ? pix::build_placement(tmpl, schematic, source, &report)
+                                      : pix::build_layout(tmpl, schematic, source, &report);
+            } catch (...) {
+                if (report.minimum_sites > 0) figures["minimum_sites"] = report.minimum_sites;
+                throw;
+            }
+        }();
+        const double seconds = seconds_since(start);
 
         std::printf("%s: %d sites, %.3f x %.3f um, %.4f um2\n", cell.name.c_str(),
                     static_cast<int>(cell.width / tmpl.site_width), pix::to_um(cell.width), pix::to_um(cell.height),
@@ -148,8 +189,43 @@ int main(int argc, char** argv) {
             make_parent(dump_path);
             pix::write_dump(cell, tmpl.layers, dump_path);
         }
+
+        // FIGURES
+        if (!report_path.empty()) {
+            figures["sites"] = static_cast<int>(cell.width / tmpl.site_width);
+            if (source.kind == "logic") {
+                figures["fingers"] = pix::build_problem(tmpl, schematic).fingers.size();
+                figures["minimum_sites"] = report.minimum_sites;
+                figures["rlimit"] = report.rlimit;
+                figures["placements"] = report.placements;
+                figures["routed_placements"] = report.routed;
+                figures["metal2_placements"] = report.metal2;
+                figures["chosen"] = report.chosen;
+            }
+            int metal2 = 0;
+            for (const pix::Shape& shape : cell.shapes)
+                if (shape.layer == "Metal2") ++metal2;
+            figures["metal2_shapes"] = metal2;
+            Json pins = Json::array();
+            for (const pix::Pin& pin : cell.pins)
+                if (pin.use == "SIGNAL" && !placement_only)
+                    pins.push_back({{"name", pin.name}, {"access", pin.access.size()}});
+            figures["pins"] = pins;
+            figures["seconds"] = seconds;
+            reporting = true;
+            write_report(figures, report_path);
+        }
     } catch (const std::exception& error) {
         std::cerr << "pixgen: " << error.what() << "\n";
+        if (!report_path.empty() && !reporting) {
+            figures["error"] = error.what();
+            figures["seconds"] = seconds_since(start);
+            try {
+                write_report(figures, report_path);
+            } catch (const std::exception& failure) {
+                std::cerr << "pixgen: " << failure.what() << "\n";
+            }
+        }
         return 1;
     }
     return 0;

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <map>
 #include <memory>
+#include <utility>
 
 #include <z3++.h>
 
@@ -27,18 +28,69 @@ bool PlacementProblem::uncontacted(const std::string& net) const {
     return terminals == 2;
 }
 
-Pitches pitches(const Template& t) {
+namespace {
+
+// Every pitch at twice its length, so that the halves of the pad and the gate length stay exact
+Pitches doubled(const Template& t) {
     const Rules& r = t.rules;
     Pitches p;
-    p.edge = t.gate_length / 2 + r.cnt_f + r.cnt_a + r.cnt_c + t.edge_activ;
-    p.contacted = t.gate_length + 2 * r.cnt_f + r.cnt_a;
-    p.same_gate = t.gate_length + r.gat_b;
-    p.different_gate = t.pad + r.gat_b;
-    p.diffusion_break = t.gate_length + 2 * (r.cnt_f + r.cnt_a + r.cnt_c) + r.act_b;
-    p.pad_offset = t.pad_offset_max;
-    p.pad_to_line = t.pad / 2 + r.gat_b + t.gate_length / 2;
-    p.pad_to_pad = t.pad + r.gat_b;
-    p.pad_edge = t.pad / 2 + t.edge_gatpoly;
+    p.edge = t.gate_length + 2 * (r.cnt_f + r.cnt_a + r.cnt_c + t.edge_activ);
+    p.contacted = 2 * (t.gate_length + 2 * r.cnt_f + r.cnt_a);
+    p.same_gate = 2 * (t.gate_length + r.gat_b);
+    p.different_gate = 2 * (t.pad + r.gat_b);
+    p.diffusion_break = 2 * (t.gate_length + 2 * (r.cnt_f + r.cnt_a + r.cnt_c) + r.act_b);
+    p.pad_offset = 2 * t.pad_offset_max;
+    p.pad_to_line = t.pad + 2 * r.gat_b + t.gate_length;
+    p.pad_to_pad = 2 * (t.pad + r.gat_b);
+    p.pad_edge = t.pad + 2 * t.edge_gatpoly;
+    return p;
+}
+
+const std::pair<const char*, Coord Pitches::*> pitch_names[] = {
+    {"gate to cell edge", &Pitches::edge},
+    {"contacted pitch", &Pitches::contacted},
+    {"same-gate pitch", &Pitches::same_gate},
+    {"different-gate pitch", &Pitches::different_gate},
+    {"diffusion break", &Pitches::diffusion_break},
+    {"pad offset", &Pitches::pad_offset},
+    {"pad to gate line", &Pitches::pad_to_line},
+    {"pad to pad", &Pitches::pad_to_pad},
+    {"pad to cell edge", &Pitches::pad_edge},
+};
+
+// Lengths of the z3 model, all in grid steps
+struct Steps {
+    Pitches pitch;
+    Coord site = 0;
+};
+
+Steps steps(const Template& t, const std::string& cell) {
+    if (t.grid <= 0) fail(cell, "the manufacturing grid of " + std::to_string(t.grid) + " nm is not positive");
+    const Pitches twice = doubled(t);
+    Steps s;
+    for (const auto& [name, field] : pitch_names) {
+        if (twice.*field % (2 * t.grid) != 0)
+            fail(cell, std::string(name) + " of " + std::to_string(twice.*field / 2) +
+                           (twice.*field % 2 ? ".5" : "") + " nm is not a whole number of " +
+                           std::to_string(t.grid) + " nm grid steps");
+        s.pitch.*field = twice.*field / (2 * t.grid);
+    }
+    if (t.site_width % t.grid != 0)
+        fail(cell, "the site width of " + std::to_string(t.site_width) + " nm is not a whole number of " +
+                       std::to_string(t.grid) + " nm grid steps");
+    s.site = t.site_width / t.grid;
+    return s;
+}
+
+}  // namespace
+
+Pitches pitches(const Template& t) {
+    const Pitches twice = doubled(t);
+    Pitches p;
+    for (const auto& [name, field] : pitch_names) {
+        if (twice.*field % 2 != 0) throw PlaceError(t.path + ": " + name + " is not a whole number of nm");
+        p.*field = twice.*field / 2;
+    }
     return p;
 }
 
@@ -71,9 +123,11 @@ PlacementProblem build_problem(const Template& t, const Subckt& schematic) {
 }
 
 // Z3 MODEL
-// Columns are numbered from the left and the used ones form a prefix. Positions are in nm.
+// Columns are numbered from the left and the used ones form a prefix. Positions and the width are in
+// grid steps, so that no optimum can fall between two grid points.
 struct Placer::Model {
     z3::context ctx;
+    Coord grid = 0, site = 0;
     std::vector<z3::expr> column, flip, gate_x, pad_x, used, gate_net;
     z3::expr width;
     z3::expr_vector rules;
@@ -86,7 +140,10 @@ struct Placer::Model {
     }
 
     Model(const Template& t, const PlacementProblem& problem) : width(ctx.int_const("width")), rules(ctx) {
-        const Pitches p = pitches(t);
+        const Steps lengths = steps(t, problem.cell);
+        const Pitches& p = lengths.pitch;
+        grid = t.grid;
+        site = lengths.site;
         const std::vector<Finger>& list = problem.fingers;
         fingers = static_cast<int>(list.size());
         const int columns = fingers;
@@ -203,8 +260,8 @@ struct Placer::Model {
             count = std::max(count, placement.column.back() + 1);
         }
         for (int c = 0; c < count; ++c) {
-            placement.gate_x.push_back(m.eval(gate_x[c], true).get_numeral_int64());
-            placement.pad_x.push_back(m.eval(pad_x[c], true).get_numeral_int64());
+            placement.gate_x.push_back(m.eval(gate_x[c], true).get_numeral_int64() * grid);
+            placement.pad_x.push_back(m.eval(pad_x[c], true).get_numeral_int64() * grid);
         }
         return placement;
     }
@@ -218,6 +275,14 @@ struct Placer::Model {
         return z3::mk_and(terms);
     }
 
+    z3::expr sites_wide(int sites) { return width == value(sites * site); }
+
+    z3::expr same_columns(const Placement& placement) {
+        z3::expr_vector terms(ctx);
+        for (int f = 0; f < fingers; ++f) terms.push_back(column[f] == placement.column[f]);
+        return z3::mk_and(terms);
+    }
+
     // Which side of its gate each used column's pad lies on
     z3::expr same_sides(const Placement& placement) {
         z3::expr_vector terms(ctx);
@@ -228,6 +293,17 @@ struct Placer::Model {
         return z3::mk_and(terms);
     }
 };
+
+namespace {
+
+// The same columns in the opposite order
+Placement mirrored(const Placement& placement) {
+    Placement mirror = placement;
+    for (int& column : mirror.column) column = placement.columns() - 1 - column;
+    return mirror;
+}
+
+}  // namespace
 
 Placer::Placer(const Template& tmpl, const PlacementProblem& problem) : tmpl_(tmpl), problem_(problem) {}
 
@@ -264,7 +340,7 @@ Solve Placer::minimum() {
     Solve result;
     for (int sites = sites_lower_bound(tmpl_, problem_); sites <= widest; ++sites) {
         solver.push();
-        solver.add(model.width == model.value(sites * tmpl_.site_width));
+        solver.add(model.sites_wide(sites));
         const z3::check_result answer = solver.check();
         result.rlimit = rlimit_count(solver.statistics());  // counted from the solver's start
         solver.pop();
@@ -282,12 +358,18 @@ Solve Placer::minimum() {
 
 bool Placer::admits(const Placement& placement) {
     Model model(tmpl_, problem_);
-    z3::solver solver = model.checker(tmpl_);
-    solver.add(model.width == model.value(placement.sites * tmpl_.site_width));
     if (static_cast<int>(placement.column.size()) != model.fingers || placement.flip.size() != placement.column.size())
         fail(problem_.cell, "a placement to test must give every finger a column and a flip");
+    if (placement.columns() > model.fingers)
+        fail(problem_.cell, "a placement to test has more columns than fingers");
+    for (Coord x : placement.gate_x)
+        if (x % model.grid != 0) return false;
+
+    z3::solver solver = model.checker(tmpl_);
+    solver.add(model.sites_wide(placement.sites));
     solver.add(model.same_choice(placement));
-    for (int c = 0; c < placement.columns(); ++c) solver.add(model.gate_x[c] == model.value(placement.gate_x[c]));
+    for (int c = 0; c < placement.columns(); ++c)
+        solver.add(model.gate_x[c] == model.value(placement.gate_x[c] / model.grid));
     const z3::check_result answer = solver.check();
     rlimit_used_ += rlimit_count(solver.statistics());
     if (answer == z3::unknown) fail(problem_.cell, "z3 gave no answer (" + solver.reason_unknown() + ")");
@@ -299,27 +381,54 @@ std::vector<Placement> Placer::placements(int sites, int count) {
     z3::params params(model.ctx);
     model.tune(params, tmpl_);
     z3::expr_vector rules = model.rules;
-    rules.push_back(model.width == model.value(sites * tmpl_.site_width));
+    rules.push_back(model.sites_wide(sites));
 
     // The solver picks columns, flips and the side of each pad. The optimiser then moves each pad as far
     // from its gate as it can, to its side, and packs the gates to the left, so that equal choices give
-    // equal drawings. The pad sides are part of the choice because the router needs room beside the gates.
+    // equal drawings. Column orders come first, each with its mirror blocked, because placements that differ
+    // only in flips mostly route alike. When the orders run out, the flips of the orders found are tried.
     z3::solver solver(model.ctx);
     solver.set(params);
     solver.add(rules);
+    bool orders = true;
     z3::expr gates = model.value(0);
     for (int c = 0; c < model.fingers; ++c) gates = gates + model.gate_x[c];
 
+    // By default the optimiser expands an integer of small range into Booleans, and positions in grid
+    // steps have such ranges. That made the packings of INV_X1 about 30 times slower, so elim_01 is
+    // turned off.
+    z3::params packing(model.ctx);
+    model.tune(packing, tmpl_);
+    packing.set("elim_01", false);
+
+    // The solver and every optimiser share one rlimit count in the context, so the last reading holds them all
+    long long counted = 0;
     std::vector<Placement> found;
     while (static_cast<int>(found.size()) < count) {
         const std::string which = "placement " + std::to_string(found.size() + 1) + " at " + std::to_string(sites) + " sites";
         const z3::check_result answer = solver.check();
         if (answer == z3::unknown) fail(problem_.cell, "z3 gave no answer for " + which + " (" + solver.reason_unknown() + ")");
+        if (answer == z3::unsat && orders) {
+            orders = false;
+            counted = std::max(counted, rlimit_count(solver.statistics()));
+            solver.reset();
+            solver.set(params);
+            solver.add(rules);
+            if (found.empty()) break;
+            z3::expr_vector known(model.ctx);
+            for (const Placement& placement : found) {
+                known.push_back(model.same_columns(placement));
+                known.push_back(model.same_columns(mirrored(placement)));
+                solver.add(!model.same_choice(placement));
+            }
+            solver.add(z3::mk_or(known));
+            continue;
+        }
         if (answer == z3::unsat) break;
         const Placement choice = model.read(solver.get_model(), sites);
 
         z3::optimize optimize(model.ctx);
-        optimize.set(params);
+        optimize.set(packing);
         optimize.add(rules);
         optimize.add(model.same_choice(choice));
         optimize.add(model.same_sides(choice));
@@ -331,14 +440,19 @@ std::vector<Placement> Placer::placements(int sites, int count) {
         optimize.minimize(offsets);
         optimize.minimize(gates);
         const z3::check_result packed = optimize.check();
-        rlimit_used_ += rlimit_count(optimize.statistics());
+        counted = std::max(counted, rlimit_count(optimize.statistics()));
         if (packed != z3::sat)
             fail(problem_.cell, "z3 could not pack " + which + " (" +
                                     std::string(Z3_optimize_get_reason_unknown(model.ctx, optimize)) + ")");
         found.push_back(model.read(optimize.get_model(), sites));
-        solver.add(!(model.same_choice(choice) && model.same_sides(choice)));
+        if (orders) {
+            solver.add(!model.same_columns(choice));
+            solver.add(!model.same_columns(mirrored(choice)));
+        } else {
+            solver.add(!model.same_choice(choice));
+        }
     }
-    rlimit_used_ += rlimit_count(solver.statistics());
+    rlimit_used_ += std::max(counted, rlimit_count(solver.statistics()));
     return found;
 }
 

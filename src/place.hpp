@@ -46,11 +46,14 @@ struct Pitches {
     Coord pad_edge;            // pad centre to the cell side
 };
 
+// Throws PlaceError when one of them is not a whole number of nm. The model itself works in grid steps
+// and refuses, naming the cell, a pitch or clearance that is not a whole number of them.
 Pitches pitches(const Template& tmpl);
 
 // Folds every device wider than its row's finger limit into equal fingers
 PlacementProblem build_problem(const Template& tmpl, const Subckt& schematic);
 
+// Positions are in nm, and every one that the placer returns lies on the manufacturing grid
 struct Placement {
     int sites = 0;
     std::vector<int> column;  // per finger
@@ -79,7 +82,9 @@ public:
     // others in a column or a flip
     std::vector<Placement> placements(int sites, int count);
 
-    // Whether the model takes these columns, flips and gate positions at this width, with the pads free
+    // Whether the model takes these columns, flips and gate positions at this width, with the pads free.
+    // A gate position off the manufacturing grid is not taken, so the answer is false. A placement that
+    // leaves a finger without a column or a flip is malformed and throws PlaceError.
     bool admits(const Placement& placement);
 
     long long rlimit_used() const { return rlimit_used_; }

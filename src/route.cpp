@@ -1,6 +1,7 @@
 #include "route.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <map>
 #include <numeric>
 #include <set>
@@ -19,9 +20,22 @@ namespace pix {
 
 bool better(const AccessScore& a, const AccessScore& b) {
     if (a.worst != b.worst) return a.worst > b.worst;
-    if (a.total != b.total) return a.total > b.total;
     if (a.metal2 != b.metal2) return a.metal2 < b.metal2;
+    if (a.total != b.total) return a.total > b.total;
     return a.wiring < b.wiring;
+}
+
+bool access_step_kept(const std::map<std::string, int>& before, const std::map<std::string, int>& after,
+                      const std::string& pin, int least) {
+    if (before.size() != after.size() || !before.count(pin))
+        throw std::invalid_argument("access_step_kept: the counts do not name the same pins");
+    for (const auto& [name, count] : before) {
+        const auto found = after.find(name);
+        if (found == after.end())
+            throw std::invalid_argument("access_step_kept: no count after the step for pin " + name);
+        if (name == pin ? found->second <= count : found->second < std::min(count, least)) return false;
+    }
+    return true;
 }
 
 size_t keep_best(const std::vector<AccessScore>& scores) {
@@ -53,8 +67,13 @@ struct Element {
 struct Arc {
     Graph::edge_descriptor edge;
     int element;  // -1 for an arc from the search source
-    int target;
+    int target;   // grid vertex
+    bool bend;    // turns between along and across the tracks
 };
+
+// Each grid vertex has two search states, entered along the tracks or across them
+constexpr int headings = 2;
+constexpr int along = 0, across = 1;
 
 Coord spacing(const Template& t, const std::string& layer) {
     if (layer == "Metal1") return t.rules.m1_b;
@@ -85,6 +104,81 @@ bool notch(const Template& t, const Shape& a, const Shape& b, const std::vector<
     const double g = gap(a.box, b.box);
     if (g == 0 || g >= static_cast<double>(spacing(t, a.layer))) return false;
     return !covered(between(a.box, b.box), net_metal);
+}
+
+// MERGED METAL
+// Edges of the union of one net's rectangles that face each other across empty space, closer than the space
+// rule, are a notch. Edges that meet at a corner never face each other, and a space that other metal of the
+// net fills is no notch. Edges whose ends meet corner to corner in line count as a notch of no width.
+struct Edge {
+    Coord at, lo, hi;  // line, then its extent along the line
+};
+
+bool facing(const std::vector<Edge>& low, const std::vector<Edge>& high, bool horizontal, Coord space,
+            const std::vector<Rect>& boxes, Rect& found) {
+    for (const Edge& a : low)
+        for (const Edge& b : high) {
+            if (b.at < a.at) continue;
+            const Coord apart = std::max<Coord>({0, b.lo - a.hi, a.lo - b.hi});
+            if (std::hypot(static_cast<double>(apart), static_cast<double>(b.at - a.at)) >= static_cast<double>(space))
+                continue;
+            Coord lo = std::max(a.lo, b.lo), hi = std::min(a.hi, b.hi);
+            if (b.lo > a.hi) lo = a.hi, hi = b.lo;
+            if (a.lo > b.hi) lo = b.hi, hi = a.lo;
+            const Rect between = horizontal ? Rect{lo, a.at, hi, b.at} : Rect{a.at, lo, b.at, hi};
+            if (!between.empty() && covered(between, boxes)) continue;
+            found = between;
+            return true;
+        }
+    return false;
+}
+
+bool notch_in(const std::vector<Rect>& boxes, Coord space, Rect& found) {
+    if (boxes.empty()) return false;
+    std::vector<Coord> xs, ys;
+    for (const Rect& b : boxes) {
+        xs.insert(xs.end(), {b.x0, b.x1});
+        ys.insert(ys.end(), {b.y0, b.y1});
+    }
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    std::sort(ys.begin(), ys.end());
+    ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+    const long columns = static_cast<long>(xs.size()) - 1, rows = static_cast<long>(ys.size()) - 1;
+
+    // FILLED CELLS
+    std::vector<char> filled(static_cast<size_t>(std::max(0L, columns * rows)));
+    auto index = [](const std::vector<Coord>& axis, Coord value) {
+        return static_cast<long>(std::lower_bound(axis.begin(), axis.end(), value) - axis.begin());
+    };
+    for (const Rect& b : boxes)
+        for (long i = index(xs, b.x0); i < index(xs, b.x1); ++i)
+            for (long j = index(ys, b.y0); j < index(ys, b.y1); ++j) filled[i * rows + j] = 1;
+    auto at = [&](long i, long j) { return i >= 0 && j >= 0 && i < columns && j < rows && filled[i * rows + j]; };
+
+    // BOUNDARY EDGES
+    // up: metal below, down: metal above, right: metal to the left, left: metal to the right
+    std::vector<Edge> up, down, right, left;
+    auto collect = [](std::vector<Edge>& out, bool on, Coord line, Coord lo, Coord hi) {
+        if (!on) return;
+        if (!out.empty() && out.back().at == line && out.back().hi == lo)
+            out.back().hi = hi;
+        else
+            out.push_back({line, lo, hi});
+    };
+    for (long j = 0; j <= rows; ++j)
+        for (long i = 0; i < columns; ++i) {
+            const bool below = at(i, j - 1), above = at(i, j);
+            collect(up, below && !above, ys[j], xs[i], xs[i + 1]);
+            collect(down, above && !below, ys[j], xs[i], xs[i + 1]);
+        }
+    for (long i = 0; i <= columns; ++i)
+        for (long j = 0; j < rows; ++j) {
+            const bool before = at(i - 1, j), after = at(i, j);
+            collect(right, before && !after, xs[i], ys[j], ys[j + 1]);
+            collect(left, after && !before, xs[i], ys[j], ys[j + 1]);
+        }
+    return facing(up, down, true, space, boxes, found) || facing(right, left, false, space, boxes, found);
 }
 
 // Sets of shapes joined by touching
@@ -121,6 +215,7 @@ struct Router {
     std::vector<std::vector<std::vector<int>>> groups;  // per net, the vertices on each fixed piece
     std::vector<std::vector<bool>> legal;           // per net and element
     std::vector<std::vector<bool>> trims;           // per net and element, cuts back a supply strap
+    std::vector<std::vector<int>> terminals;        // per net, access crossings taken from other nets
     std::vector<std::set<int>> used;                // per net
     std::vector<std::vector<int>> users;            // per element, nets
     std::vector<long long> history;
@@ -218,15 +313,25 @@ struct Router {
             }
 
         // SEARCH GRAPH
-        graph = Graph(vertices + 1);
-        source = static_cast<Vertex>(vertices);
+        graph = Graph(headings * vertices + 1);
+        source = static_cast<Vertex>(headings * vertices);
         for (size_t e = static_cast<size_t>(vertices); e < elements.size(); ++e) {
             const Element& el = elements[e];
-            arcs.push_back({boost::add_edge(el.from, el.to, graph).first, static_cast<int>(e), el.to});
-            arcs.push_back({boost::add_edge(el.to, el.from, graph).first, static_cast<int>(e), el.from});
+            const int heading = el.kind == Kind::metal1_along ? along : across;
+            for (int come = 0; come < headings; ++come) {
+                const int go = el.kind == Kind::via ? come : heading;
+                arcs.push_back({boost::add_edge(state(el.from, come), state(el.to, go), graph).first,
+                                static_cast<int>(e), el.to, come != go});
+                arcs.push_back({boost::add_edge(state(el.to, come), state(el.from, go), graph).first,
+                                static_cast<int>(e), el.from, come != go});
+            }
         }
-        for (int v = 0; v < vertices; ++v) arcs.push_back({boost::add_edge(source, v, graph).first, -1, v});
+        for (int v = 0; v < vertices; ++v)
+            for (int heading = 0; heading < headings; ++heading)
+                arcs.push_back({boost::add_edge(source, state(v, heading), graph).first, -1, v, false});
     }
+
+    static Vertex state(int v, int heading) { return static_cast<Vertex>(headings * v + heading); }
 
     // NETS AND TERMINALS
     void build_nets() {
@@ -286,6 +391,7 @@ struct Router {
             }
             groups.push_back(net_groups);
         }
+        terminals.assign(nets.size(), {});
         used.assign(nets.size(), {});
         users.assign(elements.size(), {});
         history.assign(elements.size(), 0);
@@ -314,7 +420,8 @@ struct Router {
         return elements[e].base + history[e] + present * crowd + (trims[n][e] ? t.router.strap_cost : 0);
     }
 
-    // One shortest path from the net's tree to the nearest target, or an empty list
+    // One shortest path from the net's tree to the nearest target, or an empty list. The path runs from
+    // the target back to the tree, vertices and edges in turn.
     std::vector<int> search(int n, const std::set<int>& tree, const std::set<int>& targets, bool metal2,
                             long long present, bool hard) {
         auto weight = boost::get(boost::edge_weight, graph);
@@ -325,28 +432,31 @@ struct Router {
             if (arc.element < 0) {
                 w = tree.count(arc.target) ? 0 : blocked;
             } else {
-                w = std::min(blocked, cost(arc.element, n, metal2, present, hard) + vertex_cost[arc.target]);
+                w = std::min(blocked, cost(arc.element, n, metal2, present, hard) + vertex_cost[arc.target] +
+                                          (arc.bend ? t.router.bend_cost : 0));
             }
             boost::put(weight, arc.edge, w);
         }
-        std::vector<Vertex> predecessor(vertices + 1);
-        std::vector<long long> distance(vertices + 1);
+        const size_t states = static_cast<size_t>(headings * vertices) + 1;
+        std::vector<Vertex> predecessor(states);
+        std::vector<long long> distance(states);
         boost::dijkstra_shortest_paths(
             graph, source,
             boost::predecessor_map(&predecessor[0]).distance_map(&distance[0]));
 
-        int best = -1;
+        Vertex best = source;
         for (int v : targets)
-            if (distance[v] < blocked && (best < 0 || distance[v] < distance[best])) best = v;
-        if (best < 0) return {};
+            for (int heading = 0; heading < headings; ++heading) {
+                const Vertex s = state(v, heading);
+                if (distance[s] < blocked && (best == source || distance[s] < distance[best])) best = s;
+            }
+        if (best == source) return {};
 
-        std::vector<int> path{best};
-        int at = best;
-        while (!tree.count(at)) {
-            const int before = static_cast<int>(predecessor[at]);
-            path.push_back(edge_between.at({before, at}));
-            path.push_back(before);
-            at = before;
+        std::vector<int> path{static_cast<int>(best) / headings};
+        for (Vertex at = best; predecessor[at] != source; at = predecessor[at]) {
+            const int from = static_cast<int>(predecessor[at]) / headings, to = static_cast<int>(at) / headings;
+            path.push_back(edge_between.at({from, to}));
+            path.push_back(from);
         }
         return path;
     }
@@ -367,9 +477,16 @@ struct Router {
         return tree;
     }
 
-    // Joins every fixed piece of net n, the nearest piece first. False when a piece cannot be reached.
+    // Fixed pieces of net n, then the access crossings it must reach
+    std::vector<std::vector<int>> pieces_of(int n) const {
+        std::vector<std::vector<int>> pieces = groups[n];
+        for (int v : terminals[n]) pieces.push_back({v});
+        return pieces;
+    }
+
+    // Joins every piece of net n, the nearest piece first. False when a piece cannot be reached.
     bool join(int n, bool metal2, long long present) {
-        const auto& pieces = groups[n];
+        const std::vector<std::vector<int>> pieces = pieces_of(n);
         std::vector<bool> joined(pieces.size());
         joined[0] = true;
         std::set<int> tree(pieces[0].begin(), pieces[0].end());
@@ -482,7 +599,8 @@ struct Router {
         }
     }
 
-    // Two pieces of one net closer than M1.b leave a notch, so the gap is filled where the two line up.
+    // Two pieces of one net closer than M1.b leave a notch, so the gap is filled where the two line up. A
+    // fill narrower than M1.a is drawn only where metal of the net beside it makes up the width.
     void bridge(std::vector<Shape>& mine, const std::string& net) const {
         const Rules& r = t.rules;
         std::vector<Shape> metal;
@@ -498,7 +616,16 @@ struct Router {
                 const Rect &a = metal[i].box, &b = metal[j].box;
                 const bool across_x = a.x1 < b.x0 || b.x1 < a.x0, across_y = a.y1 < b.y0 || b.y1 < a.y0;
                 const Rect fill = between(a, b);
-                if (across_x == across_y || (across_x ? fill.height() : fill.width()) < r.m1_a) continue;
+                if (across_x == across_y) continue;
+                if ((across_x ? fill.height() : fill.width()) < r.m1_a) {
+                    const Rect low = across_x ? Rect{fill.x0, fill.y1 - r.m1_a, fill.x1, fill.y1}
+                                              : Rect{fill.x1 - r.m1_a, fill.y0, fill.x1, fill.y1};
+                    const Rect high = across_x ? Rect{fill.x0, fill.y0, fill.x1, fill.y0 + r.m1_a}
+                                               : Rect{fill.x0, fill.y0, fill.x0 + r.m1_a, fill.y1};
+                    std::vector<Rect> with = boxes;
+                    with.push_back(fill);
+                    if (fill.empty() || !(covered(low, with) || covered(high, with))) continue;
+                }
                 mine.push_back({"Metal1", fill, net});
                 metal.push_back(mine.back());
                 boxes.push_back(fill);
@@ -524,23 +651,41 @@ struct Router {
     }
 
     // ACCESS
-    // A pin short of access points grows along Metal1 to the nearest Metal2 track crossing. A step is kept
-    // only when it adds a point to the pin and takes none from another.
-    void grow() {
-        std::set<int> crossings;
+    // Metal1 nodes where a Via1 can land on a Metal2 track
+    std::set<int> crossings() const {
+        std::set<int> found;
         for (const auto& [key, v] : vertex_at)
-            if (std::get<0>(key) == 1 && on_metal2[std::get<2>(key)]) crossings.insert(v);
+            if (std::get<0>(key) == 1 && on_metal2[std::get<2>(key)]) found.insert(v);
+        return found;
+    }
+
+    int crossing_at(const AccessPoint& point) const {
+        const auto station = std::find(xs.begin(), xs.end(), point.x);
+        const auto track = std::find(t.metal1_tracks.begin(), t.metal1_tracks.end(), point.y);
+        if (station == xs.end() || track == t.metal1_tracks.end()) return -1;
+        const int k = static_cast<int>(track - t.metal1_tracks.begin()), s = static_cast<int>(station - xs.begin());
+        return vertex_at.at({1, k, s});
+    }
+
+    std::set<int> reach_of(int n) const {
+        std::set<int> tree = tree_of(n);
+        for (const auto& piece : groups[n]) tree.insert(piece.begin(), piece.end());
+        return tree;
+    }
+
+    // A pin short of access points grows along Metal1 to the nearest Metal2 track crossing, through
+    // elements that no other net holds. A step is kept only when it adds a point to the pin and takes none
+    // from another.
+    std::map<std::string, int> grow() {
+        std::map<std::string, int> counts = access_counts();
         for (const std::string& pin : p.signals) {
-            const int n = static_cast<int>(std::find(nets.begin(), nets.end(), pin) - nets.begin());
-            std::map<std::string, int> counts = access_counts();
+            const int n = net_of(pin);
             std::set<int> tried;
             for (int attempt = 0; attempt < t.router.access_paths && counts[pin] < t.min_access_points; ++attempt) {
-                std::set<int> tree = tree_of(n);
-                for (const auto& piece : groups[n]) tree.insert(piece.begin(), piece.end());
                 std::set<int> targets;
-                for (int v : crossings)
+                for (int v : crossings())
                     if (!tried.count(v) && !used[n].count(v)) targets.insert(v);
-                const std::vector<int> path = search(n, tree, targets, false, 0, true);
+                const std::vector<int> path = search(n, reach_of(n), targets, false, 0, true);
                 if (path.empty()) break;
                 tried.insert(path.front());
 
@@ -561,10 +706,73 @@ struct Router {
                 used[n] = before;
                 occupy(n);
             }
-            if (counts[pin] < t.min_access_points)
-                fail("pin " + pin + " has " + std::to_string(counts[pin]) + " access points, fewer than " +
-                     std::to_string(t.min_access_points));
         }
+        return counts;
+    }
+
+    struct Snapshot {
+        std::vector<std::vector<int>> terminals;
+        std::vector<std::set<int>> used;
+        std::vector<std::vector<int>> users;
+        std::vector<long long> history;
+        RouteResult result;
+    };
+
+    // A pin that growth leaves short takes the cheapest crossing it can reach with other nets' elements
+    // priced in, as a terminal of its own net, and every net is negotiated and grown again. A step that
+    // access_step_kept refuses is undone.
+    void reach_access(RouteResult& result) {
+        std::map<std::string, int> counts = grow();
+        auto short_of = [&](const std::string& pin) {
+            fail("pin " + pin + " has " + std::to_string(counts[pin]) + " access points, fewer than " +
+                 std::to_string(t.min_access_points));
+        };
+        auto cheapest = [&](const std::string& pin, const std::set<int>& tried, bool grown) {
+            const int n = net_of(pin);
+            std::set<int> targets, held;
+            for (const AccessPoint& point : access_points(sketch(draw()), t, pin)) held.insert(crossing_at(point));
+            for (int v : crossings())
+                if (legal[n][v] && !tried.count(v) && !held.count(v) && (grown || !used[n].count(v))) targets.insert(v);
+            return search(n, reach_of(n), targets, false, t.router.present_cost, false);
+        };
+
+        // Fixed metal alone decides which crossings a pin of one fixed piece can reach past other nets. One
+        // that reaches none besides its access points gains nothing from any move of theirs, so the cell
+        // fails before other pins spend their negotiations.
+        for (const std::string& pin : p.signals)
+            if (counts[pin] < t.min_access_points && groups[net_of(pin)].size() == 1 && cheapest(pin, {}, true).empty())
+                short_of(pin);
+
+        for (const std::string& pin : p.signals) {
+            const int n = net_of(pin);
+            std::set<int> tried;
+            for (int step = 0; step < t.router.access_reroutes && counts[pin] < t.min_access_points; ++step) {
+                const std::vector<int> path = cheapest(pin, tried, false);
+                if (path.empty()) break;
+                tried.insert(path.front());
+
+                const Snapshot saved{terminals, used, users, history, result};
+                terminals[n].push_back(path.front());
+                std::string why;
+                if (connect(result, why)) {
+                    const std::map<std::string, int> next = grow();
+                    if (access_step_kept(counts, next, pin, t.min_access_points)) {
+                        counts = next;
+                        continue;
+                    }
+                }
+                terminals = saved.terminals;
+                used = saved.used;
+                users = saved.users;
+                history = saved.history;
+                result = saved.result;
+            }
+            if (counts[pin] < t.min_access_points) short_of(pin);
+        }
+    }
+
+    int net_of(const std::string& name) const {
+        return static_cast<int>(std::find(nets.begin(), nets.end(), name) - nets.begin());
     }
 
     // FINAL CHECK
@@ -594,29 +802,32 @@ struct Router {
         }
     }
 
+    // Nets with the most pieces go first, then by name. Metal1 alone is tried before Metal2.
+    bool connect(RouteResult& result, std::string& why) {
+        std::vector<int> order;
+        for (size_t n = 0; n < nets.size(); ++n)
+            if (pieces_of(static_cast<int>(n)).size() > 1) order.push_back(static_cast<int>(n));
+        std::stable_sort(order.begin(), order.end(), [&](int a, int b) {
+            const size_t left = pieces_of(a).size(), right = pieces_of(b).size();
+            if (left != right) return left > right;
+            return nets[a] < nets[b];
+        });
+        for (bool metal2 : {false, true}) {
+            for (size_t n = 0; n < nets.size(); ++n) release(static_cast<int>(n));
+            result.metal2 = metal2;
+            result.rounds = negotiate(order, metal2, why);
+            if (result.rounds) return true;
+        }
+        return false;
+    }
+
     RouteResult run() {
         build_grid();
         build_nets();
-
-        // Nets with the most pieces go first, then by name.
-        std::vector<int> order;
-        for (size_t n = 0; n < nets.size(); ++n)
-            if (groups[n].size() > 1) order.push_back(static_cast<int>(n));
-        std::stable_sort(order.begin(), order.end(), [&](int a, int b) {
-            if (groups[a].size() != groups[b].size()) return groups[a].size() > groups[b].size();
-            return nets[a] < nets[b];
-        });
-
         RouteResult result;
         std::string why;
-        result.rounds = negotiate(order, false, why);
-        if (!result.rounds) {
-            for (size_t n = 0; n < nets.size(); ++n) release(static_cast<int>(n));
-            result.metal2 = true;
-            result.rounds = negotiate(order, true, why);
-            if (!result.rounds) fail(why);
-        }
-        grow();
+        if (!connect(result, why)) fail(why);
+        reach_access(result);
         result.shapes = draw();
         judge(result.shapes);
         return result;
@@ -626,17 +837,31 @@ struct Router {
 }  // namespace
 
 void check_spacing(const Template& tmpl, const std::string& cell, const std::vector<Shape>& shapes) {
-    std::map<std::pair<std::string, std::string>, std::vector<Rect>> metal;  // by layer and net
-    for (const Shape& s : shapes) metal[{s.layer, s.net}].push_back(s.box);
+    // BETWEEN NETS
     for (size_t i = 0; i < shapes.size(); ++i)
         for (size_t j = i + 1; j < shapes.size(); ++j) {
             const Shape &a = shapes[i], &b = shapes[j];
-            if (a.layer != b.layer || (a.layer != "Metal1" && a.layer != "Metal2")) continue;
-            const bool fault = a.net == b.net ? notch(tmpl, a, b, metal[{a.layer, a.net}]) : too_close(tmpl, a, b);
-            if (fault)
+            if (a.layer != b.layer || (a.layer != "Metal1" && a.layer != "Metal2") || a.net == b.net) continue;
+            if (too_close(tmpl, a, b))
                 throw RouteError(cell + ": " + a.layer + " of net " + a.net + " and net " + b.net +
                                  " closer than the layer's space rule");
         }
+
+    // WITHIN A NET
+    std::map<std::pair<std::string, std::string>, std::vector<Rect>> metal;  // by layer and net
+    for (const Shape& s : shapes) {
+        if (s.layer != "Metal1" && s.layer != "Metal2") continue;
+        if (s.box.empty()) throw RouteError(cell + ": a " + s.layer + " shape of net " + s.net + " has no area");
+        metal[{s.layer, s.net}].push_back(s.box);
+    }
+    for (const auto& [key, boxes] : metal) {
+        const auto& [layer, net] = key;
+        Rect space;
+        if (notch_in(boxes, spacing(tmpl, layer), space))
+            throw RouteError(cell + ": " + layer + " of net " + net +
+                             " leaves a notch closer than the layer's space rule at (" + std::to_string(space.x0) +
+                             ", " + std::to_string(space.y0) + ")");
+    }
 }
 
 RouteResult route(const Template& tmpl, const RouteProblem& problem) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -36,17 +37,24 @@ struct RouteResult {
     bool metal2 = false;        // Metal1 alone could not finish
 };
 
-// Joins every net's pieces of fixed Metal1 on the track grid, then grows each signal pin to the
-// template's least access count. A net left unjoined or a pin left short is a RouteError that names
-// the cell and the net.
+// Joins every net's pieces of fixed Metal1 on the track grid and brings each signal pin to the template's
+// least access count, moving other nets where growth alone cannot. A net left unjoined or a pin left short
+// is a RouteError that names the cell and the net.
 RouteResult route(const Template& tmpl, const RouteProblem& problem);
 
-// Metal1 and Metal2 spacing of a drawn cell: M1.b and M2.b between nets, and between pieces of one net
-// that do not touch. Throws a RouteError naming the cell and the nets.
+// Metal1 and Metal2 spacing of a drawn cell: M1.b and M2.b between nets, and within a net between edges of
+// its merged metal that face each other across an unfilled space, diagonally or side by side. Throws a
+// RouteError naming the cell and the net.
 void check_spacing(const Template& tmpl, const std::string& cell, const std::vector<Shape>& shapes);
 
-// Access counts of one routed placement, compared by the worst signal pin, then the total, then by the
-// Metal2 and the wiring the router added
+// Whether a routing step that changes the access counts of every signal pin from `before` to `after` is
+// kept: `pin` gains, and no other pin falls below what it had or, where it had more, below `least`. A pin
+// missing from either count is an std::invalid_argument.
+bool access_step_kept(const std::map<std::string, int>& before, const std::map<std::string, int>& after,
+                      const std::string& pin, int least);
+
+// Access counts of one routed placement, compared by the worst signal pin, then by the Metal2 shapes, then
+// the total and then the wiring the router added
 struct AccessScore {
     int worst = 0;
     int total = 0;

@@ -137,6 +137,13 @@ Template load_template(const std::string& path) {
     r.m2_b = in.length("rules.m2_b", g);
     r.m2_c = in.length("rules.m2_c", g);
     r.m2_c1 = in.length("rules.m2_c1", g);
+    auto area = [&](const std::string& key) {
+        const double value = in.number(key);
+        if (!(value > 0)) throw std::runtime_error(key + " must be a positive area in um2");
+        return static_cast<long long>(std::llround(value * 1e6));
+    };
+    r.m1_d = area("rules.m1_d");
+    r.m2_d = area("rules.m2_d");
 
     TapRules& tap = t.tap;
     tap.sites = in.integer("tap.sites");
@@ -169,9 +176,11 @@ Template load_template(const std::string& path) {
     router.via_cost = in.integer("router.via_cost");
     router.access_paths = in.integer("router.access_paths");
     router.strap_cost = in.integer("router.strap_cost");
+    router.bend_cost = in.integer("router.bend_cost");
+    router.access_reroutes = in.integer("router.access_reroutes");
     if (router.iterations < 1) in.fail("router.iterations", "must be positive");
     for (const char* key : {"router.present_cost", "router.history_cost", "router.metal2_cost", "router.via_cost",
-                            "router.access_paths", "router.strap_cost"})
+                            "router.access_paths", "router.strap_cost", "router.bend_cost", "router.access_reroutes"})
         if (in.integer(key) < 1) in.fail(key, "must be positive");
 
     t.min_access_points = in.integer("access.min_points");

@@ -14,6 +14,7 @@ struct Rules {
     Coord m1_a, m1_b, m1_c1;
     Coord v1_a, v1_b, v1_c, v1_c1;
     Coord m2_b, m2_c, m2_c1;
+    long long m1_d, m2_d;  // least areas, nm2
 };
 
 struct TapRules {
@@ -40,6 +41,8 @@ struct RouterLimits {
     int via_cost;        // per Via1
     int access_paths;    // extensions tried per pin when growing access
     int strap_cost;      // per grid element that cuts back a supply strap
+    int bend_cost;       // per turn between along and across the tracks
+    int access_reroutes; // crossings per pin taken from other nets, each with a new negotiation
 };
 
 struct Template {

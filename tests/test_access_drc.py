@@ -244,7 +244,7 @@ def test_case_list_of_inv_x1():
     assert collections.Counter(case.kind for case in cases) == {
         "bare": 1, "counted": 12, "rejected": 2, "uncovered": 2, "limit": 2, "past": 2}
     assert [(case.pin, case.x, case.y, case.caps) for case in cases if case.kind in ("limit", "past")] == [
-        ("A", 720, 1255, "y"), ("A", 720, 1250, "y"), ("Y", 240, 415, "x"), ("Y", 240, 410, "x")]
+        ("Y", 240, 1260, "x"), ("Y", 245, 1260, "x"), ("Y", 240, 415, "x"), ("Y", 240, 410, "x")]
 
 
 def strap_dump(foreign_top, access, metal2_bottom=None):

@@ -24,10 +24,11 @@ def fake_build(folder, programs=PROGRAMS):
 
 
 def run_agreement(build, pixgen="sites 4", cpsat="sites 4", pixenum="sites 4", dump="write", cells=(),
-                  solver=FAKE_CPSAT):
+                  solver=FAKE_CPSAT, suite=None, answers=None):
     environment = {"PATH": "/usr/bin:/bin", "AGREEMENT_PIXGEN": pixgen, "AGREEMENT_CPSAT": cpsat,
-                   "AGREEMENT_PIXENUM": pixenum, "AGREEMENT_DUMP": dump}
-    return subprocess.run([python_exe(), str(SCRIPT), "--build", str(build), "--cpsat", str(solver),
+                   "AGREEMENT_PIXENUM": pixenum, "AGREEMENT_DUMP": dump, **(answers or {})}
+    options = ["--suite", str(suite)] if suite is not None else []
+    return subprocess.run([python_exe(), str(SCRIPT), "--build", str(build), "--cpsat", str(solver), *options,
                            *map(str, cells)], capture_output=True, text=True, env=environment)
 
 
@@ -148,3 +149,119 @@ def test_cpsat_line_without_optimal_fails(tmp_path):
     for cell in CELLS:
         assert f"{cell}: cpsat_place.py status FEASIBLE is not OPTIMAL" in result.stderr
     assert "agree" not in result.stdout
+
+
+# SUITE
+SUITE_CELLS = ("SUITE_A1", "SUITE_B1")
+
+
+def suite_folder(folder, cells=SUITE_CELLS):
+    folder.mkdir()
+    for cell in cells:
+        (folder / cell).mkdir()
+        (folder / cell / f"{cell}.cdl").write_text(f".SUBCKT {cell}\n.ENDS\n")
+        (folder / cell / f"{cell}.cell.toml").write_text(f'[cell]\nname = "{cell}"\n')
+    return folder
+
+
+def suite_lines(stdout):
+    return stdout[stdout.index("\nsuite "):].splitlines()
+
+
+def test_suite_cells_agree(tmp_path):
+    result = run_agreement(fake_build(tmp_path / "build"), suite=suite_folder(tmp_path / "suite"))
+    assert result.returncode == 0, result.stderr
+    lines = suite_lines(result.stdout)
+    assert lines[1] == f"suite {tmp_path / 'suite'}: 2 cells, z3 and CP-SAT"
+    assert lines[2].split() == ["cell", "z3", "sites", "z3", "rlimit", "z3", "time", "CP-SAT", "sites",
+                                "CP-SAT", "status", "deterministic", "time"]
+    for cell in SUITE_CELLS:
+        assert table_row("\n".join(lines), cell) == [cell, "4", "221660", "0.030", "s", "4", "OPTIMAL", "0.0120"]
+        assert f"{cell}: agree at 4 sites" in lines
+    assert "miss:" not in result.stdout
+    for cell in CELLS:
+        assert f"{cell}: agree at 4 sites" in result.stdout
+
+
+# z3 narrower and wider than CP-SAT, on a suite cell listed second and first
+@pytest.mark.parametrize("cell, other", [("SUITE_B1", "SUITE_A1"), ("SUITE_A1", "SUITE_B1")])
+@pytest.mark.parametrize("z3, cpsat, side", [(3, 4, "narrower"), (5, 4, "wider"), (4, 3, "wider"),
+                                             (4, 5, "narrower")])
+def test_suite_disagreement_is_a_listed_miss(tmp_path, cell, other, z3, cpsat, side):
+    answers = {f"AGREEMENT_PIXGEN_{cell}": f"sites {z3}", f"AGREEMENT_CPSAT_{cell}": f"sites {cpsat}"}
+    result = run_agreement(fake_build(tmp_path / "build"), suite=suite_folder(tmp_path / "suite"), answers=answers)
+    assert result.returncode == 0, result.stderr
+    lines = suite_lines(result.stdout)
+    assert f"miss: {cell}: z3 {side} than CP-SAT ({z3} against {cpsat} sites)" in lines
+    assert f"{other}: agree at 4 sites" in lines
+    assert f"{cell}: agree" not in result.stdout
+    shown = table_row("\n".join(lines), cell)
+    assert (shown[1], shown[-3]) == (str(z3), str(cpsat))
+
+
+@pytest.mark.parametrize("key, answer, message, status", [
+    ("PIXGEN", "exit 3", "pixgen exited with 3", "OPTIMAL"),
+    ("CPSAT", "stopped FEASIBLE", "cpsat_place.py exited with 1", "FEASIBLE"),
+    ("CPSAT", "garbled", "cpsat_place.py printed a garbled result line", "-"),
+])
+def test_suite_failed_solve_is_a_listed_miss(tmp_path, key, answer, message, status):
+    answers = {f"AGREEMENT_{key}_SUITE_B1": answer}
+    result = run_agreement(fake_build(tmp_path / "build"), suite=suite_folder(tmp_path / "suite"), answers=answers)
+    assert result.returncode == 0, result.stderr
+    lines = suite_lines(result.stdout)
+    assert any(line.startswith(f"miss: SUITE_B1: {message}") for line in lines), lines
+    assert "SUITE_A1: agree at 4 sites" in lines
+    assert "SUITE_B1: agree" not in result.stdout
+    assert table_row("\n".join(lines), "SUITE_B1")[-2] == status
+    assert result.stderr == ""
+
+
+def test_suite_cells_skip_pixenum(tmp_path):
+    answers = {f"AGREEMENT_PIXENUM_{cell}": "exit 3" for cell in SUITE_CELLS}
+    result = run_agreement(fake_build(tmp_path / "build"), suite=suite_folder(tmp_path / "suite"), answers=answers)
+    assert result.returncode == 0, result.stderr
+    assert "pixenum" not in "\n".join(suite_lines(result.stdout)[2:])
+    assert "miss:" not in result.stdout
+
+
+def test_named_disagreement_fails_beside_a_suite(tmp_path):
+    answers = {"AGREEMENT_PIXGEN_NAND2_X1": "sites 3"}
+    result = run_agreement(fake_build(tmp_path / "build"), suite=suite_folder(tmp_path / "suite"), answers=answers)
+    assert result.returncode == 1
+    assert "NAND2_X1: z3 narrower than CP-SAT and pixenum (3 against 4 sites)" in result.stdout
+    assert "SUITE_A1: agree at 4 sites" in result.stdout
+
+
+def test_named_failure_fails_beside_a_suite(tmp_path):
+    answers = {"AGREEMENT_PIXENUM_INV_X1": "exit 3"}
+    result = run_agreement(fake_build(tmp_path / "build"), suite=suite_folder(tmp_path / "suite"), answers=answers)
+    assert result.returncode == 1
+    assert "INV_X1: pixenum exited with 3" in result.stderr
+
+
+def test_missing_suite_fails(tmp_path):
+    result = run_agreement(fake_build(tmp_path / "build"), suite=tmp_path / "none")
+    assert result.returncode == 1
+    assert f"suite folder {tmp_path / 'none'} is missing" in result.stderr
+    assert "agree" not in result.stdout
+
+
+@pytest.mark.parametrize("contents", [[], ["README"]])
+def test_suite_without_cells_fails(tmp_path, contents):
+    folder = tmp_path / "suite"
+    folder.mkdir()
+    for name in contents:
+        (folder / name).write_text("not a cell\n")
+    result = run_agreement(fake_build(tmp_path / "build"), suite=folder)
+    assert result.returncode == 1
+    assert f"suite folder {folder} holds no cell folders" in result.stderr
+    assert "agree" not in result.stdout
+
+
+@pytest.mark.parametrize("part", ["SUITE_B1.cdl", "SUITE_B1.cell.toml"])
+def test_suite_cell_without_its_files_fails(tmp_path, part):
+    folder = suite_folder(tmp_path / "suite")
+    (folder / "SUITE_B1" / part).unlink()
+    result = run_agreement(fake_build(tmp_path / "build"), suite=folder)
+    assert result.returncode == 1
+    assert f"suite cell SUITE_B1 has no {part}" in result.stderr

@@ -52,7 +52,7 @@ def nmos_cell(devices, ports=("Y", "VSS")):
 
 
 # LEAST WIDTHS
-@pytest.mark.parametrize("name, sites", [("INV_X1", 3), ("NAND2_X1", 4), ("MUX2_X1", 9)])
+@pytest.mark.parametrize("name, sites", [("INV_X1", 3), ("NAND2_X1", 4), ("MUX2_X1", 9), ("STACK8", 9)])
 def test_least_width(name, sites):
     result = solve(CASES / f"{name}.json")
     assert result.returncode == 0, result.stderr
@@ -179,6 +179,25 @@ def test_bad_field_fails(tmp_path, path, value, message):
     data = problem("NAND2_X1")
     set_key(data, path, value)
     assert_fails(solve(write(tmp_path, data)), message)
+
+
+# Every derived length must be a whole number of grid steps. A pad offset of 220 nm is one, 216 nm is not,
+# and 215 nm is not on a 10 nm grid.
+@pytest.mark.parametrize("grid, offset, message", [
+    (5, 220, None),
+    (5, 216, "pad_offset of 216 nm is off the 5 nm grid"),
+    (10, 215, "pad_offset of 215 nm is off the 10 nm grid"),
+])
+def test_length_off_the_grid_names_the_cell(tmp_path, grid, offset, message):
+    data = problem("INV_X1")
+    data["grid"] = grid
+    data["rules"]["pad_offset_max"] = offset
+    result = solve(write(tmp_path, data))
+    if message:
+        assert_fails(result, f"INV_X1: {message}")
+    else:
+        assert result.returncode == 0, result.stderr
+        assert "INV_X1: minimum 3 sites" in result.stdout
 
 
 def test_not_an_object_fails(tmp_path):

@@ -250,8 +250,8 @@ def describe(found, bands, row):
 # A listed miss: without routing, each gate contact of the MUX2_X1 placement has only a small Metal1 cover
 # (0.16 x 0.26 um) below M1.d, and the pads leave no room to grow it. The router will join the covers to
 # their nets.
-MUX2_MISS = pytest.mark.xfail(strict=True, reason="listed miss: M1.d on the gate-contact covers of the "
-                                                   "unrouted MUX2_X1 placement")
+MUX2_MISS = pytest.mark.xfail(strict=True, reason="listed miss: M1.d on the gate-contact covers and a strap "
+                                                   "left apart beside a pad, in the unrouted MUX2_X1 placement")
 
 
 @pytest.mark.parametrize("cell", [*ROUTED, pytest.param("MUX2_X1", marks=MUX2_MISS)])

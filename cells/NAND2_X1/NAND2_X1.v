@@ -11,8 +11,8 @@ module NAND2_X1 (A, B, Y);
   // SPECIFY BLOCK
   // Written by char/specify.py from the tt Liberty (cell_rise and cell_fall at slew index 2, load index 2).
   specify
-    (A => Y) = (0.201, 0.250);
-    (B => Y) = (0.204, 0.249);
+    (A => Y) = (0.202, 0.251);
+    (B => Y) = (0.204, 0.251);
   endspecify
 endmodule
 `endcelldefine

@@ -132,6 +132,29 @@ TEST(EnumFold, AtLimitStaysWhole) {
     EXPECT_EQ(fingers[0].width, 720);
 }
 
+// 5.76 um is exactly eight NMOS fingers of 0.72, and 5.805 um needs nine of 0.645
+TEST(EnumFold, ExactlyMaxFingers) {
+    ASSERT_EQ(tmpl().placer.max_fingers, 8);
+    const auto nmos = fold_devices(tmpl(), netlist("A Y VSS", "MN0 Y A VSS VSS sg13_lv_nmos w=5.76u l=0.13u\n"));
+    ASSERT_EQ(nmos.size(), 8u);
+    EXPECT_EQ(nmos[7].width, 720);
+    const auto pmos = fold_devices(tmpl(), netlist("A Y VDD", "MP0 Y A VDD VDD sg13_lv_pmos w=8.48u l=0.13u\n"));
+    ASSERT_EQ(pmos.size(), 8u);
+    EXPECT_EQ(pmos[0].width, 1060);
+    const auto by_count =
+        fold_devices(tmpl(), netlist("A Y VSS", "MN0 Y A VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=8\n"));
+    EXPECT_EQ(by_count.size(), 8u);
+}
+
+TEST(EnumFold, OneFingerPastMaxFails) {
+    for (const std::string device : {"MN0 Y A VSS VSS sg13_lv_nmos w=5.805u l=0.13u\n",
+                                     "MN0 Y A VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=9\n"}) {
+        const std::string message = error_of([&] { fold_devices(tmpl(), netlist("A Y VSS", device)); });
+        EXPECT_NE(message.find("MN0"), std::string::npos) << message;
+        EXPECT_NE(message.find("max_fingers"), std::string::npos) << message;
+    }
+}
+
 TEST(EnumFold, OffGridFoldNamesDevice) {
     const std::string message = error_of([] { run("tests/cases/placement/OFFGRID_X1"); });
     EXPECT_NE(message.find("MN0"), std::string::npos) << message;
@@ -197,6 +220,58 @@ TEST(EnumCell, Mux2) {
     EXPECT_EQ(result.search.sites, 9);
     EXPECT_EQ(result.search.best.width, 4080);
     expect_sound(model_of("tests/cases/placement/MUX2_X1/MUX2_X1.cdl"), result.search);
+}
+
+TEST(EnumCell, FlatOptimum) {
+    const CellRun result = run("tests/cases/placement/FLAT_X1");
+    EXPECT_EQ(result.search.sites, 4);
+    expect_sound(model_of("tests/cases/placement/FLAT_X1/FLAT_X1.cdl"), result.search);
+}
+
+// Eight gates of one net over uncontacted nodes, so the pad-to-pad rule sets the width
+TEST(EnumCell, Stack8) {
+    const CellRun result = run("tests/cases/placement/STACK8");
+    EXPECT_EQ(result.search.sites, 9);
+    EXPECT_EQ(result.search.best.width, 4210);
+    expect_sound(model_of("tests/cases/placement/STACK8/STACK8.cdl"), result.search);
+}
+
+// GRID
+// 215 and 220 are whole grid steps, 216 is not, and a gate length of 135 puts the gate-to-edge
+// clearance on a half nm.
+TEST(EnumGrid, LengthOffTheGridNamesTheCell) {
+    const Subckt inverter = netlist("A Y VDD VSS", "MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                                                   "MP0 Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n");
+    for (Coord offset : {215, 220}) {
+        Template t = tmpl();
+        t.pad_offset_max = offset;
+        EXPECT_EQ(enumerate_placements(build_model(t, inverter)).sites, 3) << offset;
+    }
+
+    Template t = tmpl();
+    t.pad_offset_max = 216;
+    std::string message = error_of([&] { build_model(t, inverter); });
+    EXPECT_NE(message.find("CASE: pad offset of 216 nm is not a whole number of 5 nm grid steps"), std::string::npos)
+        << message;
+
+    t = tmpl();
+    t.grid = 10;
+    message = error_of([&] { build_model(t, inverter); });
+    EXPECT_NE(message.find("CASE: pad offset of 215 nm"), std::string::npos) << message;
+
+    t = tmpl();
+    t.gate_length = 135;
+    message = error_of([&] { build_model(t, inverter); });
+    EXPECT_NE(message.find("CASE: gate to cell edge of 512.5 nm"), std::string::npos) << message;
+}
+
+TEST(EnumGrid, GateOffTheGridIsRefused) {
+    const Model m = model("A Y VSS", series_pair);
+    const Placement placement{{0, -1, true}, {1, -1, true}};
+    EXPECT_TRUE(fit(m, placement, {510, 820}));
+    EXPECT_TRUE(fit(m, placement, {510, 825}));
+    EXPECT_FALSE(fit(m, placement, {510, 821}));
+    EXPECT_FALSE(fit(m, placement, {511, 825}));
 }
 
 // SEARCH

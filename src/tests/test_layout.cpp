@@ -265,3 +265,91 @@ TEST(Layout, FingerWidthOffTheGridFails) {
     sch.devices[0].w = 0.715;
     EXPECT_NO_THROW(build_layout(t, sch, source("INV_X1")));
 }
+
+// OFF THE GRID
+TEST(Layout, ShapeOffTheGridIsRefused) {
+    CellLayout cell;
+    cell.name = "GRID_X1";
+    cell.shapes.push_back({"GatPoly", {420, 1110, 720, 1410}, "A"});
+    EXPECT_NO_THROW(on_grid(cell, 5));
+
+    for (Coord off : {1, 4}) {
+        CellLayout bad = cell;
+        bad.shapes.push_back({"Cont", {569 + off - 1, 1180, 729, 1340}, "A"});
+        try {
+            on_grid(bad, 5);
+            FAIL() << "a box " << off << " nm off the grid was accepted";
+        } catch (const LayoutError& error) {
+            const std::string what = error.what();
+            EXPECT_NE(what.find("GRID_X1: Cont box ("), std::string::npos) << what;
+            EXPECT_NE(what.find("off the 5 nm grid"), std::string::npos) << what;
+        }
+    }
+    CellLayout label = cell;
+    label.labels.push_back({"Metal1.text", "A", 571, 1260});
+    EXPECT_THROW(on_grid(label, 5), LayoutError);
+}
+
+// SUPPLY STRAPS
+// INV_X4 routes its output along track 2 over both VSS straps, which keep their bottom contacts
+TEST(Layout, VssStrapCrossedIsCutBack) {
+    const Template t = tmpl();
+    const std::string dir = root + "/tests/cases/routing/INV_X4/INV_X4";
+    const CellLayout cell =
+        build_layout(t, read_cdl(dir + ".cdl", limits(t)), load_cell_source(dir + ".cell.toml"));
+    int cut = 0;
+    for (const Shape& strap : cell.shapes) {
+        if (strap.layer != "Metal1" || strap.net != "VSS" || strap.box.y0 != 0 || strap.box.x1 == cell.width) continue;
+        bool crossed = false;
+        for (const Shape& other : cell.shapes)
+            if (other.layer == "Metal1" && other.net != "VSS" && other.box.y0 > strap.box.y1 &&
+                other.box.x0 < strap.box.x1 && strap.box.x0 < other.box.x1 &&
+                other.box.y0 - strap.box.y1 >= t.rules.m1_b && other.box.y0 < t.metal1_tracks[1])
+                crossed = true;
+        if (!crossed) continue;
+        ++cut;
+        int contacts = 0;
+        for (const Shape& c : cell.shapes)
+            if (c.layer == "Cont" && strap.box.contains(c.box)) ++contacts;
+        EXPECT_EQ(contacts, 1) << "VSS strap at x " << strap.box.x0;
+    }
+    EXPECT_GT(cut, 0);
+}
+
+// SIGNAL STRAPS
+TEST(Layout, StrapBetweenTracksReachesTheNearest) {
+    const std::vector<Coord> tracks{420, 840, 1260, 1680, 2100, 2520};
+
+    // One contact of a 0.60 NMOS lies between tracks 1 and 2, nearer track 1
+    Rect strap{175, 450, 335, 710};
+    reach_track(strap, tracks, 105);
+    EXPECT_EQ(strap.y0, 315);
+    EXPECT_EQ(strap.y1, 710);
+
+    // Nearer track 2 it reaches up
+    Rect upper{175, 640, 335, 735};
+    reach_track(upper, tracks, 105);
+    EXPECT_EQ(upper.y0, 640);
+    EXPECT_EQ(upper.y1, 945);
+
+    // One nanometre past a track's centre, and on it
+    Rect past{175, 421, 335, 700};
+    reach_track(past, tracks, 105);
+    EXPECT_EQ(past.y0, 315);
+    Rect on{175, 420, 335, 700};
+    reach_track(on, tracks, 105);
+    EXPECT_EQ(on.y0, 420);
+}
+
+TEST(Layout, ThroughRowStrapKeepsClearOfPads) {
+    // A strap through the contact row, and a gate contact cover of another net beside it on the row
+    const Rect strap{1000, 340, 1160, 2600};
+    const std::vector<std::pair<Rect, std::string>> contacts{{{1420, 1180, 1580, 1340}, "A"}};
+    auto cover_at = [](Coord gap) { return std::vector<Rect>{{1160 + gap, 1180, 1160 + gap + 260, 1340}}; };
+    EXPECT_FALSE(crowds_a_pad(strap, "Y", contacts, cover_at(180), 180));
+    EXPECT_TRUE(crowds_a_pad(strap, "Y", contacts, cover_at(175), 180));
+
+    // A cover of the strap's own net never crowds it
+    const std::vector<std::pair<Rect, std::string>> own{{{1420, 1180, 1580, 1340}, "Y"}};
+    EXPECT_FALSE(crowds_a_pad(strap, "Y", own, cover_at(0), 180));
+}

@@ -36,6 +36,24 @@ Placement stack(const Template& t, int sites, Coord first_gap, Coord second_gap)
     return p;
 }
 
+std::string error_of(const Template& t, const PlacementProblem& problem) {
+    try {
+        Placer(t, problem).minimum();
+    } catch (const PlaceError& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+Placement inverter_at(Coord gate_x) {
+    Placement p;
+    p.sites = 3;
+    p.column = {0, 0};
+    p.flip = {false, false};
+    p.gate_x = {gate_x};
+    return p;
+}
+
 Subckt stack_with_gates(const Template& t, const std::string& g1, const std::string& g2, const std::string& g3) {
     Subckt sch = read(t, "tests/cases/placement/STACK3/STACK3.cdl");
     sch.devices[0].gate = g1;
@@ -59,6 +77,40 @@ TEST(Place, PitchesFromTheTemplate) {
     EXPECT_EQ(p.pad_edge, 240);
 }
 
+// Every pitch must be a whole number of grid steps. 215 and 220 are, 216 is not, and a gate length of
+// 135 puts the gate-to-edge clearance on a half nm.
+TEST(Place, PitchOffTheGridNamesTheCell) {
+    const Template base = tmpl();
+    const PlacementProblem inv = build_problem(base, read(base, "cells/INV_X1/INV_X1.cdl"));
+    for (Coord offset : {215, 220}) {
+        Template t = base;
+        t.pad_offset_max = offset;
+        EXPECT_EQ(Placer(t, inv).minimum().sites, 3) << offset;
+    }
+
+    Template t = base;
+    t.pad_offset_max = 216;
+    std::string message = error_of(t, inv);
+    EXPECT_NE(message.find("INV_X1: pad offset of 216 nm is not a whole number of 5 nm grid steps"), std::string::npos)
+        << message;
+
+    t = base;
+    t.grid = 10;
+    message = error_of(t, inv);
+    EXPECT_NE(message.find("INV_X1: pad offset of 215 nm"), std::string::npos) << message;
+
+    t = base;
+    t.gate_length = 135;
+    message = error_of(t, inv);
+    EXPECT_NE(message.find("INV_X1: gate to cell edge of 512.5 nm"), std::string::npos) << message;
+    EXPECT_THROW(pitches(t), PlaceError);
+
+    t = base;
+    t.site_width = 482;
+    message = error_of(t, inv);
+    EXPECT_NE(message.find("INV_X1: the site width of 482 nm"), std::string::npos) << message;
+}
+
 // FOLDING
 TEST(Place, WideDeviceIsFolded) {
     const Template t = tmpl();
@@ -80,6 +132,45 @@ TEST(Place, FoldOffTheGridOrTooWideFails) {
     }
     EXPECT_THROW(build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=1e300 l=0.13u\n")), PlaceError);
     EXPECT_THROW(build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=5.77u l=0.13u\n")), PlaceError);
+}
+
+// 5.76 um is exactly eight NMOS fingers of 0.72 and 8.48 um eight PMOS fingers of 1.06. 5.805 um needs nine of
+// 0.645, and ng=9 asks for nine.
+TEST(Place, FoldIntoExactlyMaxFingers) {
+    const Template t = tmpl();
+    ASSERT_EQ(t.placer.max_fingers, 8);
+    ASSERT_EQ(t.nmos_finger_max(), 720);
+    ASSERT_EQ(t.pmos_finger_max(), 1060);
+
+    const PlacementProblem nmos = build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=5.76u l=0.13u\n"));
+    ASSERT_EQ(nmos.fingers.size(), 8u);
+    EXPECT_EQ(nmos.fingers[7].width, 720);
+    EXPECT_EQ(nmos.fingers[7].fold, 7);
+
+    const PlacementProblem pmos = build_problem(t, text_cell(t, "MP0 Y A VDD VDD sg13_lv_pmos w=8.48u l=0.13u\n"));
+    ASSERT_EQ(pmos.fingers.size(), 8u);
+    EXPECT_EQ(pmos.fingers[0].width, 1060);
+
+    const PlacementProblem by_count =
+        build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=8\n"));
+    ASSERT_EQ(by_count.fingers.size(), 8u);
+    EXPECT_EQ(by_count.fingers[0].width, 100);
+}
+
+TEST(Place, FoldPastMaxFingersFails) {
+    const Template t = tmpl();
+    for (const std::string device : {"MN0 Y A VSS VSS sg13_lv_nmos w=5.805u l=0.13u\n",
+                                     "MN0 Y A VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=9\n",
+                                     "MP0 Y A VDD VDD sg13_lv_pmos w=8.49u l=0.13u\n"}) {
+        try {
+            build_problem(t, text_cell(t, device));
+            ADD_FAILURE() << "a fold into nine fingers was accepted: " << device;
+        } catch (const PlaceError& error) {
+            const std::string message = error.what();
+            EXPECT_NE(message.find(device.substr(0, 3)), std::string::npos) << message;
+            EXPECT_NE(message.find(" 8 fingers"), std::string::npos) << message;
+        }
+    }
 }
 
 TEST(Place, SeriesNodeIsUncontacted) {
@@ -143,6 +234,59 @@ TEST(Place, ThreeContactedGatesAtTheLeastPitch) {
     EXPECT_FALSE(three_nets.admits(stack(t, 6, 395, 395)));
 }
 
+// GRID
+// INV_X1 at 3 sites takes its gate from 510 to 930 nm. 505 is one grid step past the edge, and 511 and
+// 514 lie inside the rules but off the grid.
+TEST(Place, GateOffTheGridIsRefused) {
+    const Template t = tmpl();
+    Placer placer(t, build_problem(t, read(t, "cells/INV_X1/INV_X1.cdl")));
+    EXPECT_TRUE(placer.admits(inverter_at(510)));
+    EXPECT_TRUE(placer.admits(inverter_at(515)));
+    EXPECT_TRUE(placer.admits(inverter_at(930)));
+    EXPECT_FALSE(placer.admits(inverter_at(505)));
+    EXPECT_FALSE(placer.admits(inverter_at(935)));
+    EXPECT_FALSE(placer.admits(inverter_at(511)));
+    EXPECT_FALSE(placer.admits(inverter_at(514)));
+    EXPECT_FALSE(placer.admits(inverter_at(929)));
+}
+
+TEST(Place, MalformedPlacementToTestFails) {
+    const Template t = tmpl();
+    Placer placer(t, build_problem(t, read(t, "cells/INV_X1/INV_X1.cdl")));
+    Placement short_of_flips = inverter_at(510);
+    short_of_flips.flip = {false};
+    EXPECT_THROW(placer.admits(short_of_flips), PlaceError);
+    Placement extra_columns = inverter_at(510);
+    extra_columns.gate_x = {510, 990, 1470};
+    EXPECT_THROW(placer.admits(extra_columns), PlaceError);
+}
+
+// The optimiser's objective is flat where two pads are held apart by the pad-to-pad rule. FLAT_X1 has
+// such a face at 4 sites, where positions in nm gave a pad at 906.
+TEST(Place, FlatOptimumStaysOnTheGrid) {
+    const Template t = tmpl();
+    Placer placer(t, build_problem(t, read(t, "tests/cases/placement/FLAT_X1/FLAT_X1.cdl")));
+    ASSERT_EQ(placer.minimum().sites, 4);
+    const std::vector<Placement> found = placer.placements(4, t.placer.candidates);
+    ASSERT_GT(found.size(), 1u);
+    for (std::size_t k = 0; k < found.size(); ++k) {
+        for (int c = 0; c < found[k].columns(); ++c) {
+            EXPECT_EQ(found[k].gate_x[c] % t.grid, 0) << "placement " << k << " column " << c;
+            EXPECT_EQ(found[k].pad_x[c] % t.grid, 0) << "placement " << k << " column " << c;
+        }
+        EXPECT_TRUE(placer.admits(found[k])) << "placement " << k;
+    }
+}
+
+// In grid steps the optimiser's default expansion of small integer ranges made the 32 packings of INV_X1
+// cost 54,104,330 of z3's count, against 150,969 without it.
+TEST(Place, PackingCountStaysSmall) {
+    const Template t = tmpl();
+    Placer placer(t, build_problem(t, read(t, "cells/INV_X1/INV_X1.cdl")));
+    EXPECT_EQ(placer.placements(3, t.placer.candidates).size(), 12u);
+    EXPECT_LT(placer.rlimit_used(), 1000000);
+}
+
 // DIFFUSIONS
 TEST(Place, ContactedShareAndBreak) {
     const Template t = tmpl();
@@ -189,14 +333,43 @@ TEST(Place, PlacementsDifferInChoiceOrPadSideAndFitTheWidth) {
 TEST(Place, PadsGoAsFarFromTheirGateAsTheyCan) {
     const Template t = tmpl();
     Placer placer(t, build_problem(t, read(t, "cells/INV_X1/INV_X1.cdl")));
-    bool left = false, right = false;
+    int single = 0;
     for (const Placement& p : placer.placements(3, 64)) {
         if (p.columns() != 1) continue;
+        ++single;
         EXPECT_EQ(p.gate_x[0], 510);
         EXPECT_TRUE(p.pad_x[0] == 510 - 215 || p.pad_x[0] == 510 + 215) << p.pad_x[0];
-        left = left || p.pad_x[0] < p.gate_x[0];
-        right = right || p.pad_x[0] > p.gate_x[0];
     }
-    EXPECT_TRUE(left);
-    EXPECT_TRUE(right);
+    EXPECT_GT(single, 0);
+}
+
+// Column orders come first, none the mirror of another, and then the flips of those orders and their mirrors
+TEST(Place, OrdersComeBeforeFlips) {
+    const Template t = tmpl();
+    const PlacementProblem problem = build_problem(t, read(t, "cells/NAND2_X1/NAND2_X1.cdl"));
+    Placer placer(t, problem);
+    const std::vector<Placement> found = placer.placements(4, 64);
+    ASSERT_GE(found.size(), 2u);
+    auto mirror = [](const Placement& p) {
+        std::vector<int> columns = p.column;
+        for (int& c : columns) c = p.columns() - 1 - c;
+        return columns;
+    };
+    size_t orders = 0;
+    while (orders < found.size()) {
+        bool fresh = true;
+        for (size_t k = 0; k < orders; ++k)
+            if (found[k].column == found[orders].column || mirror(found[k]) == found[orders].column) fresh = false;
+        if (!fresh) break;
+        ++orders;
+    }
+    for (size_t k = orders; k < found.size(); ++k) {
+        bool known = false;
+        for (size_t j = 0; j < orders; ++j)
+            known = known || found[j].column == found[k].column || mirror(found[j]) == found[k].column;
+        EXPECT_TRUE(known) << "placement " << k + 1 << " brings a new order after the flips began";
+        for (size_t j = 0; j < k; ++j)
+            EXPECT_FALSE(found[j].column == found[k].column && found[j].flip == found[k].flip) << k + 1;
+    }
+    EXPECT_GE(orders, 1u);
 }

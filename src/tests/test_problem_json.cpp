@@ -89,7 +89,8 @@ TEST(ProblemJson, NetsCarryPortsAndGates) {
 // The CP-SAT tests read these files, so they must stay what pixgen writes today.
 TEST(ProblemJson, CommittedProblemsAreCurrent) {
     const Template t = tmpl();
-    for (const std::string cell : {"cells/INV_X1", "cells/NAND2_X1", "tests/cases/placement/MUX2_X1"}) {
+    for (const std::string cell :
+         {"cells/INV_X1", "cells/NAND2_X1", "tests/cases/placement/MUX2_X1", "tests/cases/placement/STACK8"}) {
         const std::string name = cell.substr(cell.rfind('/') + 1);
         const std::string path = root + "/tests/cases/cpsat/" + name + ".json";
         EXPECT_EQ(problem_json(t, problem_of(t, cell)), read_text(path))

@@ -1,6 +1,11 @@
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
+#include <iterator>
 #include <set>
 
 #include "access.hpp"
@@ -194,7 +199,7 @@ TEST(KeepBest, WorstPinDecidesFirst) {
     EXPECT_EQ(keep_best({high, low}), 0u);
 }
 
-TEST(KeepBest, TotalDecidesOnEqualWorstPins) {
+TEST(KeepBest, TotalDecidesOnEqualWorstPinsAndMetal2) {
     const AccessScore fewer{2, 5, 0, 0}, more{2, 7, 0, 0};
     EXPECT_EQ(keep_best({fewer, more}), 1u);
     EXPECT_EQ(keep_best({more, fewer}), 0u);
@@ -204,6 +209,11 @@ TEST(KeepBest, LessMetal2ThenLessWiringDecideOnEqualCounts) {
     const AccessScore metal2{2, 6, 3, 100}, plain{2, 6, 0, 900};
     EXPECT_EQ(keep_best({metal2, plain}), 1u);
     EXPECT_EQ(keep_best({plain, metal2}), 0u);
+
+    // Metal2 comes before the total, because Metal1 alone is preferred wherever it routes
+    const AccessScore wide{2, 8, 1, 100}, narrow{2, 6, 0, 900};
+    EXPECT_EQ(keep_best({wide, narrow}), 1u);
+    EXPECT_EQ(keep_best({narrow, wide}), 0u);
     const AccessScore longer{2, 6, 0, 900}, shorter{2, 6, 0, 100};
     EXPECT_EQ(keep_best({longer, shorter}), 1u);
     EXPECT_EQ(keep_best({shorter, longer}), 0u);
@@ -245,4 +255,263 @@ TEST(Route, SideKeepOutHoldsAtTheLimit) {
     // the node of that station reaches 60 past it
     EXPECT_NO_THROW(join(90 + 60));
     EXPECT_THROW(join(85 + 60), RouteError);
+}
+
+// ACCESS DURING ROUTING
+namespace {
+
+// Pin A sits in a cup of net W open only upwards, on the Metal2 track at 1200. Net N runs along track 4
+// over the cup, so A reaches a second crossing only when N moves up a track.
+RouteProblem cup(bool fixed_n) {
+    RouteProblem problem = frame("CUP_X1");
+    problem.fixed.push_back({"Metal1", {1055, 1155, 1345, 1365}, "A"});
+    problem.fixed.push_back({"Metal1", {700, 310, 860, 1390}, "W"});
+    problem.fixed.push_back({"Metal1", {1540, 310, 1700, 1390}, "W"});
+    problem.fixed.push_back({"Metal1", {700, 310, 1700, 975}, "W"});
+    if (fixed_n) {
+        problem.fixed.push_back({"Metal1", {240 - 145, 1575, 2160 + 145, 1785}, "N"});
+    } else {
+        problem.fixed.push_back({"Metal1", {240 - 145, 1575, 240 + 145, 1785}, "N"});
+        problem.fixed.push_back({"Metal1", {2160 - 145, 1575, 2160 + 145, 1785}, "N"});
+    }
+    problem.signals = {"A", "N"};
+    return problem;
+}
+
+size_t access_of(const Template& t, const RouteProblem& problem, const RouteResult& result, const std::string& net) {
+    CellLayout cell;
+    cell.width = problem.width;
+    cell.shapes = problem.fixed;
+    cell.shapes.insert(cell.shapes.end(), result.shapes.begin(), result.shapes.end());
+    return access_points(cell, t, net).size();
+}
+
+}  // namespace
+
+TEST(RouteAccess, PinReachesItsCountByMovingAnotherNet) {
+    const Template t = tmpl();
+    const RouteProblem problem = cup(false);
+    const RouteResult result = route(t, problem);
+    EXPECT_EQ(access_of(t, problem, result, "A"), 2u);
+    EXPECT_GE(access_of(t, problem, result, "N"), 2u);
+    for (const Shape& s : on(result, "Metal1", "N"))
+        EXPECT_FALSE(s.box.x0 < 1200 && s.box.x1 > 1200 && s.box.y0 == 1575) << "net N still runs over the cup";
+}
+
+TEST(RouteAccess, OneRerouteIsEnoughForTheCup) {
+    Template t = tmpl();
+    t.router.access_reroutes = 1;
+    const RouteProblem problem = cup(false);
+    EXPECT_EQ(access_of(t, problem, route(t, problem), "A"), 2u);
+}
+
+TEST(RouteAccess, PinBehindFixedMetalOfAnotherNetIsAnError) {
+    const Template t = tmpl();
+    try {
+        route(t, cup(true));
+        FAIL() << "a pin shut in by fixed metal was routed";
+    } catch (const RouteError& error) {
+        EXPECT_EQ(std::string(error.what()), "CUP_X1: pin A has 1 access points, fewer than 2") << error.what();
+    }
+}
+
+TEST(RouteAccess, StepNeedsAGainAndKeepsOtherPinsAtTheirCountOrTheLeast) {
+    EXPECT_TRUE(access_step_kept({{"A", 1}, {"B", 4}}, {{"A", 2}, {"B", 2}}, "A", 2));
+    EXPECT_FALSE(access_step_kept({{"A", 1}, {"B", 4}}, {{"A", 2}, {"B", 1}}, "A", 2));
+    EXPECT_FALSE(access_step_kept({{"A", 1}, {"B", 4}}, {{"A", 1}, {"B", 4}}, "A", 2));
+    EXPECT_FALSE(access_step_kept({{"A", 1}, {"B", 4}}, {{"A", 0}, {"B", 4}}, "A", 2));
+    EXPECT_TRUE(access_step_kept({{"A", 0}, {"B", 1}}, {{"A", 1}, {"B", 1}}, "A", 2));
+    EXPECT_FALSE(access_step_kept({{"A", 0}, {"B", 1}}, {{"A", 2}, {"B", 0}}, "A", 2));
+}
+
+// One other pin falls below the least count and one does not, in both orders of their names
+TEST(RouteAccess, AnyOtherPinBelowTheLeastRefusesTheStep) {
+    EXPECT_FALSE(access_step_kept({{"A", 1}, {"B", 3}, {"C", 3}}, {{"A", 2}, {"B", 1}, {"C", 3}}, "A", 2));
+    EXPECT_FALSE(access_step_kept({{"A", 1}, {"B", 3}, {"C", 3}}, {{"A", 2}, {"B", 3}, {"C", 1}}, "A", 2));
+    EXPECT_TRUE(access_step_kept({{"A", 1}, {"B", 3}, {"C", 3}}, {{"A", 2}, {"B", 2}, {"C", 3}}, "A", 2));
+    EXPECT_TRUE(access_step_kept({{"A", 1}, {"B", 3}, {"C", 3}}, {{"A", 2}, {"B", 3}, {"C", 2}}, "A", 2));
+}
+
+TEST(RouteAccess, CountsThatNameOtherPinsAreAnError) {
+    EXPECT_THROW(access_step_kept({{"A", 1}, {"B", 3}}, {{"A", 2}}, "A", 2), std::invalid_argument);
+    EXPECT_THROW(access_step_kept({{"A", 1}, {"B", 3}}, {{"A", 2}, {"C", 3}}, "A", 2), std::invalid_argument);
+    EXPECT_THROW(access_step_kept({{"B", 3}}, {{"B", 3}}, "A", 2), std::invalid_argument);
+}
+
+// BENDS
+namespace {
+
+// Turns of a net's routed Metal1: a wire across the tracks is taller than a track wire, and the turns are
+// counted from the number of separate runs along and across
+int turns(const RouteResult& result, const std::string& net) {
+    std::set<Coord> tracks, columns;
+    for (const Shape& s : on(result, "Metal1", net)) {
+        if (s.box.height() > 210) columns.insert((s.box.x0 + s.box.x1) / 2);
+        else if (s.box.width() > 290) tracks.insert((s.box.y0 + s.box.y1) / 2);
+    }
+    return static_cast<int>(tracks.size() + columns.size()) - 1;
+}
+
+// A landing of net W on track 3 sits between N's landings, so N either climbs to track 4 at once or runs
+// along track 3 first and climbs before W, one turn more for the same length
+RouteProblem diagonal(bool mirrored, bool reversed) {
+    RouteProblem problem = frame(mirrored ? "MIRROR_X1" : "BEND_X1");
+    auto x = [&](Coord at) { return mirrored ? problem.width - at : at; };
+    landing(problem, "N", x(480), 1260);
+    landing(problem, "N", x(1920), 1680);
+    if (reversed) std::reverse(problem.fixed.begin() + 2, problem.fixed.end());
+    landing(problem, "W", x(1420), 1260);
+    return problem;
+}
+
+}  // namespace
+
+// Mirroring the cell and listing the landings the other way round change the order in which the search
+// meets the paths.
+TEST(Bends, EqualPathsTakeTheOneWithFewestTurns) {
+    const Template t = tmpl();
+    for (bool mirrored : {false, true})
+        for (bool reversed : {false, true}) {
+            const RouteResult result = route(t, diagonal(mirrored, reversed));
+            EXPECT_EQ(turns(result, "N"), 1) << "mirrored " << mirrored << ", reversed " << reversed;
+        }
+}
+
+// The track wire climbs from the strap at its contact column, 15 nm left of the Metal2 track that the
+// strap's landing is centred on. The space between the wire and the landing's top corner is 90 nm wide,
+// and the strap column beside it makes up M1.a.
+TEST(Bridge, NarrowGapBesideTheNetsOwnMetalIsFilled) {
+    const Template t = tmpl();
+    RouteProblem problem = frame("FILL_X1");
+    problem.fixed.push_back({"Metal1", {135, 400, 345, 660}, "N"});
+    problem.stations.push_back({255, 80});
+    landing(problem, "N", 800, 840);
+    const RouteResult result = route(t, problem);
+    bool filled = false;
+    for (const Shape& s : on(result, "Metal1", "N")) filled = filled || s.box == Rect{255, 660, 345, 735};
+    EXPECT_TRUE(filled);
+}
+
+// NOTCHES WITHIN A NET
+namespace {
+
+// Strap and track wire of net N, joined through a ring below them, with the wire's lower left corner dx
+// right of and dy above the strap's upper right corner
+std::vector<Shape> ring(Coord dx, Coord dy, const std::string& layer = "Metal1") {
+    return {{layer, {0, 0, 160, 500}, "N"},
+            {layer, {160 + dx, 500 + dy, 1000, 710 + dy}, "N"},
+            {layer, {840, 0, 1000, 710 + dy}, "N"},
+            {layer, {0, 0, 1000, 160}, "N"}};
+}
+
+bool refused(const Template& t, std::vector<Shape> shapes) {
+    bool forward = false, backward = false;
+    try {
+        check_spacing(t, "NOTCH_X1", shapes);
+    } catch (const RouteError&) {
+        forward = true;
+    }
+    std::reverse(shapes.begin(), shapes.end());
+    try {
+        check_spacing(t, "NOTCH_X1", shapes);
+    } catch (const RouteError&) {
+        backward = true;
+    }
+    EXPECT_EQ(forward, backward) << "the verdict depends on the order of the shapes";
+    return forward;
+}
+
+}  // namespace
+
+TEST(Notch, DiagonalNotchWithinANetIsRefused) {
+    const Template t = tmpl();
+    EXPECT_TRUE(refused(t, ring(45, 70)));  // 83 nm
+    try {
+        check_spacing(t, "NOTCH_X1", ring(45, 70));
+        FAIL() << "a notch of 83 nm was accepted";
+    } catch (const RouteError& error) {
+        EXPECT_EQ(std::string(error.what()),
+                  "NOTCH_X1: Metal1 of net N leaves a notch closer than the layer's space rule at (160, 500)");
+    }
+}
+
+TEST(Notch, FilledCornerIsAccepted) {
+    const Template t = tmpl();
+    std::vector<Shape> shapes = ring(45, 70);
+    shapes.push_back({"Metal1", {100, 400, 300, 700}, "N"});
+    EXPECT_FALSE(refused(t, shapes));
+}
+
+// 108 and 144 nm make exactly 180 nm, which is off the 5 nm grid but exact in database units
+TEST(Notch, DiagonalAtM1bIsAcceptedAndOneStepCloserIsRefused) {
+    const Template t = tmpl();
+    EXPECT_FALSE(refused(t, ring(108, 144)));
+    EXPECT_TRUE(refused(t, ring(103, 144)));
+    EXPECT_TRUE(refused(t, ring(108, 139)));
+}
+
+// Corners that meet in line leave a space of no width between them, which no fill can take
+TEST(Notch, CornersInLineAreRefusedUpToM1b) {
+    const Template t = tmpl();
+    EXPECT_TRUE(refused(t, ring(0, 83)));
+    EXPECT_TRUE(refused(t, ring(0, 175)));
+    EXPECT_FALSE(refused(t, ring(0, 180)));
+    EXPECT_TRUE(refused(t, ring(175, 0)));
+    EXPECT_FALSE(refused(t, ring(180, 0)));
+}
+
+TEST(Notch, SideBySideWithinANetIsRefusedUpToM1b) {
+    const Template t = tmpl();
+    EXPECT_TRUE(refused(t, ring(-100, 175)));
+    EXPECT_FALSE(refused(t, ring(-100, 180)));
+}
+
+TEST(Notch, Metal2KeepsM2b) {
+    const Template t = tmpl();
+    EXPECT_TRUE(refused(t, ring(0, 205, "Metal2")));
+    EXPECT_FALSE(refused(t, ring(0, 210, "Metal2")));
+}
+
+TEST(Notch, InsideCornerAndTouchingPiecesAreNoNotch) {
+    const Template t = tmpl();
+    EXPECT_FALSE(refused(t, {{"Metal1", {0, 0, 160, 1000}, "N"}, {"Metal1", {0, 0, 1000, 160}, "N"}}));
+    EXPECT_FALSE(refused(t, {{"Metal1", {0, 0, 500, 210}, "N"}, {"Metal1", {500, 0, 1000, 210}, "N"}}));
+}
+
+TEST(Notch, EmptyShapeIsAnError) {
+    const Template t = tmpl();
+    EXPECT_TRUE(refused(t, {{"Metal1", {0, 0, 160, 1000}, "N"}, {"Metal1", {500, 0, 400, 210}, "N"}}));
+}
+
+// ROUTER KEYS
+namespace {
+
+std::string router_template(const std::string& from, const std::string& to) {
+    std::ifstream in(root + "/tech/template.toml");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    const size_t at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at != std::string::npos) text.replace(at, from.size(), to);
+    const std::filesystem::path dir =
+        std::filesystem::temp_directory_path() / ("pixtests_route_" + std::to_string(::getpid()));
+    std::filesystem::create_directories(dir);
+    const std::filesystem::path path = dir / "template.toml";
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+}  // namespace
+
+TEST(RouterKeys, BendCostAndReroutesMustBePositiveWholeNumbers) {
+    const Template t = tmpl();
+    const std::string bend = "bend_cost = " + std::to_string(t.router.bend_cost);
+    const std::string reroutes = "access_reroutes = " + std::to_string(t.router.access_reroutes);
+    EXPECT_EQ(load_template(router_template(bend, "bend_cost = 1")).router.bend_cost, 1);
+    EXPECT_THROW(load_template(router_template(bend, "bend_cost = 0")), std::runtime_error);
+    EXPECT_THROW(load_template(router_template(bend, "bend_cost = 0.5")), std::runtime_error);
+    EXPECT_THROW(load_template(router_template(bend, "")), std::runtime_error);
+    EXPECT_EQ(load_template(router_template(reroutes, "access_reroutes = 1")).router.access_reroutes, 1);
+    EXPECT_THROW(load_template(router_template(reroutes, "access_reroutes = 0")), std::runtime_error);
+    EXPECT_THROW(load_template(router_template(reroutes, "access_reroutes = \"many\"")), std::runtime_error);
+    EXPECT_THROW(load_template(router_template(reroutes, "")), std::runtime_error);
 }

@@ -2,10 +2,10 @@ import json
 import os
 import sys
 
-# answer chosen by AGREEMENT_CPSAT
+# answer chosen by AGREEMENT_CPSAT_<cell>, else by AGREEMENT_CPSAT
 problem = json.loads(open(sys.argv[1]).read())
 name = problem["cell"]
-answer = os.environ.get("AGREEMENT_CPSAT", "sites 4").split()
+answer = os.environ.get(f"AGREEMENT_CPSAT_{name}", os.environ.get("AGREEMENT_CPSAT", "sites 4")).split()
 line = "{}: minimum {} sites ({} nm), CP-SAT {}, deterministic time 0.0120, 0.050 s"
 
 if answer[0] == "sites":

@@ -1,0 +1,15 @@
+[cell]
+name = "OAI22_X1"
+kind = "logic"
+
+[pins]
+A1 = "input"
+A2 = "input"
+B1 = "input"
+B2 = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"
+
+[function]
+Y = "!((A1|A2) & (B1|B2))"

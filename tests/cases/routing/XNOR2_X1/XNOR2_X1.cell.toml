@@ -1,0 +1,13 @@
+[cell]
+name = "XNOR2_X1"
+kind = "logic"
+
+[pins]
+A = "input"
+B = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"
+
+[function]
+Y = "A&B | !A&!B"

@@ -1,0 +1,13 @@
+[cell]
+name = "XOR2_X1"
+kind = "logic"
+
+[pins]
+A = "input"
+B = "input"
+X = "output"
+VDD = "power"
+VSS = "ground"
+
+[function]
+X = "A&!B | !A&B"

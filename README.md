@@ -26,11 +26,13 @@ GDS is generated into build/ and never committed. pixgen writes it with its own 
 ```
 make          # build pixgen, write the GDS (build/gds), extract and characterise, and copy the LEF,
               # Liberty and Verilog into lef/, lib/ and cells/
-make check    # unit tests, z3, CP-SAT and pixenum agreement, generation, extraction and characterisation into
-              # build/, the S/D study, pytest, then signoff run signoff/pixcount.toml
+make check    # unit tests, z3, CP-SAT and pixenum agreement, generation, the routing suite, extraction and
+              # characterisation into build/, the S/D study, pytest, then signoff run signoff/pixcount.toml
 ```
 
-.ci/run installs the Debian and PyPI packages and runs `make check`.
+Both commands first run scripts/packages.sh, which installs the Debian and PyPI packages that are missing
+(as root, with apt-get and pip) and does nothing when all are there, so `make` alone builds the library on
+a new machine. .ci/run runs the same script and then `make check`.
 
 ## Sign-off
 
@@ -65,9 +67,9 @@ Every package used so far is the one the requirements name, so none stands in fo
 | lib/ | generated Liberty at tt and ss, committed |
 | char/ | characteriser, Liberty reader, specify writer and kit comparison |
 | benches/ | stated benches for cells without logic |
-| signoff/ | sign-off configuration, locked limits and pending list |
-| scripts/ | the agreement check of z3, CP-SAT and pixenum, the S/D study and its KLayout driver, and the step timer |
-| tests/cases/ | test inputs we write, including the planted fault patches |
+| signoff/ | sign-off configurations of the library and of the routing suite, locked limits and pending list |
+| scripts/ | the agreement check of z3, CP-SAT and pixenum, the routing suite, the S/D study and its KLayout driver, the package step and the step timer |
+| tests/cases/ | test inputs we write, including the routing suite's cells and the planted fault patches |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | doc/ | template notes and the design review table |
 | reports/ | short committed reports, each naming the run that made it |

@@ -81,9 +81,9 @@ From `char/compare_kit.py --cell INV_X1 --kit-cell sg13g2_inv_1 --output Y --inp
 
 | figure | tt INV_X1 | tt sg13g2_inv_1 | ss INV_X1 | ss sg13g2_inv_1 |
 |---|---|---|---|---|
-| rise delay (ps) | 198.2 | 211.2 | 271.5 | 286.2 |
+| rise delay (ps) | 198.3 | 211.2 | 271.6 | 286.2 |
 | fall delay (ps) | 175.1 | 196.2 | 241.5 | 268.3 |
-| rise slew (ps) | 175.3 | 182.7 | 266.8 | 261.7 |
+| rise slew (ps) | 175.5 | 182.7 | 266.7 | 261.7 |
 | fall slew (ps) | 130.1 | 149.7 | 207.7 | 218.0 |
 | input capacitance (fF) | 2.964 | 2.867 | 2.850 | 2.703 |
 | leakage, mean of states (pW) | 55.53 | 63.00 | 288.5 | 306.5 |
@@ -95,19 +95,19 @@ From `char/compare_kit.py --cell NAND2_X1 --kit-cell sg13g2_nand2_1 --output Y -
 
 | figure | tt NAND2_X1 | tt sg13g2_nand2_1 | ss NAND2_X1 | ss sg13g2_nand2_1 |
 |---|---|---|---|---|
-| A to Y rise delay (ps) | 201.1 | 213.4 | 276.0 | 289.2 |
-| A to Y fall delay (ps) | 250.2 | 270.2 | 371.8 | 389.2 |
-| A to Y rise slew (ps) | 177.4 | 184.4 | 270.6 | 264.6 |
-| A to Y fall slew (ps) | 231.9 | 239.6 | 382.8 | 375.3 |
-| B to Y rise delay (ps) | 203.6 | 217.5 | 279.7 | 294.8 |
-| B to Y fall delay (ps) | 249.4 | 264.0 | 376.2 | 390.4 |
-| B to Y rise slew (ps) | 180.5 | 187.8 | 275.4 | 269.9 |
-| B to Y fall slew (ps) | 231.8 | 234.1 | 382.7 | 373.3 |
-| A capacitance (fF) | 2.588 | 2.886 | 2.503 | 2.722 |
-| B capacitance (fF) | 2.554 | 2.978 | 2.445 | 2.787 |
+| A to Y rise delay (ps) | 201.6 | 213.4 | 277.0 | 289.2 |
+| A to Y fall delay (ps) | 251.2 | 270.2 | 373.6 | 389.2 |
+| A to Y rise slew (ps) | 178.5 | 184.4 | 272.5 | 264.6 |
+| A to Y fall slew (ps) | 233.3 | 239.6 | 385.5 | 375.3 |
+| B to Y rise delay (ps) | 204.5 | 217.5 | 281.3 | 294.8 |
+| B to Y fall delay (ps) | 250.9 | 264.0 | 378.9 | 390.4 |
+| B to Y rise slew (ps) | 181.2 | 187.8 | 277.4 | 269.9 |
+| B to Y fall slew (ps) | 233.3 | 234.1 | 385.4 | 373.3 |
+| A capacitance (fF) | 2.534 | 2.886 | 2.450 | 2.722 |
+| B capacitance (fF) | 2.570 | 2.978 | 2.462 | 2.787 |
 | leakage, mean of states (pW) | 70.43 | 81.25 | 296.5 | 316.2 |
 | area (um2) | 5.645 | 7.258 | 5.645 | 7.258 |
 
-NAND2_X1 has 0.72 um series NMOS and 1.06 um PMOS, against 0.74 um and 1.12 um in sg13g2_nand2_1.
+NAND2_X1 has 0.72 um series NMOS and 1.06 um PMOS, against 0.74 um and 1.12 um in sg13g2_nand2_1. The routed NAND2_X1 changed with the pad positions and strap cut-backs of the routing note, and its Y now runs along track 5 (access points at x 0.72 and 1.20 there).
 
 Note that the kit's tables were made with its own extraction and characterisation, which we have not repeated, so the ratios compare two flows as well as two layouts.

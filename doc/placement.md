@@ -40,6 +40,17 @@ in the whole cell (the series node of NAND2_X1). Every other diffusion is contac
 A break between neighbours that are not in adjacent columns spans the columns between them, which hold
 fingers of the other row only.
 
+Every length in this note and the site width must be a whole number of manufacturing grid steps (5 nm).
+Lengths that take half the pad or half the gate length are summed before the check, so no half is
+rounded away. A length that fails is an error that names the cell and the length, in pixgen, pixenum
+and CP-SAT alike. The z3 model holds every position, pitch and the width in grid steps, so that no
+answer can fall between grid points where the objective is flat. With positions in nm, z3 put a pad of
+FLAT_X1 (tests/cases/placement/FLAT_X1, held apart from the next pad by the pad-to-pad rule) at 906 nm.
+pixenum keeps nm, because every position it makes is a sum of the checked lengths. A gate position off
+the grid is never admitted. The z3 optimiser packs with its elim_01 option off, because in grid steps it
+expands integers of small range into Booleans and packing INV_X1 then cost 54,104,330 of z3's count
+against 150,969.
+
 ## Gate pads
 
 Every column has one pad, 0.30 square, centred on the contact row. For every column k and every other
@@ -69,21 +80,35 @@ last gate, pad and row positions. A prefix is dropped only when a proven lower b
 past the best width found. CP-SAT solves the model a third way, from a problem file that pixgen writes
 (next section).
 
-`make agreement` runs `pixgen --minimum`, CP-SAT and pixenum on INV_X1, NAND2_X1 and MUX2_X1 and fails
-unless all three give the same sites. A missing or garbled answer from any of them fails as well. When
-two agree and the third differs, the verdict names the odd one (for example "MUX2_X1: z3 narrower than
-CP-SAT and pixenum (7 against 9 sites)", which the planted fault drop_diffusion_sharing gives), and when
-all three differ it names the three figures.
+`make agreement` runs `pixgen --minimum`, CP-SAT and pixenum on INV_X1, NAND2_X1, MUX2_X1 and STACK8, and
+fails unless all three give the same sites. A missing or garbled answer from any of them fails as well.
+When two agree and the third differs, the verdict names the odd one (for example "MUX2_X1: z3 narrower
+than CP-SAT and pixenum (7 against 9 sites)", which the planted fault drop_diffusion_sharing gives), and
+when all three differ it names the three figures.
+
+STACK8 (tests/cases/placement/STACK8) is an inverter whose pull-down is eight NMOS in series on A. Its
+seven inner nodes are uncontacted, so the gate pitch alone would allow 8 sites, and only the pad rules
+hold it to 9. It is the agreement cell in which the pad-to-pad rule binds. With that rule dropped from
+the z3 model, or halved, z3 gives 8 sites against 9 while the other three cells still agree.
 
 | cell | sites | z3 rlimit | z3 time | CP-SAT status | CP-SAT deterministic time | CP-SAT time | pixenum least width | orders visited | pixenum time |
 |---|---|---|---|---|---|---|---|---|---|
-| INV_X1 | 3 | 1,690 | 0.02 s | OPTIMAL | below 0.0001 | 0.01 s | 1020 nm | 3 | below 0.01 s |
-| NAND2_X1 | 4 | 30,858 | 0.04 s | OPTIMAL | 0.0016 | 0.05 s | 1530 nm | 2 | below 0.01 s |
-| MUX2_X1 | 9 | 50,618,379 | 10.4 s | OPTIMAL | 0.79 | 3.8 s | 4080 nm | 239 | 0.07 s |
+| INV_X1 | 3 | 1,690 | 0.03 s | OPTIMAL | below 0.0001 | 0.01 s | 1020 nm | 3 | below 0.01 s |
+| NAND2_X1 | 4 | 21,923 | 0.03 s | OPTIMAL | 0.0016 | 0.03 s | 1530 nm | 2 | below 0.01 s |
+| MUX2_X1 | 9 | 97,739,071 | 12.8 s | OPTIMAL | 0.79 | 2.5 s | 4080 nm | 239 | 0.07 s |
+| STACK8 | 9 | 11,547,947 | 1.9 s | OPTIMAL | 0.87 | 2.0 s | 4210 nm | 16 | below 0.01 s |
 
-The figures come from `make agreement AGREEMENT_BUILD=build/helper-cpsat/cmake` on 8 cores. z3's time
-on MUX2_X1 is almost all the proof that 8 sites cannot hold it. The CP-SAT time runs from reading the
+The figures come from `$PYTHON_EXE scripts/agreement.py` on these four cells on 2 cores. z3's time on
+MUX2_X1 is almost all the proof that 8 sites cannot hold it. With the model in grid steps that proof
+costs 97.7 M of z3's count at seed 1 against 50.6 M in nm, and seeds 2 to 4 cost 39 M to 68 M, so the
+rise is the search's variance. The limit of one call is 200 M. The CP-SAT time runs from reading the
 problem file to the answer and leaves out the start of Python.
+
+`make agreement` also solves every cell of the routing suite (tests/cases/routing) with z3 and CP-SAT,
+but not pixenum, which is too slow there, and prints a second table. A suite cell on which the two
+disagree, or on which either fails, is printed as a listed miss (a line starting "miss:") and does not
+fail the step. A suite folder that is missing, holds no cell or holds a cell without its two files fails
+the step before anything is solved.
 
 ## CP-SAT
 
@@ -103,7 +128,7 @@ edge clearance above from the raw rules in the file. All lengths in the file are
 | fingers | device, fold, nmos or pmos, gate, source, drain and width, after folding |
 
 The solver finds the uncontacted nets itself from the net list and the fingers' terminals. Positions
-are integers in grid steps. Each finger has a column and a flip, and each column a gate and a pad
+are integers in grid steps, as in the z3 model. Each finger has a column and a flip, and each column a gate and a pad
 position. The fingers of a row form one path (a circuit constraint through a start node) along rising
 columns, so a finger's successor on the path is its right neighbour, and the pitch of each such pair
 follows from the two flips and whether the columns are adjacent. Every pad takes a side of every other
@@ -117,28 +142,48 @@ otherwise pass as agreement. MUX2_X1 with a limit of 0.5 is such a case, with 9 
 yet refuted. Before the result line is printed, the placement found is checked once more against the
 rules in plain Python, so that a loose encoding cannot report a width the model does not allow. A
 missing or garbled file, a finger on a net that the net list lacks, or a rule that puts a derived
-length off the grid fails with a message. The limit of 30 is about 38 times what MUX2_X1 needs.
+length off the grid fails with a message, the last one naming the cell. The limit of 30 is about 38 times what MUX2_X1 needs.
 
 ## Drawing
 
 pixgen first proves the least width with a plain z3 solver: every narrower width is refuted before the
 first one that holds is accepted. An unknown answer or an exhausted rlimit count is an error that names
-the cell, and nothing is written. It then asks z3 for the placements of that width. Each answer differs
-from the earlier ones in a column, a flip or the side of its gate that a pad lies on. z3's optimiser then
-moves every pad as far from its gate as the rules allow, on its side, and packs the gates to the left, so
-that equal choices give equal drawings. Every placement is drawn and routed, and the choice among the
-routed ones is described in the routing note (doc/routing.md).
+the cell, and nothing is written. It then asks z3 for the placements of that width, up to
+`placer.candidates`. Each new answer first takes a column order not found before, with the mirror of
+every order found blocked too, because placements that differ only in their flips mostly route alike.
+When the orders run out, the flips of the orders found are tried. z3's optimiser then moves every pad as
+far from its gate as the rules allow, on its side, and packs the gates to the left, so that equal
+choices give equal drawings. Every placement is drawn and routed, and the choice among the routed ones
+is described in the routing note (doc/routing.md).
+
+The drawing then slides each pad along the contact row to the grid position, within the rules of the
+section on gate pads, that gives its gate contact the most ways out: up past the PMOS straps of other
+nets, down past the NMOS ones, or a Via1 on a Metal2 track within 25 nm. Ties keep the position nearest
+to z3's. Pushed to its limit, a pad often sits right over the contact column of the next diffusion, and
+with the neighbouring pads 0.48 away along the row its contact could not be reached at all.
 
 A few drawing details matter for DRC.
 
 - A shared contacted diffusion has its contact centred between the two gates. A wider finger beside a
   narrower one stops Gat.d short of the narrower finger's gate line, because that line runs past the
   narrower Activ, and only the common band reaches the contact.
-- An NMOS and a PMOS contact of one net at the same x share one strap through the contact row.
-  Otherwise a strap ends M1.b short of a Via1 landing on the contact row.
+- An NMOS and a PMOS contact of one net at the same x share one strap through the contact row, unless
+  that strap would come closer than M1.b to the gate contact cover of another net. Then the two straps
+  are drawn apart and the router joins them. Otherwise a strap ends M1.b short of a Via1 landing on the
+  contact row.
 - A signal strap within a Via1 landing's half width of a Metal2 track takes in that landing.
-- A VDD or VSS strap keeps its contact nearest the rail, and gives up the others where routing of another
-  net crosses it.
+- A signal strap that holds no Metal1 track (one contact of a 0.60 NMOS lies between tracks 1 and 2)
+  reaches along its diffusion to the nearest track, because the router lands only on tracks.
+- Every strap that is not joined through the row keeps its contact nearest the rail, and gives up the
+  others where routing of another net crosses it. A VDD or VSS strap keeps its Metal1 to the rail. A
+  signal strap that is crossed keeps that one contact alone, covered along x and not along y, so that it
+  blocks only track 1 (NMOS) or track 6 (PMOS). With its Metal1 end caps along y the contact would come
+  0.165 from the next track, inside M1.b.
+- A piece of one net's Metal1 or Metal2 below M1.d (0.09 um2) or M2.d (0.144 um2), such as a gate contact
+  cover with a Via1 landing or one hop of Metal2, is lengthened along its wire by the fewest grid steps
+  that keep the space rule.
+- pixgen refuses to write a cell with a shape or label off the 5 nm grid, with an error that names the
+  cell, the layer and the box.
 
 ## Study
 
@@ -167,7 +212,7 @@ the drawn MUX2_X1 does not already show.
 |---|---|---|
 | INV_X1 | 3 | none |
 | NAND2_X1 | 4 | none |
-| MUX2_X1 | 9 | M1.d on the five gate-contact covers that stand alone (0.16 x 0.26 um) |
+| MUX2_X1 | 9 | M1.d on the seven gate-contact covers that stand alone (0.16 x 0.26 um), and on the NMOS strap of X, drawn apart from its PMOS strap beside a pad (0.21 x 0.26 um) |
 
 The figures come from `$PYTHON_EXE -m pytest -q -rx --runxfail tests/test_placement_drc.py`. The
 MUX2_X1 case is a listed miss (a strict xfail): without routing, a gate contact's Metal1 can only be a

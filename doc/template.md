@@ -118,8 +118,8 @@ The access study in tests/test_access_drc.py checks the count against the kit's 
 | every access point pixgen counts, in each accepted orientation | 12 | clean |
 | pin Y on tracks 1 and 6, end caps along y | 2 | M1.b, 0.145 to the rail |
 | pin Y on tracks 1 and 6, end caps along x | 2 | clean |
-| 0.005 off track, 0.180 from a foreign shape | 2 | clean |
-| 0.010 off track, 0.175 from a foreign shape | 2 | M1.b |
+| on track or 0.005 off it, 0.180 from a foreign shape | 2 | clean |
+| 0.005 or 0.010 off track, 0.175 from a foreign shape | 2 | M1.b |
 
 The track 1 and 6 landings with end caps along x are legal, but pixgen does not count them, because the via cut there runs past the end of the Y strap. pixgen's count for INV_X1 (A 2, Y 4) is therefore a lower bound.
 
