@@ -29,7 +29,7 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - The width model charged 0.31 um between uncontacted gates, but every gate carries a 0.30 um pad on the single contact row, so two different gates need 0.48 um. The solvers and the enumerator shared the rule and would agree on a width that cannot be drawn (EBUFN_X2, MUX2_X1).
      - high
      - Every width function places each gate pad, and 0.31 um holds only between two gates of one net. The minimum placements of INV_X1, NAND2_X1 and MUX2_X1 are drawn at the model's width and must pass the kit's DRC.
-     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width (clean) and on the placement of MUX2_X1 at its least width, which breaks only M1.d on gate-contact covers that no routing joins. MUX2_X1 still does not route at 9 to 11 sites. With the fixes of rows R3-1 and R3-2 its placements at 9 sites route but leave A0 or A1 with one access point, and those at 10 and 11 sites end in conflicts between the series nodes n0 and n1 and the inner node m.
+     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width (clean) and on the placement of MUX2_X1 at its least width, which breaks only M1.d on gate-contact covers that no routing joins. MUX2_X1 still does not route at 9 to 11 sites. With the fixes of rows R3-1 and R3-2 every net of its placements can be reached, but each placement ends with an input such as A0 or A1 short of access points or with nets still crowding each other (m, S, SN, n0 and n1 among them).
      - cells closed, MUX2_X1 open
    * - DR4
      - Enumerating every order and flip of MUX2_X1 is about 3.7e12 placements, 10 hours on one core, and it runs again in the copy for the solver fault.

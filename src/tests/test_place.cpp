@@ -311,7 +311,8 @@ TEST(Place, ContactedShareAndBreak) {
     EXPECT_TRUE(placer.admits(two(false, false, 1020)));
 }
 
-TEST(Place, PlacementsDifferInChoiceOrPadSideAndFitTheWidth) {
+// The drawing slides each pad itself, so placements differ in their columns or flips
+TEST(Place, PlacementsDifferInChoiceAndFitTheWidth) {
     const Template t = tmpl();
     const PlacementProblem nand = build_problem(t, read(t, "cells/NAND2_X1/NAND2_X1.cdl"));
     Placer placer(t, nand);
@@ -319,13 +320,8 @@ TEST(Place, PlacementsDifferInChoiceOrPadSideAndFitTheWidth) {
     ASSERT_GT(found.size(), 1u);
     for (size_t i = 0; i < found.size(); ++i) {
         EXPECT_TRUE(placer.admits(found[i]));
-        for (size_t j = 0; j < i; ++j) {
-            bool same_sides = true;
-            for (int c = 0; c < found[i].columns() && c < found[j].columns(); ++c)
-                same_sides = same_sides && (found[i].pad_x[c] >= found[i].gate_x[c]) ==
-                                               (found[j].pad_x[c] >= found[j].gate_x[c]);
-            EXPECT_FALSE(found[i].column == found[j].column && found[i].flip == found[j].flip && same_sides);
-        }
+        for (size_t j = 0; j < i; ++j)
+            EXPECT_FALSE(found[i].column == found[j].column && found[i].flip == found[j].flip) << i + 1 << " " << j + 1;
     }
     EXPECT_TRUE(placer.placements(3, 64).empty());
 }

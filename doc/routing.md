@@ -112,12 +112,21 @@ suite is a score. A case that does not route, is drawn wider than its least widt
 listed miss, and only a run that cannot be judged (a signoff error, a missing or garbled report, a routed
 case absent from it) fails the step. reports/routing_suite.md holds the table of a CI run.
 
+In the clean-clone CI run of commit 684e207, 11 of the 18 cases route and all 11 are clean in the kit's
+DRC and LVS. EBUFN_X2, OAI22_X1, XOR2_X1, XNOR2_X1, DLHQ_X1, HITLATCH_X1 and MUX2_X1 do not route, and
+BUF_X2, AND2_X1, AOI21_X1, OAI21_X1 and AOI22_X1 are drawn one or two sites past their least width. The
+abutment check fails pSD.a where two logic cells meet corner to corner across a row boundary with TAP
+cells in the other two corners, a fault of the template that signoff/pending lists.
+
 ## Limits
 
-- MUX2_X1 (tests/cases/placement/MUX2_X1) does not route at 9 to 11 sites. At 9 sites its placements
-  route but leave a single-pad input (A0 or A1) with one access point, and at 10 and 11 sites the
-  negotiation ends with the series nodes n0 and n1 crowding the inner node m. Its placement study still
-  draws it without routing. The routing suite (reports/routing_suite.md) names the other cases that miss.
+- MUX2_X1 (tests/cases/placement/MUX2_X1) does not route at 9 to 11 sites. Each of its placements ends
+  with an input such as A0 or A1 short of access points, or with nets still crowding each other after 40
+  rounds (m, S, SN, n0 and n1 among them). Its placement study still draws it without routing. The
+  routing suite (reports/routing_suite.md) names the other cases that miss.
+- The PMOS row has two tracks free past cut-back straps (4 and 5) and the NMOS row one (2). Track 3 holds
+  the gate pads, and Metal2 runs only along its own tracks, so cells of 10 or more devices run short of
+  horizontal room.
 - Gate contacts are entered on the contact row only. A vertical cover, which is 0.10 narrower, is used
   by the unrouted drawing but not offered to the router.
 - A pin grows only to the least count. More access points would need a pin-by-pin objective inside the
