@@ -8,6 +8,20 @@ namespace pix {
 
 using Coord = std::int64_t;  // database units of 1 nm
 
+// Sets of shapes joined by touching
+struct Pieces {
+    std::vector<size_t> parent;
+
+    explicit Pieces(size_t count) : parent(count) {
+        for (size_t i = 0; i < count; ++i) parent[i] = i;
+    }
+    size_t root(size_t i) {
+        while (parent[i] != i) i = parent[i] = parent[parent[i]];
+        return i;
+    }
+    void join(size_t a, size_t b) { parent[root(a)] = root(b); }
+};
+
 struct Rect {
     Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;
 

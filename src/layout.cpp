@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cstdlib>
-#include <functional>
 #include <limits>
 #include <map>
 #include <optional>
@@ -572,16 +571,14 @@ struct Builder {
             if (cell.shapes[i].layer == layer && !cell.shapes[i].net.empty() && cell.shapes[i].net != power &&
                 cell.shapes[i].net != ground)
                 mine.push_back(i);
-        std::vector<size_t> parent(mine.size());
-        for (size_t i = 0; i < parent.size(); ++i) parent[i] = i;
-        std::function<size_t(size_t)> root = [&](size_t i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
+        Pieces touching(mine.size());
         for (size_t i = 0; i < mine.size(); ++i)
             for (size_t j = i + 1; j < mine.size(); ++j) {
                 const Shape &a = cell.shapes[mine[i]], &b = cell.shapes[mine[j]];
-                if (a.net == b.net && gap(a.box, b.box) == 0) parent[root(i)] = root(j);
+                if (a.net == b.net && gap(a.box, b.box) == 0) touching.join(i, j);
             }
         std::map<size_t, std::vector<size_t>> pieces;
-        for (size_t i = 0; i < mine.size(); ++i) pieces[root(i)].push_back(mine[i]);
+        for (size_t i = 0; i < mine.size(); ++i) pieces[touching.root(i)].push_back(mine[i]);
 
         for (const auto& [key, members] : pieces) {
             std::vector<Rect> boxes;

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
-#include <numeric>
 #include <set>
 #include <tuple>
 
@@ -180,18 +179,6 @@ bool notch_in(const std::vector<Rect>& boxes, Coord space, Rect& found) {
         }
     return facing(up, down, true, space, boxes, found) || facing(right, left, false, space, boxes, found);
 }
-
-// Sets of shapes joined by touching
-struct Pieces {
-    std::vector<size_t> parent;
-
-    explicit Pieces(size_t count) : parent(count) { std::iota(parent.begin(), parent.end(), 0); }
-    size_t root(size_t i) {
-        while (parent[i] != i) i = parent[i] = parent[parent[i]];
-        return i;
-    }
-    void join(size_t a, size_t b) { parent[root(a)] = root(b); }
-};
 
 struct Router {
     const Template& t;
