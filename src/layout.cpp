@@ -183,6 +183,7 @@ struct Builder {
     std::vector<Rect> gate_covers;  // Metal1 over each gate contact, as drawn
     std::vector<Station> stations;  // contact columns and pads, where routing may land
     bool routed_cell = false;
+    bool past_signal_straps = false;  // pad exits may cross signal straps, which routing can cut back
 
     void logic(const PlacementProblem& problem, const Placement& placement, bool routed) {
         const Rules& r = t.rules;
@@ -346,6 +347,7 @@ struct Builder {
         bool up = true, down = true;
         for (const ContactColumn& c : contacts) {
             if (c.net == net || c.net == power || c.net == ground) continue;
+            if (past_signal_straps && !through_row(c, contacts)) continue;
             Rect strap{c.x0, 0, c.x0 + r.cnt_a, 1};
             widen(strap, c.net);
             if (strap.x1 + r.m1_b > pad_x - cover && pad_x + cover > strap.x0 - r.m1_b) (c.pmos ? up : down) = false;
@@ -355,6 +357,13 @@ struct Builder {
         const Coord index = (pad_x - t.metal2_offset + t.metal2_pitch / 2) / t.metal2_pitch;
         const bool via = std::llabs(t.metal2_track(static_cast<int>(index)) - pad_x) <= slack;
         return up + down + via;
+    }
+
+    // An NMOS and a PMOS contact column of one net at one x, which a strap may join through the contact row
+    static bool through_row(const ContactColumn& column, const std::vector<ContactColumn>& contacts) {
+        for (const ContactColumn& other : contacts)
+            if (other.pmos != column.pmos && other.x0 == column.x0 && other.net == column.net) return true;
+        return false;
     }
 
     std::vector<Coord> slide_pads(const Placement& placement, const std::vector<std::string>& nets,
@@ -749,17 +758,31 @@ CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const Cel
         std::vector<AccessScore> scores;
         std::vector<int> index;
         for (size_t k = 0; k < placements.size(); ++k) {
-            Builder b = start(tmpl, schematic, source, sites * tmpl.site_width);
-            try {
-                b.logic(problem, placements[k], true);
-                b.pins_and_labels();
-            } catch (const Rejected& error) {
+            // The pads are slid first to keep clear of every strap of another net. A placement that does not
+            // route that way is drawn again with the pads free to sit beside signal straps, which routing can
+            // cut back. Neither way routes every case of the routing suite that the other does.
+            std::optional<Builder> drawn;
+            std::string why;
+            for (bool past : {false, true}) {
+                Builder b = start(tmpl, schematic, source, sites * tmpl.site_width);
+                b.past_signal_straps = past;
+                try {
+                    b.logic(problem, placements[k], true);
+                    b.pins_and_labels();
+                    drawn.emplace(std::move(b));
+                    break;
+                } catch (const Rejected& error) {
+                    if (why.empty()) why = error.what();
+                }
+            }
+            if (!drawn) {
                 // The first failure of each width is enough to show why
                 if (reasons.size() < static_cast<size_t>(sites - out.minimum_sites + 1))
                     reasons.push_back("placement " + std::to_string(k + 1) + " of " + std::to_string(sites) +
-                                      " sites: " + error.what());
+                                      " sites: " + why);
                 continue;
             }
+            const Builder& b = *drawn;
             AccessScore score{std::numeric_limits<int>::max(), 0};
             for (const Pin& pin : b.cell.pins)
                 if (pin.use == "SIGNAL") {

@@ -353,3 +353,18 @@ TEST(Layout, ThroughRowStrapKeepsClearOfPads) {
     const std::vector<std::pair<Rect, std::string>> own{{{1420, 1180, 1580, 1340}, "Y"}};
     EXPECT_FALSE(crowds_a_pad(strap, "Y", own, cover_at(0), 180));
 }
+
+// PAD POSITIONS
+// The hit latch core routes at its least width only when its pads may sit beside signal straps that the
+// routing cuts back, so it takes the second drawing of its placements
+TEST(Layout, HitLatchRoutesAtItsLeastWidth) {
+    const Template t = tmpl();
+    const std::string dir = root + "/tests/cases/routing/HITLATCH_X1/HITLATCH_X1";
+    GenerationReport report;
+    const CellLayout cell =
+        build_layout(t, read_cdl(dir + ".cdl", limits(t)), load_cell_source(dir + ".cell.toml"), &report);
+    EXPECT_EQ(report.minimum_sites, 9);
+    EXPECT_EQ(report.sites, 9);
+    for (const Pin& p : cell.pins)
+        if (p.use == "SIGNAL") EXPECT_GE(p.access.size(), 2u) << p.name;
+}

@@ -160,7 +160,12 @@ The drawing then slides each pad along the contact row to the grid position, wit
 section on gate pads, that gives its gate contact the most ways out: up past the PMOS straps of other
 nets, down past the NMOS ones, or a Via1 on a Metal2 track within 25 nm. Ties keep the position nearest
 to z3's. Pushed to its limit, a pad often sits right over the contact column of the next diffusion, and
-with the neighbouring pads 0.48 away along the row its contact could not be reached at all.
+with the neighbouring pads 0.48 away along the row its contact could not be reached at all. A placement
+that does not route this way is drawn and routed once more with the pads free to sit beside signal
+straps, which routing can cut back. Neither way routes every case of the routing suite that the other
+does (HITLATCH_X1 routes at its least width only the second way, OR2_X1 and AOI21_X1 are a site narrower
+the first way, in local runs of the suite's cells), and the second way costs a second routing of each
+placement that fails the first.
 
 A few drawing details matter for DRC.
 
