@@ -112,11 +112,12 @@ suite is a score. A case that does not route, is drawn wider than its least widt
 listed miss, and only a run that cannot be judged (a signoff error, a missing or garbled report, a routed
 case absent from it) fails the step. reports/routing_suite.md holds the table of a CI run.
 
-In the clean-clone CI run of commit 684e207, 11 of the 18 cases route and all 11 are clean in the kit's
-DRC and LVS. EBUFN_X2, OAI22_X1, XOR2_X1, XNOR2_X1, DLHQ_X1, HITLATCH_X1 and MUX2_X1 do not route, and
-BUF_X2, AND2_X1, AOI21_X1, OAI21_X1 and AOI22_X1 are drawn one or two sites past their least width. The
-abutment check fails pSD.a where two logic cells meet corner to corner across a row boundary with TAP
-cells in the other two corners, a fault of the template that signoff/pending lists.
+In the clean-clone CI run of commit 0332490, 12 of the 18 cases route and all 12 are clean in the kit's
+DRC and LVS. HITLATCH_X1 routes at its least width of 9 sites, against 15 for sg13g2_dlhrq_1. EBUFN_X2,
+OAI22_X1, XOR2_X1, XNOR2_X1, DLHQ_X1 and MUX2_X1 do not route, and BUF_X2, AND2_X1, AOI21_X1, OAI21_X1
+and AOI22_X1 are drawn one or two sites past their least width. The abutment check fails pSD.a where two
+logic cells meet corner to corner across a row boundary with TAP cells in the other two corners, a fault
+of the template that signoff/pending lists.
 
 ## Limits
 

@@ -35,3 +35,5 @@ The S/D study step runs one KLayout process per layout, two at a time on two cor
 ## Routing suite
 
 In the 684e207 run the routing suite step spent 111.8 s running pixgen on its 18 cases on 8 workers and 16.5 s in signoff's drc, lvs and abutment on the 11 that routed. MUX2_X1 (95.5 s), EBUFN_X2 (90.9 s), HITLATCH_X1 (66.4 s) and DLHQ_X1 (65.6 s), none of which routes, take most of it, because pixgen routes up to 64 placements at each of three widths before it gives up. In the two-core run of 9942517 the same step took 321 s, 288.0 s of pixgen on 2 workers and 31.6 s of signoff, with the same verdicts for every case. The plan has no line for it.
+
+Commit 0332490 routes every placement that fails a second time, with the pads free to sit beside signal straps. In its clean-clone CI run on 8 cores the routing suite step took 194 s (174.5 s of pixgen, 18.0 s of signoff), the C++ step 85 s with the unit case Layout.HitLatchRoutesAtItsLeastWidth (49 s alone), and the whole run 1017 s with exit 0 and SIGNOFF OPEN (only routed open). It was not run on two cores.
