@@ -792,11 +792,13 @@ struct Router {
     // Nets with the most pieces go first, then by name. Metal1 alone is tried before Metal2.
     bool connect(RouteResult& result, std::string& why) {
         std::vector<int> order;
-        for (size_t n = 0; n < nets.size(); ++n)
-            if (pieces_of(static_cast<int>(n)).size() > 1) order.push_back(static_cast<int>(n));
+        std::vector<size_t> count(nets.size());
+        for (size_t n = 0; n < nets.size(); ++n) {
+            count[n] = groups[n].size() + terminals[n].size();
+            if (count[n] > 1) order.push_back(static_cast<int>(n));
+        }
         std::stable_sort(order.begin(), order.end(), [&](int a, int b) {
-            const size_t left = pieces_of(a).size(), right = pieces_of(b).size();
-            if (left != right) return left > right;
+            if (count[a] != count[b]) return count[a] > count[b];
             return nets[a] < nets[b];
         });
         for (bool metal2 : {false, true}) {
