@@ -29,8 +29,8 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - The width model charged 0.31 um between uncontacted gates, but every gate carries a 0.30 um pad on the single contact row, so two different gates need 0.48 um. The solvers and the enumerator shared the rule and would agree on a width that cannot be drawn (EBUFN_X2, MUX2_X1).
      - high
      - Every width function places each gate pad, and 0.31 um holds only between two gates of one net. The minimum placements of INV_X1, NAND2_X1 and MUX2_X1 are drawn at the model's width and must pass the kit's DRC.
-     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width (clean) and on the placement of MUX2_X1 at its least width, which breaks only M1.d on gate-contact covers that no routing joins. MUX2_X1 still does not route at 9 to 11 sites. With the fixes of rows R3-1 and R3-2 every net of its placements can be reached, but each placement ends with an input such as A0 or A1 short of access points or with nets still crowding each other (m, S, SN, n0 and n1 among them).
-     - cells closed, MUX2_X1 open
+     - src/tests/test_place.cpp puts three gates in series through the z3 model: two of one net beside a third of another net are taken at 0.31 plus 0.48 um and refused one grid step closer, and three of one net, which the pitch rules would allow at 0.62 um, are refused below 0.79 um. tests/test_placement_drc.py runs the kit's DRC on INV_X1 and NAND2_X1 as drawn at their least width and on MUX2_X1 as pixgen routes it at the least width that routes, 12 sites against its least of 9 (all three clean), and on the first placement of MUX2_X1 at 9 sites unrouted, which must break M1.d alone, on gate-contact covers that no routing joins. Past the least width the placements spread their columns and keep series nets in one diffusion first (placement note, section on drawing). At 10 and 11 sites no placement of MUX2_X1 routes, in a local run of 256 placements each.
+     - closed
    * - DR4
      - Enumerating every order and flip of MUX2_X1 is about 3.7e12 placements, 10 hours on one core, and it runs again in the copy for the solver fault.
      - high
@@ -95,5 +95,5 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - The model had no rule between a gate pad and a strap that joins NMOS and PMOS through the contact row. In MUX2_X1, 152 of 175 failed placements had the pad's contact on top of such a strap, so the router had no legal node for the gate.
      - high
      - The drawing joins NMOS and PMOS straps through the contact row only where the joined strap keeps M1.b from the gate contact cover of every other net. Otherwise the two straps are drawn apart and the router joins them. The placement model is unchanged.
-     - Layout.ThroughRowStrapKeepsClearOfPads (at M1.b and one grid step closer). MUX2_X1 no longer fails on a gate without a legal node, but it does not route yet (row DR3), so the placement study still draws it unrouted.
-     - fix closed, MUX2_X1 open under DR3
+     - Layout.ThroughRowStrapKeepsClearOfPads (at M1.b and one grid step closer). MUX2_X1 no longer fails on a gate without a legal node, and it routes at 12 sites (row DR3).
+     - closed

@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iterator>
+#include <map>
 #include <set>
 #include <sstream>
 #include <system_error>
@@ -183,6 +184,7 @@ Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimi
     Subckt subckt;
     subckt.file = name;
     std::set<std::string> device_names;
+    std::map<std::string, std::string> net_spellings;  // each net folded to lower case, as first written
     std::set<std::string> pininfo_given;
 
     for (const Statement& statement : statements) {
@@ -204,6 +206,7 @@ Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimi
                 if (!port_names.insert(lower_case(port)).second)
                     fail(name, line, "port " + port + " is listed twice");
                 subckt.ports.push_back({port, 'B'});
+                net_spellings.emplace(lower_case(port), port);
             }
             state = State::inside;
             subckt_line = line;
@@ -240,6 +243,13 @@ Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimi
         Mosfet device = parse_mosfet(statement, name, limits);
         if (!device_names.insert(lower_case(device.name)).second)
             fail(name, line, "device " + device.name + " is defined twice");
+        // SPICE reads node names without case, so y and Y are one net to every other tool
+        for (const std::string& net : {device.drain, device.gate, device.source, device.bulk}) {
+            const auto [spelt, added] = net_spellings.emplace(lower_case(net), net);
+            if (!added && spelt->second != net)
+                fail(name, line, "nets " + spelt->second + " and " + net +
+                                     " differ only in case, which SPICE reads as one net");
+        }
         subckt.devices.push_back(device);
     }
 

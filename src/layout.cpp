@@ -753,7 +753,10 @@ CellLayout build_layout(const Template& tmpl, const Subckt& schematic, const Cel
     // ROUTED PLACEMENTS
     std::vector<std::string> reasons;
     for (int sites = out.minimum_sites; sites <= out.minimum_sites + tmpl.placer.extra_sites; ++sites) {
-        const std::vector<Placement> placements = placer.placements(sites, tmpl.placer.candidates);
+        // Past the least width, the added sites go between the columns, where the wiring needs them, and
+        // series nets kept in one diffusion come first
+        const std::vector<Placement> placements =
+            placer.placements(sites, tmpl.placer.candidates, sites > out.minimum_sites);
         std::vector<CellLayout> routed;
         std::vector<AccessScore> scores;
         std::vector<int> index;

@@ -130,6 +130,7 @@ struct Placer::Model {
     Coord grid = 0, site = 0;
     std::vector<z3::expr> column, flip, gate_x, pad_x, used, gate_net;
     z3::expr width;
+    z3::expr unbroken;  // with `series`, every series net is one diffusion shared by its two fingers
     z3::expr_vector rules;
     int fingers = 0;
 
@@ -139,7 +140,10 @@ struct Placer::Model {
         return a - b >= value(least) || b - a >= value(least);
     }
 
-    Model(const Template& t, const PlacementProblem& problem) : width(ctx.int_const("width")), rules(ctx) {
+    // Every expression made in the context can change the order in which z3 finds placements, so the series
+    // rule is made only where it is used
+    Model(const Template& t, const PlacementProblem& problem, bool series = false)
+        : width(ctx.int_const("width")), unbroken(ctx.bool_val(true)), rules(ctx) {
         const Steps lengths = steps(t, problem.cell);
         const Pitches& p = lengths.pitch;
         grid = t.grid;
@@ -205,6 +209,7 @@ struct Placer::Model {
             }
 
         // ROW NEIGHBOURS
+        std::map<std::string, z3::expr_vector> shares;  // per series net, the ways its fingers share it
         std::vector<z3::expr> x;
         for (int f = 0; f < fingers; ++f) {
             x.push_back(ctx.int_const(("finger_x_" + std::to_string(f)).c_str()));
@@ -230,10 +235,14 @@ struct Placer::Model {
                 };
                 const z3::expr share_need = z3::ite(flip[f], value(need(a.source)), value(need(a.drain)));
                 const z3::expr shared = column[g] == column[f] + 1 && right == left;
+                for (const std::string& net : {a.source, a.drain})
+                    if (series && problem.uncontacted(net) && (b.source == net || b.drain == net))
+                        shares.try_emplace(net, ctx).first->second.push_back(neighbours && shared && right == value(id(net)));
                 rules.push_back(z3::implies(neighbours && shared, x[g] - x[f] >= share_need));
                 rules.push_back(z3::implies(neighbours && !shared, x[g] - x[f] >= value(p.diffusion_break)));
             }
         }
+        for (const auto& [net, ways] : shares) unbroken = unbroken && z3::mk_or(ways);
     }
 
     void tune(z3::params& params, const Template& t) {
@@ -376,8 +385,8 @@ bool Placer::admits(const Placement& placement) {
     return answer == z3::sat;
 }
 
-std::vector<Placement> Placer::placements(int sites, int count) {
-    Model model(tmpl_, problem_);
+std::vector<Placement> Placer::placements(int sites, int count, bool wider) {
+    Model model(tmpl_, problem_, wider);
     z3::params params(model.ctx);
     model.tune(params, tmpl_);
     z3::expr_vector rules = model.rules;
@@ -387,10 +396,13 @@ std::vector<Placement> Placer::placements(int sites, int count) {
     // from its gate as it can, to its side, and packs the gates to the left, so that equal choices give
     // equal drawings. Column orders come first, each with its mirror blocked, because placements that differ
     // only in flips mostly route alike. When the orders run out, the flips of the orders found are tried.
+    //
+    // At a width past the least (`wider`), the added sites would all lie at the right side, where no wire
+    // needs them. So the optimiser first makes the least distance between neighbouring columns as large as
+    // it can. The placements that keep every series net as one shared diffusion come first, each group in
+    // the order above, because a series net split by a diffusion break takes two contacts and a wire of
+    // its own. At the least width the order is z3's alone.
     z3::solver solver(model.ctx);
-    solver.set(params);
-    solver.add(rules);
-    bool orders = true;
     z3::expr gates = model.value(0);
     for (int c = 0; c < model.fingers; ++c) gates = gates + model.gate_x[c];
 
@@ -404,52 +416,77 @@ std::vector<Placement> Placer::placements(int sites, int count) {
     // The solver and every optimiser share one rlimit count in the context, so the last reading holds them all
     long long counted = 0;
     std::vector<Placement> found;
-    while (static_cast<int>(found.size()) < count) {
-        const std::string which = "placement " + std::to_string(found.size() + 1) + " at " + std::to_string(sites) + " sites";
-        const z3::check_result answer = solver.check();
-        if (answer == z3::unknown) fail(problem_.cell, "z3 gave no answer for " + which + " (" + solver.reason_unknown() + ")");
-        if (answer == z3::unsat && orders) {
-            orders = false;
+    std::vector<z3::expr> groups{model.unbroken};
+    if (wider) groups.push_back(!model.unbroken);
+    for (const z3::expr& group : groups) {
+        // A copy of an expr_vector shares the vector, so the group's rules go into a new one
+        z3::expr_vector within(model.ctx);
+        for (const z3::expr& rule : rules) within.push_back(rule);
+        if (wider) within.push_back(group);
+        auto restart = [&]() {
             counted = std::max(counted, rlimit_count(solver.statistics()));
             solver.reset();
             solver.set(params);
-            solver.add(rules);
-            if (found.empty()) break;
-            z3::expr_vector known(model.ctx);
-            for (const Placement& placement : found) {
-                known.push_back(model.same_columns(placement));
-                known.push_back(model.same_columns(mirrored(placement)));
-                solver.add(!model.same_choice(placement));
+            solver.add(within);
+        };
+        restart();
+        for (const Placement& placement : found) {
+            solver.add(!model.same_columns(placement));
+            solver.add(!model.same_columns(mirrored(placement)));
+        }
+        bool orders = true;
+        while (static_cast<int>(found.size()) < count) {
+            const std::string which =
+                "placement " + std::to_string(found.size() + 1) + " at " + std::to_string(sites) + " sites";
+            const z3::check_result answer = solver.check();
+            if (answer == z3::unknown)
+                fail(problem_.cell, "z3 gave no answer for " + which + " (" + solver.reason_unknown() + ")");
+            if (answer == z3::unsat && orders) {
+                orders = false;
+                restart();
+                if (found.empty()) break;
+                z3::expr_vector known(model.ctx);
+                for (const Placement& placement : found) {
+                    known.push_back(model.same_columns(placement));
+                    known.push_back(model.same_columns(mirrored(placement)));
+                    solver.add(!model.same_choice(placement));
+                }
+                solver.add(z3::mk_or(known));
+                continue;
             }
-            solver.add(z3::mk_or(known));
-            continue;
-        }
-        if (answer == z3::unsat) break;
-        const Placement choice = model.read(solver.get_model(), sites);
+            if (answer == z3::unsat) break;
+            const Placement choice = model.read(solver.get_model(), sites);
 
-        z3::optimize optimize(model.ctx);
-        optimize.set(packing);
-        optimize.add(rules);
-        optimize.add(model.same_choice(choice));
-        optimize.add(model.same_sides(choice));
-        z3::expr offsets = model.value(0);
-        for (int c = 0; c < choice.columns(); ++c) {
-            const z3::expr offset = model.pad_x[c] - model.gate_x[c];
-            offsets = offsets + (choice.pad_x[c] >= choice.gate_x[c] ? -offset : offset);
-        }
-        optimize.minimize(offsets);
-        optimize.minimize(gates);
-        const z3::check_result packed = optimize.check();
-        counted = std::max(counted, rlimit_count(optimize.statistics()));
-        if (packed != z3::sat)
-            fail(problem_.cell, "z3 could not pack " + which + " (" +
-                                    std::string(Z3_optimize_get_reason_unknown(model.ctx, optimize)) + ")");
-        found.push_back(model.read(optimize.get_model(), sites));
-        if (orders) {
-            solver.add(!model.same_columns(choice));
-            solver.add(!model.same_columns(mirrored(choice)));
-        } else {
-            solver.add(!model.same_choice(choice));
+            z3::optimize optimize(model.ctx);
+            optimize.set(packing);
+            optimize.add(within);
+            optimize.add(model.same_choice(choice));
+            optimize.add(model.same_sides(choice));
+            if (wider && choice.columns() > 1) {
+                const z3::expr least_gap = model.ctx.int_const("least_gap");
+                for (int c = 0; c + 1 < choice.columns(); ++c)
+                    optimize.add(least_gap <= model.gate_x[c + 1] - model.gate_x[c]);
+                optimize.maximize(least_gap);
+            }
+            z3::expr offsets = model.value(0);
+            for (int c = 0; c < choice.columns(); ++c) {
+                const z3::expr offset = model.pad_x[c] - model.gate_x[c];
+                offsets = offsets + (choice.pad_x[c] >= choice.gate_x[c] ? -offset : offset);
+            }
+            optimize.minimize(offsets);
+            optimize.minimize(gates);
+            const z3::check_result packed = optimize.check();
+            counted = std::max(counted, rlimit_count(optimize.statistics()));
+            if (packed != z3::sat)
+                fail(problem_.cell, "z3 could not pack " + which + " (" +
+                                        std::string(Z3_optimize_get_reason_unknown(model.ctx, optimize)) + ")");
+            found.push_back(model.read(optimize.get_model(), sites));
+            if (orders) {
+                solver.add(!model.same_columns(choice));
+                solver.add(!model.same_columns(mirrored(choice)));
+            } else {
+                solver.add(!model.same_choice(choice));
+            }
         }
     }
     rlimit_used_ += std::max(counted, rlimit_count(solver.statistics()));

@@ -79,8 +79,10 @@ public:
     Solve minimum();
 
     // Placements of exactly `sites`, up to `count`, each packed to the left and differing from the
-    // others in a column or a flip
-    std::vector<Placement> placements(int sites, int count);
+    // others in a column or a flip. At a width past the least (`wider`), the least distance between
+    // neighbouring columns is first made as large as it can be, and the placements that keep every series
+    // net in one shared diffusion come first.
+    std::vector<Placement> placements(int sites, int count, bool wider = false);
 
     // Whether the model takes these columns, flips and gate positions at this width, with the pads free.
     // A gate position off the manufacturing grid is not taken, so the answer is false. A placement that

@@ -19,7 +19,8 @@ CELLS = {
     "MUX2_X1": ROOT / "tests" / "cases" / "placement" / "MUX2_X1",
 }
 ROUTED = ("INV_X1", "NAND2_X1")                  # drawn by make cells, bars and pins included
-MOVED = "MUX2_X1_PAD"                             # MUX2_X1 with one pad a grid step inside Gat.b
+PLACED = "MUX2_X1_PLACED"                         # MUX2_X1's first placement of the least width, unrouted
+MOVED = "MUX2_X1_PAD"                             # that placement with one pad a grid step inside Gat.b
 TOP = "PLACEMENT_STUDY"
 ROW_GAP = 30000                                   # nm between rows, past the 20 um of LU.a and LU.b
 DRC_PARTS = 3                                     # klayout processes of the runner call
@@ -66,6 +67,7 @@ def run_pixgen(cell, *options):
 
 # PIXGEN RUNS
 MINIMUM_LINE = re.compile(r"(\S+): minimum ([1-9]\d*) sites, z3 rlimit \d+, \d+(?:\.\d+)? s")
+DRAWN_LINE = re.compile(r"  placement: minimum ([1-9]\d*) sites, drawn ([1-9]\d*) sites, .*")
 
 
 @pytest.fixture(scope="module")
@@ -82,45 +84,79 @@ def minimum_sites():
     return sites
 
 
+def drawn_sites(stdout):
+    """(minimum, drawn) sites from the placement line that pixgen prints for a routed cell."""
+    found = [DRAWN_LINE.fullmatch(line) for line in stdout.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise DrcError(f"pixgen printed {len(found)} placement lines, one expected:\n{stdout}")
+    return int(found[0][1]), int(found[0][2])
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """{cell: (GDS path, None) or (None, pixgen message)} of every placement drawn at its z3 width.
+    """{row: (GDS path, None) or (None, pixgen message)}, and {row: (minimum, drawn) sites} of the rows that
+    pixgen routes here.
 
     INV_X1 and NAND2_X1 are the cells themselves, which pixgen draws at the least width with their fixed
-    routing. MUX2_X1 has no routing yet, so only its placement is drawn."""
+    routing. MUX2_X1 is routed here at the least width that routes, and its first placement of the least
+    width is drawn unrouted as well, for the moved pad."""
     folder = tmp_path_factory.mktemp("placements")
-    placements = {}
+    placements, sites = {}, {}
     for cell in CELLS:
         if cell in ROUTED:
             gds = CELL_GDS / f"{cell}.gds"
             placements[cell] = (gds, None) if gds.is_file() else (None, f"{gds} is missing, run make cells first")
             continue
-        gds = folder / f"{cell}.gds"
-        result = run_pixgen(cell, "--placement-only", "--gds", str(gds))
-        if result.returncode != 0 or not gds.is_file():
-            placements[cell] = (None, f"pixgen --placement-only on {cell} exited with {result.returncode}: "
-                                      f"{result.stderr.strip()}")
-        else:
-            placements[cell] = (gds, None)
-    return placements
+        for row, options in ((cell, []), (PLACED, ["--placement-only"])):
+            gds = folder / f"{row}.gds"
+            result = run_pixgen(cell, *options, "--gds", str(gds))
+            if result.returncode != 0 or not gds.is_file():
+                placements[row] = (None, f"pixgen {' '.join(options)} on {cell} exited with {result.returncode}: "
+                                         f"{result.stderr.strip()}")
+                continue
+            placements[row] = (gds, None)
+            if not options:
+                try:
+                    sites[row] = drawn_sites(result.stdout)
+                except DrcError as error:
+                    placements[row] = (None, str(error))
+    return placements, sites
 
 
-def placement_gds(drawn, cell):
-    gds, error = drawn[cell]
+def placement_gds(drawn, row):
+    gds, error = drawn[0][row]
     if error:
         pytest.fail(error)
     return gds
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_drawn_width_is_the_minimum(drawn, minimum_sites, cell):
+def boundary_of(gds, cell):
     layout = db.Layout()
-    layout.read(str(placement_gds(drawn, cell)))
+    layout.read(str(gds))
     top = layout.cell(cell)
     assert top is not None and [other.name for other in layout.top_cells()] == [cell]
     boundary = top.bbox_per_layer(layout.layer(*BOUNDARY))
+    return boundary.left, boundary.bottom, boundary.right, boundary.top
+
+
+@pytest.mark.parametrize("cell", ROUTED)
+def test_drawn_width_is_the_minimum(drawn, minimum_sites, cell):
     width = minimum_sites[cell] * TEMPLATE_VALUES["site"]
-    assert (boundary.left, boundary.bottom, boundary.right, boundary.top) == (0, 0, width, TEMPLATE_VALUES["height"])
+    assert boundary_of(placement_gds(drawn, cell), cell) == (0, 0, width, TEMPLATE_VALUES["height"])
+
+
+def test_placement_is_drawn_at_the_minimum(drawn, minimum_sites):
+    width = minimum_sites["MUX2_X1"] * TEMPLATE_VALUES["site"]
+    assert boundary_of(placement_gds(drawn, PLACED), "MUX2_X1") == (0, 0, width, TEMPLATE_VALUES["height"])
+
+
+def test_routed_width_is_the_one_printed(drawn, minimum_sites):
+    """MUX2_X1 is drawn at the width pixgen prints, no narrower than the model's least width."""
+    gds = placement_gds(drawn, "MUX2_X1")
+    least, sites = drawn[1]["MUX2_X1"]
+    assert least == minimum_sites["MUX2_X1"] <= sites
+    assert boundary_of(gds, "MUX2_X1") == (0, 0, sites * TEMPLATE_VALUES["site"], TEMPLATE_VALUES["height"])
 
 
 # MOVED PAD
@@ -173,13 +209,14 @@ def move_pad(layout, source):
 
 
 # STUDY LAYOUT
-def load_cell(layout, path, name):
+def load_cell(layout, path, name, source_name=None):
+    source_name = source_name or name
     source = db.Layout()
     source.read(str(path))
-    if source.cell(name) is None:
-        raise DrcError(f"{path} has no cell {name}")
+    if source.cell(source_name) is None:
+        raise DrcError(f"{path} has no cell {source_name}")
     cell = layout.create_cell(name)
-    cell.copy_tree(source.cell(name))
+    cell.copy_tree(source.cell(source_name))
     return cell
 
 
@@ -190,8 +227,9 @@ def build_study(placements):
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     tap = load_cell(layout, TAP_GDS, "TAP")
-    cells = {name: load_cell(layout, path, name) for name, path in placements.items()}
-    cells[MOVED], pad, line = move_pad(layout, cells["MUX2_X1"])
+    cells = {name: load_cell(layout, path, name, "MUX2_X1" if name == PLACED else None)
+             for name, path in placements.items()}
+    cells[MOVED], pad, line = move_pad(layout, cells[PLACED])
 
     bands = {}
     pitch = values["height"] + ROW_GAP
@@ -222,7 +260,7 @@ def run_drc(gds, run_dir):
 
 @pytest.fixture(scope="module")
 def study(drawn, tmp_path_factory):
-    placements = {cell: placement_gds(drawn, cell) for cell in CELLS}
+    placements = {row: placement_gds(drawn, row) for row in (*CELLS, PLACED)}
     require(TAP_GDS, "cells")
     base = tmp_path_factory.mktemp("placement_drc")
     try:
@@ -247,23 +285,25 @@ def describe(found, bands, row):
 
 
 # DRC RESULTS
-# A listed miss: without routing, each gate contact of the MUX2_X1 placement has only a small Metal1 cover
-# (0.16 x 0.26 um) below M1.d, and the pads leave no room to grow it. The router will join the covers to
-# their nets.
-MUX2_MISS = pytest.mark.xfail(strict=True, reason="listed miss: M1.d on the gate-contact covers and a strap "
-                                                   "left apart beside a pad, in the unrouted MUX2_X1 placement")
-
-
-@pytest.mark.parametrize("cell", [*ROUTED, pytest.param("MUX2_X1", marks=MUX2_MISS)])
+@pytest.mark.parametrize("cell", CELLS)
 def test_placement_is_clean(study, cell):
     by_row, bands, _ = study
     found = by_row[cell]
     assert counts(found) == {}, f"{cell} in cell coordinates (x0, x1, y0, y1): {describe(found, bands, cell)}"
 
 
+def test_unrouted_placement_breaks_only_m1_d(study):
+    """Without routing, each gate contact of the MUX2_X1 placement has only its small Metal1 cover
+    (0.16 x 0.26 um), below M1.d, and a strap drawn apart beside a pad is as small. Every other rule holds
+    at the model's least width."""
+    by_row, bands, _ = study
+    found = counts(by_row[PLACED])
+    assert found.pop("M1.d", 0) > 0 and found == {}, describe(by_row[PLACED], bands, PLACED)
+
+
 def test_pad_one_step_inside_gat_b_fails(study):
     by_row, bands, (pad, line) = study
-    drawn = counts(by_row["MUX2_X1"])
+    drawn = counts(by_row[PLACED])
     moved = counts(by_row[MOVED])
     assert "Gat.b" not in drawn
     assert moved.pop("Gat.b", 0) > 0 and moved == drawn, describe(by_row[MOVED], bands, MOVED)

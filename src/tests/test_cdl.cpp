@@ -381,6 +381,16 @@ TEST(Cdl, DuplicateDevice) {
                  "defined twice");
 }
 
+// A net written as y in one place and Y in another, or a port Y met again as y, is one net to SPICE
+TEST(Cdl, NetsDifferingOnlyInCase) {
+    expect_error(cell("MN0 y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"), 2, "nets Y and y differ only in case");
+    expect_error(cell("MN0 n1 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMN1 Y A N1 VSS sg13_lv_nmos w=0.5u l=0.13u\n"), 3,
+                 "nets n1 and N1 differ only in case");
+    EXPECT_EQ(parse(cell("MN0 n1 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMN1 Y A n1 VSS sg13_lv_nmos w=0.5u l=0.13u\n"))
+                  .devices.size(),
+              2u);
+}
+
 TEST(Cdl, ErrorOnContinuationReportsFirstLine) {
     expect_error(cell("MN0 Y A VSS VSS sg13_lv_nmos\n+ w=0.5u\n+ l=0.14u\n"), 2, "l=0.14");
 }

@@ -165,7 +165,9 @@ TEST(Layout, TooFewAccessPointsNameTheCellAndPin) {
         FAIL() << "a pin short of access points was accepted";
     } catch (const LayoutError& error) {
         const std::string what = error.what();
-        EXPECT_NE(what.find("no placement of 3 to 5 sites routes"), std::string::npos) << what;
+        EXPECT_NE(what.find("no placement of 3 to " + std::to_string(3 + t.placer.extra_sites) + " sites routes"),
+                  std::string::npos)
+            << what;
         EXPECT_NE(what.find("INV_X1: pin A has "), std::string::npos) << what;
         EXPECT_NE(what.find(" access points, fewer than 30"), std::string::npos) << what;
     }
@@ -365,6 +367,9 @@ TEST(Layout, HitLatchRoutesAtItsLeastWidth) {
         build_layout(t, read_cdl(dir + ".cdl", limits(t)), load_cell_source(dir + ".cell.toml"), &report);
     EXPECT_EQ(report.minimum_sites, 9);
     EXPECT_EQ(report.sites, 9);
-    for (const Pin& p : cell.pins)
-        if (p.use == "SIGNAL") EXPECT_GE(p.access.size(), 2u) << p.name;
+    for (const Pin& p : cell.pins) {
+        if (p.use == "SIGNAL") {
+            EXPECT_GE(p.access.size(), 2u) << p.name;
+        }
+    }
 }

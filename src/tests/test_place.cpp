@@ -369,3 +369,72 @@ TEST(Place, OrdersComeBeforeFlips) {
     }
     EXPECT_GE(orders, 1u);
 }
+
+// WIDER THAN THE LEAST
+// A series net is kept when its two fingers are row neighbours in neighbouring columns and face each other
+// on that net, as the drawing shares one uncontacted diffusion between them. Written here apart from the model.
+bool series_kept(const PlacementProblem& problem, const Placement& p) {
+    const std::vector<Finger>& f = problem.fingers;
+    auto right = [&](size_t k) { return p.flip[k] ? f[k].source : f[k].drain; };
+    auto left = [&](size_t k) { return p.flip[k] ? f[k].drain : f[k].source; };
+    for (size_t a = 0; a < f.size(); ++a)
+        for (const std::string& net : {f[a].source, f[a].drain}) {
+            if (!problem.uncontacted(net)) continue;
+            bool kept = false;
+            for (size_t b = 0; b < f.size(); ++b)
+                if (b != a && f[b].pmos == f[a].pmos && p.column[b] == p.column[a] + 1 && right(a) == net &&
+                    left(b) == net)
+                    kept = true;
+            for (size_t b = 0; b < f.size(); ++b)
+                if (b != a && f[b].pmos == f[a].pmos && p.column[a] == p.column[b] + 1 && right(b) == net &&
+                    left(a) == net)
+                    kept = true;
+            if (!kept) return false;
+        }
+    return true;
+}
+
+// Past the least width, NAND2_X1's placements that keep n1 in one diffusion all come before those that
+// break it. At 5 sites both kinds fit (a break needs 1.02 um between the two NMOS gates).
+TEST(Place, WiderPlacementsKeepSeriesNetsFirst) {
+    const Template t = tmpl();
+    const PlacementProblem nand = build_problem(t, read(t, "cells/NAND2_X1/NAND2_X1.cdl"));
+    Placer placer(t, nand);
+    const std::vector<Placement> found = placer.placements(6, 256, true);
+    size_t kept = 0;
+    while (kept < found.size() && series_kept(nand, found[kept])) ++kept;
+    EXPECT_GT(kept, 0u);
+    EXPECT_LT(kept, found.size());
+    for (size_t k = kept; k < found.size(); ++k) {
+        EXPECT_FALSE(series_kept(nand, found[k])) << "placement " << k + 1;
+        EXPECT_TRUE(placer.admits(found[k])) << "placement " << k + 1;
+        for (size_t j = 0; j < k; ++j)
+            EXPECT_FALSE(found[j].column == found[k].column && found[j].flip == found[k].flip) << k + 1;
+    }
+}
+
+// At 6 sites (2.88 um) the two gate columns of NAND2_X1 spread to the edge rule on both sides, 2.88 - 2 x
+// 0.51 = 1.86 um apart. One grid step further is past the edge rule. At the least width nothing is spread.
+TEST(Place, WiderPlacementsSpreadTheColumns) {
+    const Template t = tmpl();
+    const PlacementProblem nand = build_problem(t, read(t, "cells/NAND2_X1/NAND2_X1.cdl"));
+    Placer placer(t, nand);
+    const Coord width = 6 * t.site_width, edge = pitches(t).edge;
+    int pairs = 0;
+    for (const Placement& p : placer.placements(6, 64, true)) {
+        if (p.columns() != 2) continue;
+        ++pairs;
+        EXPECT_EQ(p.gate_x[0], edge);
+        EXPECT_EQ(p.gate_x[1] - p.gate_x[0], width - 2 * edge);
+        EXPECT_TRUE(placer.admits(p));
+        Placement past = p;
+        past.gate_x[1] += t.grid;
+        EXPECT_FALSE(placer.admits(past));
+    }
+    EXPECT_GT(pairs, 0);
+    for (const Placement& p : placer.placements(6, 64, false)) {
+        if (p.columns() == 2) {
+            EXPECT_LE(p.gate_x[1] - p.gate_x[0], pitches(t).diffusion_break);
+        }
+    }
+}

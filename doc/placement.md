@@ -156,6 +156,27 @@ far from its gate as the rules allow, on its side, and packs the gates to the le
 choices give equal drawings. Every placement is drawn and routed, and the choice among the routed ones
 is described in the routing note (doc/routing.md).
 
+When no placement of the least width routes, pixgen tries up to `placer.extra_sites` (3) more sites, and
+there the placements are asked for in two other ways.
+
+- The optimiser first makes the least distance between neighbouring gate columns as large as it can,
+  and only then packs to the left. Packed to the left alone, every added site lay past the last column,
+  where no wire needs it. For NAND2_X1 at 6 sites the two columns stand 2.88 - 2 x 0.51 = 1.86 um
+  apart, at the edge rule on both sides (Place.WiderPlacementsSpreadTheColumns).
+- The placements that keep every series net (a net of two source or drain terminals, no gate and no
+  port, such as n0 of MUX2_X1) as one shared diffusion come before those that split it with a diffusion
+  break, each group in the order above (Place.WiderPlacementsKeepSeriesNetsFirst). A split series net
+  takes a contact on each side and a wire of its own. In a local run with the columns spread but without
+  this order, the first placements that z3 returned for MUX2_X1 at 10 to 12 sites split n0, n1, p0 or
+  p1, and no placement routed up to 13 sites.
+
+At the least width the order is z3's alone, and the rule for series nets is not even written into the
+context there. Every expression made in z3's context can change the order in which it finds placements,
+and with that rule written, HITLATCH_X1 of the routing suite no longer had its one routable placement
+among the first 64 at 9 sites (a local run of pixgen on that case). Spreading the columns at the least
+width would redraw NAND2_X1 (4 of its 4 placements route that way, against 2, with B on other points),
+and that change was not taken here.
+
 The drawing then slides each pad along the contact row to the grid position, within the rules of the
 section on gate pads, that gives its gate contact the most ways out: up past the PMOS straps of other
 nets, down past the NMOS ones, or a Via1 on a Metal2 track within 25 nm. Ties keep the position nearest
@@ -192,36 +213,39 @@ A few drawing details matter for DRC.
 
 ## Study
 
-The study checks that the least-width placement of each agreement cell can be drawn. INV_X1 and
-NAND2_X1 are taken as `make cells` draws them (build/gds), because pixgen routes these cells at their
-least width. MUX2_X1 (tests/cases/placement/MUX2_X1) does not route yet, so pixgen draws its first
-placement alone with `--placement-only`: diffusion, gate poly and pads, contacts,
-pSD and NWell, and Metal1 only as the straps over diffusion contacts and small covers over gate
-contacts. Each cell is placed between two TAP cells in its own row, the rows are stacked 30 um apart
-and the kit's run_drc.py runs once over the stack in flat mode. Every marker goes back to its row by its
-y position, and a marker that lies in no single row fails the study.
+The study checks that the least-width placement of each agreement cell can be drawn, and that MUX2_X1 is
+clean when it is routed. INV_X1 and NAND2_X1 are taken as `make cells` draws them (build/gds), because
+pixgen routes these cells at their least width. MUX2_X1 (tests/cases/placement/MUX2_X1) is drawn twice:
+routed by pixgen at the least width that routes (12 sites, against its least width of 9), and as its
+first placement of the least width alone, with `--placement-only`: diffusion, gate poly and pads,
+contacts, pSD and NWell, and Metal1 only as the straps over diffusion contacts and small covers over
+gate contacts. Each drawing is placed between two TAP cells in its own row, the rows are stacked 30 um
+apart and the kit's run_drc.py runs once over the stack in flat mode. Every marker goes back to its row
+by its y position, and a marker that lies in no single row fails the study.
 
 - Every rule the runner runs counts and none is waived: the FEOL and BEOL tables, the extra rules of
   sg13g2_maximal, forbidden layers, off-grid, angle and pin checks. Only `--no_density` is given,
   because the density rules judge a whole chip's fill and give one marker over the whole layout.
 - The runner must leave a finished log of every part and a report that names the rules we rely on
   (Gat.b, Gat.d, Cnt.a, LU.a, M1.b, M1.d and others). A missing log or report fails the study.
-- The drawn width must equal `pixgen --minimum` sites times 0.48 um.
+- INV_X1, NAND2_X1 and the unrouted MUX2_X1 placement must be `pixgen --minimum` sites times 0.48 um
+  wide. The routed MUX2_X1 must be as wide as the drawn width that pixgen prints, which is no less than
+  the least width.
+- INV_X1, NAND2_X1 and the routed MUX2_X1 must show no marker. The unrouted placement must show M1.d and
+  nothing else: without routing, a gate contact's Metal1 can only be a small cover, because the pads leave
+  no room to grow it along the contact row and the straps leave none across it.
 
-A negative case proves that the study can fail. On a copy of the drawn MUX2_X1, the pad nearest to
-another column's gate line is moved with its contact and Metal1 cover until it sits one grid step
-(5 nm) inside Gat.b. The copy must show Gat.b between that pad and that line, and no other rule that
-the drawn MUX2_X1 does not already show.
+A negative case proves that the study can fail. On a copy of the unrouted MUX2_X1 placement, the pad
+nearest to another column's gate line is moved with its contact and Metal1 cover until it sits one grid
+step (5 nm) inside Gat.b. The copy must show Gat.b between that pad and that line, and no other rule that
+the unrouted placement does not already show.
 
-| cell | sites | markers |
+| row | sites | markers |
 |---|---|---|
 | INV_X1 | 3 | none |
 | NAND2_X1 | 4 | none |
-| MUX2_X1 | 9 | M1.d on the seven gate-contact covers that stand alone (0.16 x 0.26 um), and on the NMOS strap of X, drawn apart from its PMOS strap beside a pad (0.21 x 0.26 um) |
+| MUX2_X1, routed | 12 | none |
+| MUX2_X1, first placement of 9 sites, unrouted | 9 | M1.d on the seven gate-contact covers that stand alone (0.16 x 0.26 um), and on the NMOS strap of X, drawn apart from its PMOS strap beside a pad (0.21 x 0.26 um) |
 
-The figures come from `$PYTHON_EXE -m pytest -q -rx --runxfail tests/test_placement_drc.py`. The
-MUX2_X1 case is a listed miss (a strict xfail): without routing, a gate contact's Metal1 can only be a
-small cover, because the pads leave no room to grow it along the contact row and the straps leave none
-across it. Every front-end rule passes on it, and an earlier run of the study found Gat.d on fingers of
-unequal width, which the drawing rule above fixed. The MUX2_X1 case will pass once the router can join
-the covers to their nets in this cell.
+The figures come from `$PYTHON_EXE -m pytest -q -rx tests/test_placement_drc.py`. An earlier run of the
+study found Gat.d on fingers of unequal width, which the drawing rule above fixed.

@@ -89,17 +89,22 @@ pixgen keeps the one with the most access points on its worst signal pin, then t
 then the most access points in total and then the least routed area. Metal2 comes before the total,
 because a placement that Metal1 alone can route must not give way to one that reaches more points over
 Metal2. With the total first, INV_X1 took a two-column placement with Y joined on Metal2, and its input
-capacitance rose by 7% (2.964 to 3.170 fF at tt, in a local run of `make views`). When none routes, the next width is tried, up to `placer.extra_sites` past
-the least. pixgen prints the kept width beside the model's least width, the placements routed and the
+capacitance rose by 7% (2.964 to 3.170 fF at tt, in a local run of `make views`). When none routes, the
+next width is tried, up to `placer.extra_sites` (3) past the least. There the columns are spread over the
+width and the placements that keep every series net in one diffusion come first (placement note, section
+on drawing). pixgen prints the kept width beside the model's least width, the placements routed and the
 access points of every pin.
 
 | cell | sites (least) | placements routed | with Metal2 | kept | access points |
 |---|---|---|---|---|---|
 | INV_X1 | 3 (3) | 9 of 12 | 6 | 8 | A 2 (0.72 and 1.20 on track 3), Y 4 (x 0.24, tracks 2 to 5) |
 | NAND2_X1 | 4 (4) | 2 of 4 | 0 | 2 | A 2 (0.72 on tracks 2 and 3), B 2 (1.20 and 1.68 on track 3), Y 6 |
+| MUX2_X1 | 12 (9) | 2 of 64 | 2 | 21 | A0 2 (3.60 and 4.08 on track 3), A1 2 (2.64 on tracks 3 and 6), S 2, X 4 |
 
-The figures come from `make cells`. Both kept placements use Metal1 only. INV_X1 is drawn as before,
-except that its pad sits 30 nm further left. scripts/count_access.py counts the access points again from
+The figures of INV_X1 and NAND2_X1 come from `make cells`, those of MUX2_X1
+(tests/cases/placement/MUX2_X1) from a local run of pixgen on it (6 Metal2 shapes, 243 s on one core).
+The kept placements of INV_X1 and NAND2_X1 use Metal1 only. INV_X1 is drawn as before, except that its
+pad sits 30 nm further left. scripts/count_access.py counts the access points again from
 the written GDS with KLayout region checks, and tests/test_count_access.py requires both counts to give
 the same points for every pin of both cells.
 
@@ -112,19 +117,29 @@ suite is a score. A case that does not route, is drawn wider than its least widt
 listed miss, and only a run that cannot be judged (a signoff error, a missing or garbled report, a routed
 case absent from it) fails the step. reports/routing_suite.md holds the table of a CI run.
 
-In the clean-clone CI run of commit 0332490, 12 of the 18 cases route and all 12 are clean in the kit's
-DRC and LVS. HITLATCH_X1 routes at its least width of 9 sites, against 15 for sg13g2_dlhrq_1. EBUFN_X2,
-OAI22_X1, XOR2_X1, XNOR2_X1, DLHQ_X1 and MUX2_X1 do not route, and BUF_X2, AND2_X1, AOI21_X1, OAI21_X1
-and AOI22_X1 are drawn one or two sites past their least width. The abutment check fails pSD.a where two
-logic cells meet corner to corner across a row boundary with TAP cells in the other two corners, a fault
-of the template that signoff/pending lists.
+In a local run of the suite on 8 workers, before the commit that spreads the columns past the least
+width, 16 of the 18 cases route and all 16 are clean in the kit's DRC and LVS. MUX2_X1 routes at 12
+sites, OAI22_X1 at 8, XOR2_X1 and XNOR2_X1 at 10 (two past their least width) and AOI22_X1 at 7 (one
+past, where it was two). HITLATCH_X1 still routes at its least width of 9 sites, against 15 for
+sg13g2_dlhrq_1. EBUFN_X2 and DLHQ_X1 do not route at any width up to 3 past their least, and BUF_X2,
+AND2_X1, AOI21_X1 and OAI21_X1 are drawn one site past their least width. The abutment check fails pSD.a
+where two logic cells meet corner to corner across a row boundary with TAP cells in the other two
+corners, a fault of the template that signoff/pending lists.
+
+XNOR2_X1 had failed LVS in the run that first routed it, because its netlist named the NAND output y
+beside the output Y, and SPICE reads the two as one net. The case now names it nab, and the CDL reader
+refuses two nets that differ only in case (Cdl.NetsDifferingOnlyInCase).
 
 ## Limits
 
-- MUX2_X1 (tests/cases/placement/MUX2_X1) does not route at 9 to 11 sites. Each of its placements ends
-  with an input such as A0 or A1 short of access points, or with nets still crowding each other after 40
-  rounds (m, S, SN, n0 and n1 among them). Its placement study still draws it without routing. The
-  routing suite (reports/routing_suite.md) names the other cases that miss.
+- MUX2_X1 (tests/cases/placement/MUX2_X1) routes at 12 sites (16.93 um2), three past its least width of
+  9 and two past the 10 sites of sg13g2_mux2_1 (18.14 um2 at 3.78 um). At 9 to 11 sites each placement
+  ends with A0 or A1 short of access points, or with nets still crowding each other after 40 rounds (m
+  against S, SN or X most often). In a local run with `placer.candidates` raised to 256, none of 256
+  placements routed at 10 sites or at 11. At 12 sites only 2 of the 64 placements route, so the result
+  hangs on z3's order: with the series rule written as an equal expression of another shape, none of the
+  first 64 placements at 12 sites routed (a local run). The routing suite (reports/routing_suite.md)
+  names the other cases that miss.
 - The PMOS row has two tracks free past cut-back straps (4 and 5) and the NMOS row one (2). Track 3 holds
   the gate pads, and Metal2 runs only along its own tracks, so cells of 10 or more devices run short of
   horizontal room.
