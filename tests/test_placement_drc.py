@@ -93,6 +93,27 @@ def drawn_sites(stdout):
     return int(found[0][1]), int(found[0][2])
 
 
+PRINTED = ("MUX2_X1: 12 sites, 5.760 x 2.940 um, 16.9344 um2\n"
+           "  placement: minimum 9 sites, drawn 12 sites, 2 of 64 placements routed (2 with Metal2), placement 21 "
+           "kept, z3 rlimit 603471413\n"
+           "  pin A0: 2 access points (3.600, 1.260) (4.080, 1.260)\n")
+
+
+def test_drawn_sites_reads_the_placement_line():
+    assert drawn_sites(PRINTED) == (9, 12)
+
+
+@pytest.mark.parametrize("stdout", [
+    "",
+    PRINTED.replace("  placement:", "placement:"),
+    PRINTED.replace("drawn 12 sites", "drawn twelve sites"),
+    PRINTED + PRINTED.splitlines()[1] + "\n",
+])
+def test_drawn_sites_refuses_a_missing_garbled_or_second_line(stdout):
+    with pytest.raises(DrcError, match="placement lines, one expected"):
+        drawn_sites(stdout)
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     """{row: (GDS path, None) or (None, pixgen message)}, and {row: (minimum, drawn) sites} of the rows that

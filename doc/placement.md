@@ -247,5 +247,8 @@ the unrouted placement does not already show.
 | MUX2_X1, routed | 12 | none |
 | MUX2_X1, first placement of 9 sites, unrouted | 9 | M1.d on the seven gate-contact covers that stand alone (0.16 x 0.26 um), and on the NMOS strap of X, drawn apart from its PMOS strap beside a pad (0.21 x 0.26 um) |
 
-The figures come from `$PYTHON_EXE -m pytest -q -rx tests/test_placement_drc.py`. An earlier run of the
-study found Gat.d on fingers of unequal width, which the drawing rule above fixed.
+The verdicts come from tests/test_placement_drc.py in the clean-clone CI run of commit a7340f6. The
+places of the M1.d markers on the unrouted placement were read in an earlier run of the study
+(`$PYTHON_EXE -m pytest -q -rx --runxfail tests/test_placement_drc.py`), on the same placement, which
+this commit did not change. An earlier run of the study found Gat.d on fingers of unequal width, which
+the drawing rule above fixed.

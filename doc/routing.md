@@ -117,8 +117,8 @@ suite is a score. A case that does not route, is drawn wider than its least widt
 listed miss, and only a run that cannot be judged (a signoff error, a missing or garbled report, a routed
 case absent from it) fails the step. reports/routing_suite.md holds the table of a CI run.
 
-In a local run of the suite on 8 workers, before the commit that spreads the columns past the least
-width, 16 of the 18 cases route and all 16 are clean in the kit's DRC and LVS. MUX2_X1 routes at 12
+In the clean-clone CI run of commit a7340f6, 16 of the 18 cases route and all 16 are clean in the kit's
+DRC and LVS. MUX2_X1 routes at 12
 sites, OAI22_X1 at 8, XOR2_X1 and XNOR2_X1 at 10 (two past their least width) and AOI22_X1 at 7 (one
 past, where it was two). HITLATCH_X1 still routes at its least width of 9 sites, against 15 for
 sg13g2_dlhrq_1. EBUFN_X2 and DLHQ_X1 do not route at any width up to 3 past their least, and BUF_X2,
