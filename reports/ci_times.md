@@ -1,20 +1,20 @@
 # CI times
 
-The first measured column holds the wall times that `.ci/run` printed for a clean clone of commit a7340f6, run with an empty HOME on 2026-12-21 on all 8 cores. It ended with exit 0 and SIGNOFF OPEN (only routed open), and its faults took 266 s of the signoff step. Its routing suite tries up to 3 sites past the least width, and its placement study routes MUX2_X1 (about 4 minutes of the pytest step). The next column holds the wall times of a clean clone of commit 9942517, run with an empty HOME on 2026-12-21 under `taskset -c 0,1` on the 8-core machine, so that `nproc` and every parallel step saw two cores. It ended with exit 0 and SIGNOFF OPEN (only routed open), and its faults took 274 s of the signoff step. The third holds the same kind of run of commit 684e207 on all 8 cores. It ended with exit 0 and SIGNOFF OPEN (only routed open). Its agreement step also solves the 18 cells of the routing suite with z3 and CP-SAT, and so does the agreement that the fault drop_diffusion_sharing runs in its copy, which took the faults to 269 s of the signoff step. The fourth holds the times of a clean clone of commit 6d11e8d, run with an empty HOME on 2026-12-20 under `taskset -c 0,1` on the 8-core machine, so that `nproc` and every parallel step saw two cores. It ended with exit 0 and SIGNOFF OPEN (only routed open). The next column is the same kind of run of commit b2ba068, before pixcmp and the S/D study, then one of commit b094ad5, before the router and CP-SAT, and the last 8-core column is the earlier run of commit 9e952af, before pixenum, NAND2_X1 and the faults. The budget is the 2-core plan for the whole library, 58 minutes against the 60-minute limit.
+The first measured column holds the wall times that `.ci/run` printed for a clean clone of commit bf77664, run with an empty HOME on 2026-12-21 under `taskset -c 0,1` on the 8-core machine, so that `nproc` and every parallel step saw two cores. It ended with exit 0 and SIGNOFF OPEN (only routed open), and its faults took 310 s of the signoff step. The program is that of a7340f6, whose run on all 8 cores is the next column. It ended with exit 0 and SIGNOFF OPEN (only routed open), and its faults took 266 s of the signoff step. Its routing suite tries up to 3 sites past the least width, and its placement study routes MUX2_X1 (about 4 minutes of the pytest step). The third column holds the wall times of a clean clone of commit 9942517, run with an empty HOME on 2026-12-21 under `taskset -c 0,1` on the 8-core machine, so that `nproc` and every parallel step saw two cores. It ended with exit 0 and SIGNOFF OPEN (only routed open), and its faults took 274 s of the signoff step. The fourth holds the same kind of run of commit 684e207 on all 8 cores. It ended with exit 0 and SIGNOFF OPEN (only routed open). Its agreement step also solves the 18 cells of the routing suite with z3 and CP-SAT, and so does the agreement that the fault drop_diffusion_sharing runs in its copy, which took the faults to 269 s of the signoff step. The fifth holds the times of a clean clone of commit 6d11e8d, run with an empty HOME on 2026-12-20 under `taskset -c 0,1` on the 8-core machine, so that `nproc` and every parallel step saw two cores. It ended with exit 0 and SIGNOFF OPEN (only routed open). The next column is the same kind of run of commit b2ba068, before pixcmp and the S/D study, then one of commit b094ad5, before the router and CP-SAT, and the last 8-core column is the earlier run of commit 9e952af, before pixenum, NAND2_X1 and the faults. The budget is the 2-core plan for the whole library, 58 minutes against the 60-minute limit.
 
-| step | budget, 2 cores (min) | measured, 8 cores (s), a7340f6 | measured, 2 cores (s), 9942517 | measured, 8 cores (s), 684e207 | measured, 2 cores (s), 6d11e8d | measured, 2 cores (s), b2ba068 | measured, 2 cores (s), b094ad5 | measured, 8 cores (s), 9e952af |
-|---|---|---|---|---|---|---|---|---|
-| packages | 3 | 1 | 1 | 1 | 5 | 5 | 5 | 5 |
-| C++ build and unit tests | 4 | 73 | 73 | 28 | 65 | 60 | 49 | 29 |
-| z3, CP-SAT and pixenum agreement (INV_X1, NAND2_X1, MUX2_X1, and since 684e207 STACK8 and the 18 suite cells without pixenum) | 2 | 106 | 100 | 89 | 14 | 15 | 10 (no CP-SAT) | not built |
-| generation of cells with routing (3 of the planned 12) | 4 | 1 | 2 | 1 | 2 | 2 | 1 | 0 |
-| routing suite (18 cases of tests/cases/routing, pixgen and signoff drc, lvs and abutment) | not in the plan | 292 | 321 | 129 | not built | not built | not built | not built |
-| extraction and characterisation (3 of the planned 12 cells) | 12 | 11 | 31 | 15 | 29 | 42 | 41 | 5 |
-| S/D study (26 compares of INV_X1, NAND2_X1, TAP and the shared-diffusion case) | 5 | 7 | 11 | 10 | 12 | not built | not built | not built |
-| pytest (writers, template views, pixgen, pixcmp, characteriser, agreement and CP-SAT checks, access counts, S/D study checks, tap row, access and placement studies) | not in the plan | 479 | 268 | 212 | 302 | 282 | 261 | 87 |
-| signoff run, with the faults drop_diffusion_sharing and nand2_cut_series_node (266 s of it in a7340f6, 274 s in 9942517, 269 s in 684e207, 107 s in 6d11e8d, 159 s in b2ba068) | 20 | 277 | 294 | 279 | 133 | 186 | 180 | 11 |
-| block flow | 8 | not built | not built | not built | not built | not built | not built | not built |
-| total | 58 | 1247 | 1101 | 764 | 562 | 592 | 547 | 137 |
+| step | budget, 2 cores (min) | measured, 2 cores (s), bf77664 | measured, 8 cores (s), a7340f6 | measured, 2 cores (s), 9942517 | measured, 8 cores (s), 684e207 | measured, 2 cores (s), 6d11e8d | measured, 2 cores (s), b2ba068 | measured, 2 cores (s), b094ad5 | measured, 8 cores (s), 9e952af |
+|---|---|---|---|---|---|---|---|---|---|
+| packages | 3 | 1 | 1 | 1 | 1 | 5 | 5 | 5 | 5 |
+| C++ build and unit tests | 4 | 106 | 73 | 73 | 28 | 65 | 60 | 49 | 29 |
+| z3, CP-SAT and pixenum agreement (INV_X1, NAND2_X1, MUX2_X1, and since 684e207 STACK8 and the 18 suite cells without pixenum) | 2 | 103 | 106 | 100 | 89 | 14 | 15 | 10 (no CP-SAT) | not built |
+| generation of cells with routing (3 of the planned 12) | 4 | 2 | 1 | 2 | 1 | 2 | 2 | 1 | 0 |
+| routing suite (18 cases of tests/cases/routing, pixgen and signoff drc, lvs and abutment) | not in the plan | 521 | 292 | 321 | 129 | not built | not built | not built | not built |
+| extraction and characterisation (3 of the planned 12 cells) | 12 | 36 | 11 | 31 | 15 | 29 | 42 | 41 | 5 |
+| S/D study (26 compares of INV_X1, NAND2_X1, TAP and the shared-diffusion case) | 5 | 14 | 7 | 11 | 10 | 12 | not built | not built | not built |
+| pytest (writers, template views, pixgen, pixcmp, characteriser, agreement and CP-SAT checks, access counts, S/D study checks, tap row, access and placement studies) | not in the plan | 570 | 479 | 268 | 212 | 302 | 282 | 261 | 87 |
+| signoff run, with the faults drop_diffusion_sharing and nand2_cut_series_node (310 s of it in bf77664, 266 s in a7340f6, 274 s in 9942517, 269 s in 684e207, 107 s in 6d11e8d, 159 s in b2ba068) | 20 | 335 | 277 | 294 | 279 | 133 | 186 | 180 | 11 |
+| block flow | 8 | not built | not built | not built | not built | not built | not built | not built | not built |
+| total | 58 | 1688 | 1247 | 1101 | 764 | 562 | 592 | 547 | 137 |
 
 In the agreement step of the 6d11e8d run, z3 took 9.8 s to prove the 9 sites of MUX2_X1, CP-SAT 2.5 s (deterministic time 0.79, OPTIMAL) and pixenum 0.07 s for 239 orders. The faults step builds pixgen three times in fresh CMake folders, once for the clean copy that the agreement command also runs on and once for each patch, so most of its 107 s is compiling on two cores. Routing INV_X1 and NAND2_X1 over all their placements adds under a second to the generation step.
 
@@ -38,4 +38,4 @@ In the 684e207 run the routing suite step spent 111.8 s running pixgen on its 18
 
 Commit 0332490 routes every placement that fails a second time, with the pads free to sit beside signal straps. In its clean-clone CI run on 8 cores the routing suite step took 194 s (174.5 s of pixgen, 18.0 s of signoff), the C++ step 85 s with the unit case Layout.HitLatchRoutesAtItsLeastWidth (49 s alone), and the whole run 1017 s with exit 0 and SIGNOFF OPEN (only routed open). It was not run on two cores.
 
-Commit a7340f6 tries up to 3 sites past the least width (placer.extra_sites), with the columns spread and series nets kept first there. In its clean-clone CI run on 8 cores the routing suite step took 292 s (267.8 s of pixgen, 22.6 s of signoff on the 16 cases that route). MUX2_X1 (247.1 s), EBUFN_X2 (180.7 s) and DLHQ_X1 (146.6 s) take most of it. The placement study now routes MUX2_X1 itself, which took the pytest step from 280 s in the run of 34e357b to 479 s.
+Commit a7340f6 tries up to 3 sites past the least width (placer.extra_sites), with the columns spread and series nets kept first there. In its clean-clone CI run on 8 cores the routing suite step took 292 s (267.8 s of pixgen, 22.6 s of signoff on the 16 cases that route). MUX2_X1 (247.1 s), EBUFN_X2 (180.7 s) and DLHQ_X1 (146.6 s) take most of it. The placement study now routes MUX2_X1 itself, which took the pytest step from 280 s in the run of 34e357b to 479 s. In the two-core run of bf77664 the same step took 521 s (481.7 s of pixgen on 2 workers, 37.4 s of signoff), with the same verdicts for every case, and the pytest step 570 s. That run took 1688 s in all, 28 minutes of the 60-minute limit, with the block flow and nine of the twelve planned cells still to come.
