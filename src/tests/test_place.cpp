@@ -395,7 +395,8 @@ bool series_kept(const PlacementProblem& problem, const Placement& p) {
 }
 
 // Past the least width, NAND2_X1's placements that keep n1 in one diffusion all come before those that
-// break it. At 5 sites both kinds fit (a break needs 1.02 um between the two NMOS gates).
+// break it. At 6 sites both kinds fit (a break needs 1.02 um between the two NMOS gates); at 5 sites z3
+// returned only placements that keep n1 (48, in a local run).
 TEST(Place, WiderPlacementsKeepSeriesNetsFirst) {
     const Template t = tmpl();
     const PlacementProblem nand = build_problem(t, read(t, "cells/NAND2_X1/NAND2_X1.cdl"));
