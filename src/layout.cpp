@@ -189,7 +189,7 @@ struct Builder {
         const Rules& r = t.rules;
         routed_cell = routed;
         const Coord w = cell.width, h = cell.height, gl = t.gate_length;
-        add("pSD", {-t.psd_overhang, t.well_split, w + t.psd_overhang, h + t.psd_overhang});
+        add("pSD", {-t.psd_overhang, t.well_split, w + t.psd_overhang, h + t.psd_overhang_top});
 
         // ROWS
         std::vector<ContactColumn> contacts;

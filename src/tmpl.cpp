@@ -106,6 +106,7 @@ Template load_template(const std::string& path) {
     t.well_split = in.length("wells.split", g);
     t.nwell_overhang = in.length("wells.nwell_overhang", g);
     t.psd_overhang = in.length("wells.psd_overhang", g);
+    t.psd_overhang_top = in.length("wells.psd_overhang_top", g);
 
     t.contact_row_y = in.length("contact_row.y", g);
     t.pad = in.length("contact_row.pad", g);

@@ -62,7 +62,7 @@ struct Template {
     Coord nmos_activ_bottom, nmos_activ_top_max;
     Coord pmos_activ_bottom_min, pmos_activ_top;
 
-    Coord well_split, nwell_overhang, psd_overhang;
+    Coord well_split, nwell_overhang, psd_overhang, psd_overhang_top;
     Coord contact_row_y, pad, pad_offset_max;
     Coord edge_activ, edge_gatpoly, edge_metal1;
 

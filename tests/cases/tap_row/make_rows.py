@@ -2,6 +2,7 @@ import argparse
 import collections
 import pathlib
 import sys
+import tomllib
 
 import klayout.db as db
 
@@ -23,10 +24,12 @@ PSD = (14, 0)
 BOUNDARY = (189, 4)
 
 # FRAME
-RAIL_WIDTH = 0.26
-WELL_SPLIT = 1.30
-NWELL_OVERHANG = 0.24
-PSD_OVERHANG = 0.08
+TEMPLATE = tomllib.loads((pathlib.Path(__file__).resolve().parents[3] / "tech" / "template.toml").read_text())
+RAIL_WIDTH = TEMPLATE["rails"]["width"]
+WELL_SPLIT = TEMPLATE["wells"]["split"]
+NWELL_OVERHANG = TEMPLATE["wells"]["nwell_overhang"]
+PSD_OVERHANG = TEMPLATE["wells"]["psd_overhang"]
+PSD_OVERHANG_TOP = TEMPLATE["wells"]["psd_overhang_top"]
 
 
 class RowError(Exception):
@@ -102,7 +105,7 @@ def make_filler(layout):
     cell.shapes(layout.layer(*NWELL)).insert(
         db.DBox(-NWELL_OVERHANG, WELL_SPLIT, width + NWELL_OVERHANG, ROW_HEIGHT + NWELL_OVERHANG))
     cell.shapes(layout.layer(*PSD)).insert(
-        db.DBox(-PSD_OVERHANG, WELL_SPLIT, width + PSD_OVERHANG, ROW_HEIGHT + PSD_OVERHANG))
+        db.DBox(-PSD_OVERHANG, WELL_SPLIT, width + PSD_OVERHANG, ROW_HEIGHT + PSD_OVERHANG_TOP))
     return cell
 
 

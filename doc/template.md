@@ -20,7 +20,7 @@ All values are in um. Rule names are those of the SG13G2 layout rules.
 | PMOS Activ | y = 2.67 down to at least 1.61, so at most 1.06 per finger | NW.c 0.31 above the split, and Gat.c plus half of Gat.b below the VDD edge |
 | split | y = 1.30, where NWell and pSD begin | |
 | NWell | from the split to 0.24 past the top, left and right edges | NW.c and NW.d 0.31 hold for a cell checked alone |
-| pSD | from the split to 0.08 past the top, left and right edges | pSD.c 0.18 beside TAP, pSD.i and pSD.j 0.30 |
+| pSD | from the split to 0.08 past the left and right edges and 0.135 past the top edge | pSD.c 0.18 beside TAP and pSD.b 0.31 across a one-site gap at the sides, pSD.i 0.30 and pSD.a 0.31 at a corner junction at the top |
 | gate contact row | y = 1.26, the only row for gate contacts | Cnt.e 0.14 from both diffusions |
 | poly pad | 0.30 wide, centre at most 0.215 from the gate centre | Cnt.a 0.16 plus Cnt.d 0.07 on each side |
 | Activ to left or right edge | at least 0.105 | half of Act.b 0.21 |
@@ -29,7 +29,7 @@ All values are in um. Rule names are those of the SG13G2 layout rules.
 | DigiBnd (16/0) | the whole cell | Cnt.c is 0.05 inside DigiBnd, though the generator keeps 0.07 |
 | prBoundary (189/4) | the cell outline | the kit's cells mark their outline the same way |
 | TAP | two sites, 0.96 x 2.94 | |
-| NWell tie in TAP | N+ Activ kept 0.11 from TAP's sides and top | pSD.d1 0.03 from a neighbour's 0.08 pSD overhang |
+| NWell tie in TAP | N+ Activ kept 0.11 from TAP's sides and 0.165 from its top | pSD.d1 0.03 from a neighbour's pSD overhang (0.08 at a side, 0.135 across VDD) |
 | pSD in TAP | 0.155 inside TAP's sides and bottom, up to y = 0.99 | half of pSD.b 0.31, and pSD.b below the next cell's pSD at the split |
 | substrate tie in TAP | P+ Activ with 0.03 of pSD around it | pSD.c1 |
 | tie distance | at most 20 from P+ Activ in NWell to an NWell tie, and from N+ Activ in PWell to a substrate tie | LU.a, LU.b |
@@ -43,6 +43,7 @@ A few of these are less obvious than they look:
 
 - The pSD overhang of 0.08 together with the 0.105 Activ clearance gives 0.185 of pSD around a PMOS next to a side. That meets pSD.c where the neighbour is TAP, whose own pSD is kept inside it and does not help.
 - NWell and pSD also extend past the top edge, because a PMOS reaching y = 2.67 is only 0.27 from that edge, short of NW.c and pSD.i.
+- The pSD overhang past the top edge (0.135) is longer than the one past the sides (0.08) because of the corner junction, described below.
 - The NMOS and PMOS limits are set at the VSS and VDD edges by the gate end cap plus half the poly space, because the mirrored row places its gates at the same distance on the far side of the shared rail.
 
 Two details matter when drawing inside the template. Metal1 in a diffusion band must end 0.18 short of a Via1 landing on the contact row, which spans y = 1.155 to 1.365. A contact at the end of a Metal1 strap needs 0.05 of Metal1 beyond it (M1.c1).
@@ -54,8 +55,8 @@ The drawing shows a cell from y = -0.13 to 3.18. It is to scale in neither direc
 ```
  y (um)
   3.18    +-------------------------------------------+   NWell top
-  3.07    |   #####################################   |   VDD rail top
-  3.02    | ..#####################################.. |   pSD top
+  3.075   | ......................................... |   pSD top
+  3.07    | : ##################################### : |   VDD rail top
   2.94    | : ##################################### : |   top edge, VDD rail centre
   2.81    | : ##################################### : |   VDD rail bottom
   2.67    | : |     +-----------------------+     | : |   PMOS Activ top
