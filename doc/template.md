@@ -81,7 +81,7 @@ The cells are tapless. TAP holds both ties of a row:
 - an NWell tie, which is N+ Activ in NWell contacted to VDD,
 - a substrate tie, which is P+ Activ under its own pSD contacted to VSS.
 
-The NWell tie is kept 0.11 from TAP's sides and top, so the 0.08 pSD overhang of a neighbour, or of the mirrored row above, stays pSD.d1 (0.03) away. TAP's own pSD is kept 0.155 inside its sides and bottom, half of pSD.b, so two TAPs placed side by side or mirrored across VSS still keep pSD.b between their pSD. It ends at y = 0.99, pSD.b below the pSD of the next cell, which starts at the split.
+The NWell tie is kept 0.11 from TAP's sides and 0.165 from its top, so the pSD overhang of a neighbour (0.08) or of the mirrored row above (0.135) stays pSD.d1 (0.03) away. TAP's own pSD is kept 0.155 inside its sides and bottom, half of pSD.b, so two TAPs placed side by side or mirrored across VSS still keep pSD.b between their pSD. It ends at y = 0.99, pSD.b below the pSD of the next cell, which starts at the split.
 
 LU.a and LU.b allow at most 20 um from any P+ Activ in NWell to an NWell tie and from any N+ Activ in PWell to a substrate tie. We place TAPs as follows:
 
@@ -99,6 +99,27 @@ The row study in tests/test_tap_row.py shows the case with the kit's DRC. It bui
 | 52.8 um, TAP every 36 um from the left end | 0, 36 | 0 | 0 |
 
 The markers of the first row sit on the last two INV_X1 cells, whose P+ Activ starts 20.375 um from the NWell tie. The rule is held in a block by the block flow's tap script, which is not built yet, so no block has been placed under it so far.
+
+## Row junctions
+
+Rows alternate in orientation, so the pSD that a cell draws past its top edge meets the pSD of the cell above it in the mirrored row. Where two logic cells meet corner to corner across the shared VDD edge and TAP cells fill the other two corners, the two pSD shapes overlap only in the small rectangle that their overhangs make at the corner. It is twice the side overhang wide and twice the top overhang high, and the merged pSD is as narrow as its diagonal, between the two inner corners of the merged shape. With 0.08 past the top, as first drawn, the diagonal was 0.226, and the kit's DRC flagged pSD.a (0.31) at this corner junction in the routing suite's abutment run of commit a7340f6.
+
+The side overhang cannot grow to close it, because two logic cells placed one site apart would then break pSD.b. Their pSD is 0.48 - 2 x 0.08 = 0.32 apart, and the largest side overhang that keeps 0.31 is 0.085. The top overhang grows instead. The diagonal is 2 x sqrt(0.08^2 + t^2), which reaches 0.31 at t = 0.133, so t is 0.135, the next grid value, with a diagonal of 0.314. TAP's NWell tie ends 0.165 below its top edge instead of 0.11, so that it keeps pSD.d1 (0.03) from the pSD of a logic cell in the mirrored row.
+
+The junction study in tests/test_junctions.py checks this with the kit's DRC. It builds every pair of rows that share a rail, across VDD and across VSS. Each row holds a left and a right cell (INV_X1 or NAND2_X1 as the logic cell, or TAP) that either meet or stand one empty site apart, with a TAP at each end of the row. That gives 8 kinds of row and 128 row pairs, whose markers are told apart by position. The FEOL, latch-up and Metal1 rules run on the whole layout. Two more cases put copies of INV_X1 and NAND2_X1 one grid step past each overhang limit: 0.130 past the top at the corner junction, and 0.090 past the side that faces a one-site gap between two logic cells.
+
+| arrangement | cases | pSD 0.08 past the top (GDS of commit a4f33c7) | pSD 0.135 past the top |
+|---|---|---|---|
+| logic cell and TAP corner to corner across VDD, both ways round | 6 | pSD.a | clean |
+| one empty site between two logic cells | 30 | clean | clean |
+| one empty site between a logic cell and a TAP | 56 | clean | clean |
+| every other row pair | the rest of 128 | clean | clean |
+| top overhang 0.130, corner junction | 1 | | pSD.a |
+| side overhang 0.090, one empty site between two logic cells | 1 | | pSD.b |
+
+The first column comes from the same study run on the GDS that pixgen wrote at commit a4f33c7, the second from `pytest tests/test_junctions.py` at commit af4d29c. The case counts overlap, because one row pair can hold a gap of each kind.
+
+A one-site gap that no cell fills is therefore clean in the FEOL and Metal1 rules. Between two logic cells the pSD stays 0.32 apart and their NWell overhangs (0.24 each) meet, so the NWell is one shape. Between a logic cell and a TAP the pSD keeps 0.51 from the TAP's NWell tie and the NWell is again one shape. The Metal1 rails are broken over the gap, so a block must join them with its own followpins.
 
 ## Access points
 
