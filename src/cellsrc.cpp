@@ -1,5 +1,6 @@
 #include "cellsrc.hpp"
 
+#include <cctype>
 #include <set>
 #include <stdexcept>
 
@@ -36,6 +37,25 @@ void only_keys(const toml::table& table, const std::set<std::string>& allowed, c
     }
 }
 
+// Names read by a function, split as the characteriser splits them: a name starts with a letter or an
+// underscore, and the digits 0 and 1 alone are constants
+std::vector<std::string> names_read(const std::string& expression) {
+    std::vector<std::string> names;
+    auto part_of_name = [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; };
+    for (size_t i = 0; i < expression.size();) {
+        const char c = expression[i];
+        if (!std::isalpha(static_cast<unsigned char>(c)) && c != '_') {
+            ++i;
+            continue;
+        }
+        size_t end = i + 1;
+        while (end < expression.size() && part_of_name(expression[end])) ++end;
+        names.push_back(expression.substr(i, end - i));
+        i = end;
+    }
+    return names;
+}
+
 }  // namespace
 
 const PinSource* CellSource::pin(const std::string& pin_name) const {
@@ -49,7 +69,9 @@ CellSource load_cell_source(const std::string& path) {
     try {
         root = toml::parse_file(path);
     } catch (const toml::parse_error& error) {
-        fail(path, std::string(error.description()));
+        const toml::source_position& at = error.source().begin;
+        if (at.line == 0) fail(path, std::string(error.description()));
+        fail(path + ":" + std::to_string(at.line) + ":" + std::to_string(at.column), std::string(error.description()));
     }
     const toml::table& top = root;
     only_keys(top, {"cell", "pins", "function"}, path, "");
@@ -78,7 +100,8 @@ CellSource load_cell_source(const std::string& path) {
     }
 
     // LOGIC FUNCTION
-    // The characteriser reads the functions, so pixgen only checks that each names an output.
+    // The characteriser parses the functions, so pixgen checks only that each names an output and reads pins
+    // of the cell.
     if (const toml::table* functions = top["function"].as_table()) {
         for (const auto& [key, node] : *functions) {
             const std::string name(key.str());
@@ -87,6 +110,10 @@ CellSource load_cell_source(const std::string& path) {
                 fail(path, "function." + name + " is not an output pin");
             auto expression = node.value_exact<std::string>();
             if (!expression || expression->empty()) fail(path, "function." + name + " must be a non-empty string");
+            for (const std::string& read : names_read(*expression))
+                if (!cell.pin(read))
+                    fail(path + ":" + std::to_string(node.source().begin.line),
+                         "function." + name + " reads " + read + ", which is not a pin of " + cell.name);
         }
     } else if (top.contains("function")) {
         fail(path, "function must be a table");

@@ -124,6 +124,47 @@ TEST(CellSource, FunctionMustNameAnOutput) {
     EXPECT_THROW(load_cell_source(scratch_file("f5.cell.toml", head + "[function]\nY=1\n")), std::runtime_error);
 }
 
+std::string source_error(const std::string& path) {
+    try {
+        load_cell_source(path);
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+// Pin names are matched with case, as the characteriser matches them
+TEST(CellSource, FunctionReadsOnlyPinsOfTheCell) {
+    const std::string head = "[cell]\nname='X'\nkind='logic'\n[pins]\nA='input'\nB_2='input'\nA1='input'\nY='output'\n"
+                             "[function]\n";
+    for (const std::string function : {"!(A&B_2)", "A B_2 A1", "A'+B_2^A1", "(A*1)|0", "1A", "!(A&B_2&A1)"})
+        EXPECT_EQ(source_error(scratch_file("g1.cell.toml", head + "Y=\"" + function + "\"\n")), "no error")
+            << function;
+    for (const auto& [function, pin] : std::vector<std::pair<std::string, std::string>>{
+             {"!(A&C)", "C"}, {"!(A&a)", "a"}, {"A&B_3", "B_3"}, {"A2|A", "A2"}, {"A&_", "_"}, {"VDD&A", "VDD"}}) {
+        const std::string path = scratch_file("g2.cell.toml", head + "Y=\"" + function + "\"\n");
+        EXPECT_EQ(source_error(path), path + ":10: function.Y reads " + pin + ", which is not a pin of X") << function;
+    }
+}
+
+TEST(CellSource, EveryCellOfTheLibraryLoads) {
+    int cells = 0;
+    for (const auto& entry : fs::directory_iterator(root + "/cells")) {
+        const std::string name = entry.path().filename().string();
+        EXPECT_EQ(source_error((entry.path() / (name + ".cell.toml")).string()), "no error") << name;
+        ++cells;
+    }
+    EXPECT_GE(cells, 3);
+}
+
+TEST(CellSource, SyntaxErrorGivesLineAndColumn) {
+    const std::string head = "[cell]\nname='X'\nkind='logic'\n[pins]\nA='input'\nY='output'\n[function]\n";
+    const std::string path = scratch_file("s1.cell.toml", head + "Y = !A\n");
+    const std::string message = source_error(path);
+    EXPECT_EQ(message.rfind(path + ":8:5: ", 0), 0u) << message;
+    EXPECT_EQ(source_error(scratch_file("s2.cell.toml", head + "Y = '!A'\n")), "no error");
+}
+
 // INV_X1
 TEST(Layout, InverterIsThreeSitesWithAccessOnEveryPin) {
     const Template t = tmpl();
