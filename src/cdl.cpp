@@ -261,6 +261,20 @@ Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimi
     return subckt;
 }
 
+void check_gates_driven(const Subckt& subckt) {
+    std::set<std::string> driven;
+    for (const PortInfo& port : subckt.ports) driven.insert(lower_case(port.name));
+    for (const Mosfet& device : subckt.devices) {
+        driven.insert(lower_case(device.source));
+        driven.insert(lower_case(device.drain));
+    }
+    for (const Mosfet& device : subckt.devices)
+        if (!driven.count(lower_case(device.gate)))
+            fail(subckt.file, device.line,
+                 device.name + " has its gate on net " + device.gate +
+                     ", which is no port and no source or drain of any device");
+}
+
 Subckt read_cdl(const std::string& path, const CdlLimits& limits) {
     std::error_code error;
     if (!std::filesystem::is_regular_file(path, error))

@@ -48,4 +48,7 @@ Subckt read_cdl(const std::string& path, const CdlLimits& limits);
 // The same from text, with `name` standing for the file in messages
 Subckt parse_cdl(const std::string& text, const std::string& name, const CdlLimits& limits);
 
+// Throws at the first device whose gate net is neither a port nor the source or drain of a device
+void check_gates_driven(const Subckt& subckt);
+
 }  // namespace pix

@@ -117,6 +117,7 @@ int main(int argc, char** argv) {
         limits.pmos_model = tmpl.pmos_model;
         limits.gate_length = pix::to_um(tmpl.gate_length);
         const pix::Subckt schematic = pix::read_cdl(base + ".cdl", limits);
+        pix::check_gates_driven(schematic);
         const pix::CellSource source = pix::load_cell_source(base + ".cell.toml");
         figures["kind"] = source.kind;
         figures["devices"] = schematic.devices.size();

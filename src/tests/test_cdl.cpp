@@ -462,4 +462,46 @@ TEST(Cdl, LimitsGarbled) {
     expect_error(text, 0, "gate length", bounds);
 }
 
+// GATE NETS
+std::string gate_error(const std::string& text) {
+    try {
+        pix::check_gates_driven(parse(text));
+    } catch (const CdlError& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+// A gate net counts as driven where it is a port or the source or drain of any device, the gate's own included
+TEST(Cdl, GateOnPortOrTerminalIsDriven) {
+    EXPECT_EQ(gate_error(inverter), "no error");
+    const std::string buffer = ".SUBCKT BUF_X1 A Y VDD VSS\n"
+                               "MN0 n A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                               "MP0 n A VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n"
+                               "MN1 Y n VSS VSS sg13_lv_nmos w=0.72u l=0.13u\n"
+                               "MP1 Y n VDD VDD sg13_lv_pmos w=1.06u l=0.13u\n"
+                               ".ENDS\n";
+    EXPECT_EQ(gate_error(buffer), "no error");
+    EXPECT_EQ(gate_error(cell("MN0 Y A s VSS sg13_lv_nmos w=0.5u l=0.13u\nMN1 Y s VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n")),
+              "no error");
+    EXPECT_EQ(gate_error(cell("MN0 d d VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n")), "no error");
+}
+
+TEST(Cdl, FloatingGateNamesLineDeviceAndNet) {
+    EXPECT_EQ(gate_error(cell(nmos("w=0.5u l=0.13u") + "MN1 Y G VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n")),
+              "cell.cdl:3: MN1 has its gate on net G, which is no port and no source or drain of any device");
+
+    // A gate net seen only at gates and bulks is not driven
+    EXPECT_EQ(gate_error(cell("MN0 Y G VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMN1 Y G VSS G sg13_lv_nmos w=0.5u l=0.13u\n")),
+              "cell.cdl:2: MN0 has its gate on net G, which is no port and no source or drain of any device");
+
+    // The first of two in file order is named, either way round
+    EXPECT_NE(gate_error(cell("MN0 Y G VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMN1 Y H VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"))
+                  .find("cell.cdl:2: MN0 has its gate on net G,"),
+              std::string::npos);
+    EXPECT_NE(gate_error(cell("MN0 Y H VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMN1 Y G VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"))
+                  .find("cell.cdl:2: MN0 has its gate on net H,"),
+              std::string::npos);
+}
+
 }  // namespace
