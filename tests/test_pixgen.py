@@ -13,11 +13,11 @@ TEMPLATE = ROOT / "tech" / "template.toml"
 CELLS = ["INV_X1", "TAP"]
 
 
-def run_pixgen(cell_dir, out, *extra):
+def run_pixgen(cell_dir, out, *extra, template=TEMPLATE):
     if not PIXGEN.is_file():
         pytest.fail(f"{PIXGEN} is missing, run make pixgen first")
     return subprocess.run(
-        [str(PIXGEN), "--template", str(TEMPLATE), "--cell", str(cell_dir),
+        [str(PIXGEN), "--template", str(template), "--cell", str(cell_dir),
          "--gds", str(out / "cell.gds"), "--lef", str(out / "cell.lef"), "--dump", str(out / "cell.json"), *extra],
         capture_output=True, text=True)
 
@@ -99,3 +99,93 @@ def test_dump_problem_goes_alone(tmp_path, mode):
     result = dump_problem(ROOT / "cells" / "INV_X1", tmp_path / "INV_X1.json", mode)
     assert result.returncode == 2
     assert not (tmp_path / "INV_X1.json").exists()
+
+
+# REFUSED INPUTS
+OLD_VIEWS = {"cell.gds": b"old gds\n", "cell.lef": b"old lef\n", "cell.json": b"old dump\n"}
+CASES = ROOT / "tests" / "cases" / "placement"
+
+
+def refused(cell_dir, out, *extra, template=TEMPLATE):
+    """The message of a run over old views that must fail, leave them as they were and add nothing"""
+    out.mkdir(parents=True, exist_ok=True)
+    for name, data in OLD_VIEWS.items():
+        (out / name).write_bytes(data)
+    result = run_pixgen(cell_dir, out, *extra, template=template)
+    assert result.returncode == 1, result.stderr
+    assert {path.name: path.read_bytes() for path in out.iterdir()} == OLD_VIEWS
+    return result.stderr
+
+
+def copy_cell(name, folder, edit=None, part="cdl"):
+    cell = folder / name
+    cell.mkdir(parents=True)
+    for suffix in ("cdl", "cell.toml"):
+        text = (ROOT / "cells" / name / f"{name}.{suffix}").read_text()
+        if suffix == part and edit:
+            assert edit[0] in text
+            text = text.replace(edit[0], edit[1])
+        (cell / f"{name}.{suffix}").write_text(text)
+    return cell
+
+
+def template_with(folder, old, new):
+    text = TEMPLATE.read_text()
+    assert old in text
+    path = folder / "template.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_a_floating_gate_is_refused(tmp_path):
+    message = refused(CASES / "FLOATING_X1", tmp_path / "out")
+    assert "FLOATING_X1.cdl:7: MN1 has its gate on net G, which is no port and no source or drain of any device" in message
+
+
+def test_a_renamed_gate_is_refused(tmp_path):
+    cell = copy_cell("NAND2_X1", tmp_path, ("MN1 n1 B VSS", "MN1 n1 C VSS"))
+    message = refused(cell, tmp_path / "out")
+    assert f"{cell / 'NAND2_X1.cdl'}:7: MN1 has its gate on net C," in message
+
+
+# Gates on nets that only a drain drives (SN and m) pass
+def test_a_gate_driven_by_a_drain_passes(tmp_path):
+    result = dump_problem(CASES / "MUX2_X1", tmp_path / "MUX2_X1.json")
+    assert result.returncode == 0, result.stderr
+    result = run_pixgen(copy_cell("NAND2_X1", tmp_path), tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+
+
+def test_a_function_of_no_pin_is_refused(tmp_path):
+    cell = copy_cell("NAND2_X1", tmp_path, ('Y = "!(A&B)"', 'Y = "!(A&C)"'), part="cell.toml")
+    message = refused(cell, tmp_path / "out")
+    assert f"{cell / 'NAND2_X1.cell.toml'}:14: function.Y reads C, which is not a pin of NAND2_X1" in message
+
+
+@pytest.mark.parametrize("width", ["0", "-0.48"])
+def test_a_site_width_past_zero_is_refused(tmp_path, width):
+    template = template_with(tmp_path, "width = 0.48\n", f"width = {width}\n")
+    message = refused(ROOT / "cells" / "INV_X1", tmp_path / "out", template=template)
+    assert f"{template}:11: site.width is {width} um, must be greater than zero" in message
+
+
+# One grid step is the least site width, and INV_X1 is then 204 sites wide
+def test_a_site_width_of_one_grid_step_passes(tmp_path):
+    template = template_with(tmp_path, "width = 0.48\n", "width = 0.005\n")
+    result = subprocess.run([str(PIXGEN), "--template", str(template), "--cell", str(ROOT / "cells" / "INV_X1"),
+                             "--minimum"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "INV_X1: minimum 204 sites" in result.stdout
+
+
+def test_a_template_syntax_error_gives_line_and_column(tmp_path):
+    template = template_with(tmp_path, "width = 0.48\n", "width = 0.48.\n")
+    message = refused(ROOT / "cells" / "INV_X1", tmp_path / "out", template=template)
+    assert f"{template}:11:13: " in message
+
+
+def test_a_cell_source_syntax_error_gives_line_and_column(tmp_path):
+    cell = copy_cell("NAND2_X1", tmp_path, ('Y = "!(A&B)"', "Y = !(A&B)"), part="cell.toml")
+    message = refused(cell, tmp_path / "out")
+    assert f"{cell / 'NAND2_X1.cell.toml'}:14:5: " in message
+    assert "could not determine value type" in message
