@@ -4,6 +4,7 @@
 #include <cmath>
 #include <map>
 #include <memory>
+#include <sstream>
 #include <utility>
 
 #include <z3++.h>
@@ -14,6 +15,12 @@ namespace {
 
 [[noreturn]] void fail(const std::string& cell, const std::string& what) {
     throw PlaceError(cell + ": " + what);
+}
+
+std::string decimal(double value) {
+    std::ostringstream text;
+    text << value;
+    return text.str();
 }
 
 }  // namespace
@@ -102,20 +109,23 @@ PlacementProblem build_problem(const Template& t, const Subckt& schematic) {
     if (schematic.devices.empty()) fail(schematic.name, "the schematic holds no devices");
 
     for (const Mosfet& m : schematic.devices) {
+        const std::string where = schematic.file + ":" + std::to_string(m.line) + ": " + m.name + " w=" + decimal(m.w) + "u";
         const Coord limit = m.is_pmos() ? t.pmos_finger_max() : t.nmos_finger_max();
         const double total = m.w * 1000.0;
         if (!(total > 0) || total > static_cast<double>(limit) * t.placer.max_fingers)
-            fail(schematic.name, m.name + " is wider than " + std::to_string(t.placer.max_fingers) +
-                                     " fingers of its row");
+            throw DeviceError(where + " is wider than " + std::to_string(t.placer.max_fingers) + " fingers of " +
+                              std::to_string(limit) + " nm");
         int count = m.ng;
         while (total / count > static_cast<double>(limit) + 1e-6) ++count;
         if (count > t.placer.max_fingers)
-            fail(schematic.name, m.name + " needs more than " + std::to_string(t.placer.max_fingers) + " fingers");
+            throw DeviceError(where + " ng=" + std::to_string(m.ng) + " needs more than " +
+                              std::to_string(t.placer.max_fingers) + " fingers");
         const double each = total / count;
         const Coord width = std::llround(each);
         if (std::fabs(each - width) > 1e-6 || width % t.grid != 0)
-            fail(schematic.name, m.name + " folds into " + std::to_string(count) +
-                                     " fingers off the manufacturing grid");
+            throw DeviceError(where + " folds into " + std::to_string(count) + (count > 1 ? " fingers" : " finger") +
+                              " of " + decimal(each) + " nm, off the " + std::to_string(t.grid) +
+                              " nm manufacturing grid");
         for (int k = 0; k < count; ++k)
             problem.fingers.push_back({m.name, k, m.is_pmos(), m.gate, m.source, m.drain, width});
     }

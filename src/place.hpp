@@ -16,6 +16,12 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// A device that cannot be folded, with "FILE:LINE: " of its CDL statement in front
+class DeviceError : public PlaceError {
+public:
+    using PlaceError::PlaceError;
+};
+
 struct Finger {
     std::string device;
     int fold = 0;  // finger number within its device

@@ -189,3 +189,21 @@ def test_a_cell_source_syntax_error_gives_line_and_column(tmp_path):
     message = refused(cell, tmp_path / "out")
     assert f"{cell / 'NAND2_X1.cell.toml'}:14:5: " in message
     assert "could not determine value type" in message
+
+
+def test_a_fold_off_the_grid_names_the_netlist(tmp_path):
+    message = refused(CASES / "OFFGRID_X1", tmp_path / "out")
+    assert "OFFGRID_X1.cdl:5: MN0 w=0.725u folds into 2 fingers of 362.5 nm, off the 5 nm manufacturing grid" in message
+    assert "cell.toml" not in message
+
+
+# 0.73 um folds into two fingers of 365 nm
+def test_a_fold_on_the_grid_passes(tmp_path):
+    cell = tmp_path / "OFFGRID_X1"
+    cell.mkdir()
+    for suffix in ("cdl", "cell.toml"):
+        text = (CASES / "OFFGRID_X1" / f"OFFGRID_X1.{suffix}").read_text()
+        (cell / f"OFFGRID_X1.{suffix}").write_text(text.replace("w=0.725u", "w=0.73u"))
+    result = dump_problem(cell, tmp_path / "OFFGRID_X1.json")
+    assert result.returncode == 0, result.stderr
+    assert [finger["width"] for finger in json.loads((tmp_path / "OFFGRID_X1.json").read_text())["fingers"]] == [365, 365]

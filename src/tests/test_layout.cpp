@@ -227,6 +227,19 @@ TEST(Layout, SourceFaultsFail) {
     EXPECT_THROW(load_cell_source(scratch_file("INV_X1.cell.toml", text)), std::runtime_error);
 }
 
+// A fold off the grid is a fault of the schematic, so the CDL file is named and not the cell source
+TEST(Layout, OffGridFoldNamesTheNetlist) {
+    const Template t = tmpl();
+    const std::string dir = root + "/tests/cases/placement/OFFGRID_X1/OFFGRID_X1";
+    try {
+        build_layout(t, read_cdl(dir + ".cdl", limits(t)), load_cell_source(dir + ".cell.toml"));
+        FAIL() << "a fold off the grid was accepted";
+    } catch (const DeviceError& error) {
+        EXPECT_EQ(std::string(error.what()),
+                  dir + ".cdl:5: MN0 w=0.725u folds into 2 fingers of 362.5 nm, off the 5 nm manufacturing grid");
+    }
+}
+
 // NAND2_X1
 TEST(Layout, NandIsFourSitesWithTwoPointsOnEveryPin) {
     const Template t = tmpl();

@@ -129,9 +129,27 @@ TEST(Place, FoldOffTheGridOrTooWideFails) {
         FAIL() << "a fold off the grid was accepted";
     } catch (const PlaceError& error) {
         EXPECT_NE(std::string(error.what()).find("MN0"), std::string::npos);
+        EXPECT_EQ(std::string(error.what()),
+                  "one.cdl:3: MN0 w=0.725u folds into 2 fingers of 362.5 nm, off the 5 nm manufacturing grid");
     }
     EXPECT_THROW(build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=1e300 l=0.13u\n")), PlaceError);
     EXPECT_THROW(build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=5.77u l=0.13u\n")), PlaceError);
+    try {
+        build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=0.72u l=0.13u\n"
+                                      "MN1 Y A VSS VSS sg13_lv_nmos w=5.77u l=0.13u\n"));
+        FAIL() << "a device wider than eight fingers was accepted";
+    } catch (const DeviceError& error) {
+        EXPECT_EQ(std::string(error.what()), "one.cdl:4: MN1 w=5.77u is wider than 8 fingers of 720 nm");
+    }
+    try {
+        build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=9\n"));
+        FAIL() << "nine fingers were accepted";
+    } catch (const DeviceError& error) {
+        EXPECT_EQ(std::string(error.what()), "one.cdl:3: MN0 w=0.9u ng=9 needs more than 8 fingers");
+    }
+
+    // 0.73 um folds into two fingers of 365 nm, on the grid
+    EXPECT_NO_THROW(build_problem(t, text_cell(t, "MN0 Y A VSS VSS sg13_lv_nmos w=0.73u l=0.13u\n")));
 }
 
 // 5.76 um is exactly eight NMOS fingers of 0.72 and 8.48 um eight PMOS fingers of 1.06. 5.805 um needs nine of
