@@ -192,10 +192,10 @@ std::string stream_bytes(const CellLayout& cell, const LayerMap& layers) {
 
 }  // namespace
 
-void write_gds(const CellLayout& cell, const LayerMap& layers, const std::string& path) {
-    std::string bytes = stream_bytes(cell, layers);
+std::string gds_bytes(const CellLayout& cell, const LayerMap& layers) { return stream_bytes(cell, layers); }
 
-    write_file(path, bytes, "gds");
+void write_gds(const CellLayout& cell, const LayerMap& layers, const std::string& path) {
+    write_file(path, gds_bytes(cell, layers), "gds");
 }
 
 }  // namespace pix

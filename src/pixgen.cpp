@@ -4,7 +4,9 @@
 #include <exception>
 #include <filesystem>
 #include <iostream>
+#include <stdexcept>
 #include <string>
+#include <system_error>
 
 #include "cdl.hpp"
 #include "cellsrc.hpp"
@@ -30,9 +32,11 @@ void usage() {
                  "              [--minimum | --placement-only | --dump-problem FILE]\n";
 }
 
-void make_parent(const std::string& path) {
+void make_parent(const std::string& path, const std::string& what) {
     const fs::path parent = fs::path(path).parent_path();
-    if (!parent.empty()) fs::create_directories(parent);
+    std::error_code error;
+    if (!parent.empty()) fs::create_directories(parent, error);
+    if (error) throw std::runtime_error(what + ": cannot make the folder of " + path + ": " + error.message());
 }
 
 std::string quoted(const std::string& text) {
@@ -41,14 +45,17 @@ std::string quoted(const std::string& text) {
     return out + "'";
 }
 
-// The klayout.db writer takes the shape dump, so the dump is written first.
-void write_gds_through_klayout(const pix::CellLayout& cell, const pix::LayerMap& layers, const std::string& path) {
+// The klayout.db writer takes the shape dump, so the dump is written first. It writes into the set's
+// temporary for the GDS, so its stream is put in place with the other views.
+void write_gds_through_klayout(const pix::CellLayout& cell, const pix::LayerMap& layers, const std::string& path,
+                               pix::FileSet& views) {
     const char* python = std::getenv("PYTHON_EXE");
     if (!python || !*python) throw std::runtime_error("--writer klayout needs PYTHON_EXE");
-    const std::string dump = path + ".dump.json";
+    const std::string temporary = views.reserve(path, "gds");
+    const std::string dump = temporary + ".dump.json";
     pix::write_dump(cell, layers, dump);
     const std::string script = std::string(PIX_SOURCE_DIR) + "/src/gds_klayout.py";
-    const std::string command = quoted(python) + " " + quoted(script) + " " + quoted(dump) + " " + quoted(path);
+    const std::string command = quoted(python) + " " + quoted(script) + " " + quoted(dump) + " " + quoted(temporary);
     const int status = std::system(command.c_str());
     fs::remove(dump);
     if (status != 0) throw std::runtime_error("gds_klayout.py failed for " + path);
@@ -61,7 +68,7 @@ double seconds_since(std::chrono::steady_clock::time_point start) {
 // A failed run writes its report too, with the error and the figures known by then, so that a caller can
 // tell a refused cell from a crash.
 void write_report(const Json& figures, const std::string& path) {
-    make_parent(path);
+    make_parent(path, "report");
     pix::write_file(path, figures.dump(1) + "\n", "report");
 }
 
@@ -124,7 +131,7 @@ int main(int argc, char** argv) {
 
         if (!problem_path.empty()) {
             const pix::PlacementProblem problem = pix::build_problem(tmpl, schematic);
-            make_parent(problem_path);
+            make_parent(problem_path, "problem");
             pix::write_problem(tmpl, problem, problem_path);
             return 0;
         }
@@ -177,19 +184,23 @@ int main(int argc, char** argv) {
             std::printf("\n");
         }
 
+        // VIEWS
+        // Every view is written before any replaces its old file, so the views on disk always belong together
+        pix::FileSet views;
         if (!gds_path.empty()) {
-            make_parent(gds_path);
-            if (writer == "own") pix::write_gds(cell, tmpl.layers, gds_path);
-            else write_gds_through_klayout(cell, tmpl.layers, gds_path);
+            make_parent(gds_path, "gds");
+            if (writer == "own") views.add(gds_path, pix::gds_bytes(cell, tmpl.layers), "gds");
+            else write_gds_through_klayout(cell, tmpl.layers, gds_path, views);
         }
         if (!lef_path.empty()) {
-            make_parent(lef_path);
-            pix::write_lef(cell, lef_path);
+            make_parent(lef_path, "lef");
+            views.add(lef_path, pix::lef_text(cell), "lef");
         }
         if (!dump_path.empty()) {
-            make_parent(dump_path);
-            pix::write_dump(cell, tmpl.layers, dump_path);
+            make_parent(dump_path, "dump");
+            views.add(dump_path, pix::dump_json(cell, tmpl.layers), "dump");
         }
+        views.commit();
 
         // FIGURES
         if (!report_path.empty()) {

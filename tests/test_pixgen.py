@@ -207,3 +207,48 @@ def test_a_fold_on_the_grid_passes(tmp_path):
     result = dump_problem(cell, tmp_path / "OFFGRID_X1.json")
     assert result.returncode == 0, result.stderr
     assert [finger["width"] for finger in json.loads((tmp_path / "OFFGRID_X1.json").read_text())["fingers"]] == [365, 365]
+
+
+# VIEWS TOGETHER
+def blocked_lef(out, how):
+    """A LEF path that cannot be written: a directory in its place, or a parent that is a regular file"""
+    if how == "directory":
+        (out / "cell.lef").unlink()
+        (out / "cell.lef").mkdir()
+        return None
+    return out / "cell.json" / "cell.lef"
+
+
+@pytest.mark.parametrize("writer", ["own", "klayout"])
+@pytest.mark.parametrize("how", ["directory", "parent"])
+def test_a_view_that_cannot_be_written_keeps_the_old_views(tmp_path, writer, how):
+    out = tmp_path / "out"
+    assert run_pixgen(ROOT / "cells" / "TAP", out).returncode == 0
+    lef = blocked_lef(out, how)
+    before = {path.name: path.read_bytes() for path in out.iterdir() if path.is_file()}
+    names = sorted(path.name for path in out.iterdir())
+
+    command = [str(PIXGEN), "--template", str(TEMPLATE), "--cell", str(ROOT / "cells" / "INV_X1"),
+               "--gds", str(out / "cell.gds"), "--lef", str(lef or out / "cell.lef"), "--dump", str(out / "cell.json"),
+               "--writer", writer]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 1, result.stderr
+    assert "cell.lef" in result.stderr
+    assert {path.name: path.read_bytes() for path in out.iterdir() if path.is_file()} == before
+    assert sorted(path.name for path in out.iterdir()) == names
+
+
+# The same run with the LEF path free replaces all three views
+@pytest.mark.parametrize("writer", ["own", "klayout"])
+def test_views_that_can_be_written_replace_the_old_ones(tmp_path, writer):
+    out, fresh = tmp_path / "out", tmp_path / "fresh"
+    assert run_pixgen(ROOT / "cells" / "TAP", out).returncode == 0
+    old = {path.name: path.read_bytes() for path in out.iterdir()}
+    assert run_pixgen(ROOT / "cells" / "INV_X1", fresh).returncode == 0
+    result = run_pixgen(ROOT / "cells" / "INV_X1", out, "--writer", writer)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in out.iterdir()) == ["cell.gds", "cell.json", "cell.lef"]
+    for name in ("cell.lef", "cell.json"):
+        assert (out / name).read_bytes() == (fresh / name).read_bytes()
+    assert (out / "cell.gds").read_bytes() != old["cell.gds"]
+    assert compare_layouts(out / "cell.gds", fresh / "cell.gds") == []
