@@ -688,8 +688,8 @@ PlacementProblem logic_problem(const Template& tmpl, const Subckt& schematic, co
     if (source.name != schematic.name) fail(source, "cell " + source.name + " but the schematic holds " + schematic.name);
     try {
         return build_problem(tmpl, schematic);
-    } catch (const DeviceError&) {
-        throw;
+    } catch (const DeviceError& error) {
+        throw LayoutError(error.what());
     } catch (const PlaceError& error) {
         fail(source, error.what());
     }

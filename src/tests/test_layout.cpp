@@ -234,7 +234,7 @@ TEST(Layout, OffGridFoldNamesTheNetlist) {
     try {
         build_layout(t, read_cdl(dir + ".cdl", limits(t)), load_cell_source(dir + ".cell.toml"));
         FAIL() << "a fold off the grid was accepted";
-    } catch (const DeviceError& error) {
+    } catch (const LayoutError& error) {
         EXPECT_EQ(std::string(error.what()),
                   dir + ".cdl:5: MN0 w=0.725u folds into 2 fingers of 362.5 nm, off the 5 nm manufacturing grid");
     }
