@@ -47,6 +47,21 @@ A few of these are less obvious than they look:
 
 Two details matter when drawing inside the template. Metal1 in a diffusion band must end 0.18 short of a Via1 landing on the contact row, which spans y = 1.155 to 1.365. A contact at the end of a Metal1 strap needs 0.05 of Metal1 beyond it (M1.c1).
 
+## Checks on reading
+
+pixgen and pixenum refuse a template value that has no meaning and name the file, the line and the key. Every length must lie on the manufacturing grid, and the values must also meet these limits.
+
+| keys | limit |
+|---|---|
+| grid, site width and height, rail width, Metal1 and Metal2 pitch, Metal2 width, gate length, pad, the widths and same-layer spaces among the rules (act_b, gat_b, cnt_a, cnt_b, m1_a, m1_b, v1_a, v1_b, m2_b), TAP pitch and NWell tie height | above zero |
+| heights above the VSS edge: first Metal1 track, NMOS and PMOS Activ edges, split, contact row, top of TAP's pSD | above zero and below the site height |
+| Metal2 offset, NWell and pSD overhangs, pad offset, edge clearances, the enclosures, end caps and spaces to another layer among the rules, TAP's tie and pSD insets | zero or more |
+| least areas m1_d and m2_d, placer.cpsat_time | above zero |
+| Metal1 track count, TAP sites, placer.max_fingers, rlimit and candidates, every router count and cost, access.min_points | at least 1 |
+| placer.seed, placer.extra_sites | at least 0 |
+
+The NMOS and PMOS Activ edges must also leave room for a finger. A syntax error is reported as file:line:column with the parser's description.
+
 ## Section view
 
 The drawing shows a cell from y = -0.13 to 3.18. It is to scale in neither direction. The outer `|` is NWell, `:` and `.` are pSD, the inner `|` are the cell's left and right edges and `#` is rail Metal1.
