@@ -185,7 +185,7 @@ int main(int argc, char** argv) {
         }
 
         // VIEWS
-        // Every view is written before any replaces its old file, so the views on disk always belong together
+        // Every view is written before an old one is replaced, so a failed run leaves the old views together
         pix::FileSet views;
         if (!gds_path.empty()) {
             make_parent(gds_path, "gds");

@@ -109,7 +109,8 @@ PlacementProblem build_problem(const Template& t, const Subckt& schematic) {
     if (schematic.devices.empty()) fail(schematic.name, "the schematic holds no devices");
 
     for (const Mosfet& m : schematic.devices) {
-        const std::string where = schematic.file + ":" + std::to_string(m.line) + ": " + m.name + " w=" + decimal(m.w) + "u";
+        const std::string where =
+            schematic.file + ":" + std::to_string(m.line) + ": " + m.name + " w=" + decimal(m.w) + "u";
         const Coord limit = m.is_pmos() ? t.pmos_finger_max() : t.nmos_finger_max();
         const double total = m.w * 1000.0;
         if (!(total > 0) || total > static_cast<double>(limit) * t.placer.max_fingers)
