@@ -162,3 +162,18 @@ tests/test_count_access.py runs pixgen (build/cmake/pixgen, or the binary named 
 | NAND2_X1 | A | 2 | 2 | (0.72, 0.84) (0.72, 1.26) |
 | NAND2_X1 | B | 2 | 2 | (1.20, 1.26) (1.68, 1.26) |
 | NAND2_X1 | Y | 6 | 6 | (0.24, 0.84) (0.24, 1.26) (0.24, 1.68) (0.24, 2.10) (0.72, 1.68) (1.20, 1.68) |
+
+## Checks on reading
+
+pixgen and pixenum refuse a template value that has no meaning and name the file, the line and the key. Every length must lie on the manufacturing grid, and the values must also meet these limits.
+
+| keys | limit |
+|---|---|
+| grid, site width and height, rail width, Metal1 and Metal2 pitch, Metal2 width, gate length, pad, the widths and same-layer spaces among the rules (act_b, gat_b, cnt_a, cnt_b, m1_a, m1_b, v1_a, v1_b, m2_b), TAP pitch and NWell tie height | above zero |
+| heights above the VSS edge: first Metal1 track, NMOS and PMOS Activ edges, split, contact row, top of TAP's pSD | above zero and below the site height |
+| Metal2 offset, NWell and pSD overhangs (sides and top), pad offset, edge clearances, the enclosures, end caps and spaces to another layer among the rules, TAP's tie and pSD insets | zero or more |
+| least areas m1_d and m2_d, placer.cpsat_time | above zero |
+| Metal1 track count, TAP sites, placer.max_fingers, rlimit and candidates, every router count and cost, access.min_points | at least 1 |
+| placer.seed, placer.extra_sites | at least 0 |
+
+The NMOS and PMOS Activ edges must also leave room for a finger. A syntax error is reported as file:line:column with the parser's description.
