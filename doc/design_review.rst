@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows DR1 to DR11 are the findings of the design review of the plan (the pixcount architecture), which worked concrete cases through it before any design work. Each finding was checked against the layout rules, the kit's files or the help of ``signoff`` before the plan was changed, and the table keeps the result. Row R2-1 is a case from a second reading of the plan, on the tap rule. Rows R3-1 and R3-2 came from running the generator on gates it was not built for.
+The rows DR1 to DR11 are the findings of the design review of the plan (the pixcount architecture), which worked concrete cases through it before any design work. Each finding was checked against the layout rules, the kit's files or the help of ``signoff`` before the plan was changed, and the table keeps the result. Row R2-1 is a case from a second reading of the plan, on the tap rule. Rows R3-1 and R3-2 came from running the generator on gates it was not built for. Rows R4-4 and R4-5 came from running main at commit a4f33c7 as a new user would, with the routing suite and nine gates the generator had not seen.
 
 .. list-table::
    :header-rows: 1
@@ -96,4 +96,16 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - high
      - The drawing joins NMOS and PMOS straps through the contact row only where the joined strap keeps M1.b from the gate contact cover of every other net. Otherwise the two straps are drawn apart and the router joins them. The placement model is unchanged.
      - Layout.ThroughRowStrapKeepsClearOfPads (at M1.b and one grid step closer). MUX2_X1 no longer fails on a gate without a legal node, and it routes at 12 sites (row DR3).
+     - closed
+   * - R4-4
+     - Where two logic cells meet corner to corner across the shared VDD edge and TAP cells fill the other two corners, the 0.08 um pSD overhangs of the two cells overlap in a 0.16 um square, whose diagonal (0.226 um) breaks pSD.a (0.31). The routing suite's abutment run found it in 6 places, and the block will place this junction beside every TAP.
+     - high
+     - The pSD of a logic cell reaches 0.135 um past its top edge, so the overlap is 0.16 by 0.27 um and its diagonal 0.314 um. The side overhang stays 0.08 um, because two logic cells one site apart must keep pSD.b (0.31) and 0.085 um is the most that allows. TAP's NWell tie ends 0.165 um below its top edge to keep pSD.d1 from the longer overhang. The template notes give the derivation.
+     - The junction study in tests/test_junctions.py runs the kit's DRC on every pair of rows that share a rail (128 pairs, with one-site gaps), clean now and failing pSD.a in 6 pairs with the GDS of commit a4f33c7, and on copies of the cells one grid step past each overhang limit (pSD.a at 0.130 past the top, pSD.b at 0.090 past a side). In the routing suite run of commit c0c43e4, all 16 routed cases pass signoff's abutment check. The block's routed DRC is not built yet.
+     - cells closed, block open
+   * - R4-5
+     - pixgen drew a cell with a floating gate, accepted a [function] that reads a pin the cell does not have, crashed with SIGFPE on a zero site width, and left a new GDS beside an old LEF when the LEF could not be written.
+     - medium
+     - Each is an error that names the file, the line or key and the cause, and leaves the old views as they were. pixgen writes every view to a temporary file and renames them into place together. Syntax errors in a cell source or template give the line and column, and a fold off the grid names the CDL line, the device, its width and the finger count.
+     - Cdl.FloatingGateNamesLineDeviceAndNet and Cdl.GateOnPortOrTerminalIsDriven, CellSource.FunctionReadsOnlyPinsOfTheCell, the Template cases (every key at zero, negative and its least legal value), the FileSet cases, Layout.OffGridFoldNamesTheNetlist, and the command-line cases in tests/test_pixgen.py, each with a case just inside the limit that passes. pixenum does not check for floating gates.
      - closed
