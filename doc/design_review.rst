@@ -101,7 +101,7 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - Where two logic cells meet corner to corner across the shared VDD edge and TAP cells fill the other two corners, the 0.08 um pSD overhangs of the two cells overlap in a 0.16 um square, whose diagonal (0.226 um) breaks pSD.a (0.31). The routing suite's abutment run found it in 6 places, and the block will place this junction beside every TAP.
      - high
      - The pSD of a logic cell reaches 0.135 um past its top edge, so the overlap is 0.16 by 0.27 um and its diagonal 0.314 um. The side overhang stays 0.08 um, because two logic cells one site apart must keep pSD.b (0.31) and 0.085 um is the most that allows. TAP's NWell tie ends 0.165 um below its top edge to keep pSD.d1 from the longer overhang. The template notes give the derivation.
-     - The junction study in tests/test_junctions.py runs the kit's DRC on every pair of rows that share a rail (128 pairs, with one-site gaps), clean now and failing pSD.a in 6 pairs with the GDS of commit a4f33c7, and on copies of the cells one grid step past each overhang limit (pSD.a at 0.130 past the top, pSD.b at 0.090 past a side). In the routing suite run of commit c0c43e4, all 16 routed cases pass signoff's abutment check. The block's routed DRC is not built yet.
+     - The junction study in tests/test_junctions.py runs the kit's DRC on every pair of rows that share a rail (128 pairs, with one-site gaps), clean now and failing pSD.a in 6 pairs with the GDS of commit a4f33c7, and on copies of the cells one grid step past each overhang limit (pSD.a at 0.130 past the top, pSD.b at 0.090 past a side). In the routing suite run of commit af4d29c, all 16 routed cases pass signoff's abutment check. The block's routed DRC is not built yet.
      - cells closed, block open
    * - R4-5
      - pixgen drew a cell with a floating gate, accepted a [function] that reads a pin the cell does not have, crashed with SIGFPE on a zero site width, and left a new GDS beside an old LEF when the LEF could not be written.
