@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -155,6 +156,30 @@ def call_runner(gds, top, run_dir, options, processes, parts, rules, report="ful
     if result.returncode != expected:
         raise DrcError(f"DRC runner returned {result.returncode} for {counts(markers)}, see {run_dir}")
     return markers
+
+
+# The extra rules (LU.a among them) run only when no table is named, so a layout of rows takes the FEOL and
+# extra rules from one call and Metal1, the only BEOL layer of the rows, from a second one.
+def row_calls(feol_rules):
+    return {
+        "feol": (["--no_density", "--no_beol"], "full", ("latchup", "sg13g2_maximal"), feol_rules),
+        "metal1": (["--table=metal1"], "metal1", ("metal1",), ("M1.a", "M1.b")),
+    }
+
+
+def call_side_by_side(gds, top, base, calls, processes):
+    """Markers of several runner calls on one layout as {call: markers}, each call in its own folder."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = {name: pool.submit(call_runner, gds, top, pathlib.Path(base) / name, options, processes, parts,
+                                     rules, report)
+                   for name, (options, report, parts, rules) in calls.items()}
+        results = {}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except DrcError as error:
+                raise DrcError(f"{name}: {error}") from error
+    return results
 
 
 # TEST REPORTS

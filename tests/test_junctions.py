@@ -1,10 +1,9 @@
-import concurrent.futures
 import importlib.util
 import pathlib
 
 import pytest
 
-from kitdrc import DrcError, call_runner, counts, read_markers, write_report
+from kitdrc import DrcError, call_side_by_side, counts, read_markers, row_calls, write_report
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MAKE_JUNCTIONS = ROOT / "tests" / "cases" / "junctions" / "make_junctions.py"
@@ -32,16 +31,8 @@ def split_by_case(markers, placed):
     return split
 
 
-# DRC RUNS
-RUNNER_CALLS = {
-    "feol": (["--no_density", "--no_beol"], "full", ("latchup", "sg13g2_maximal"), ("pSD.a", "pSD.b", "NW.b")),
-    "metal1": (["--table=metal1"], "metal1", ("metal1",), ("M1.a", "M1.b")),
-}
-
-
-def run_drc(gds, top, run_dir, call):
-    options, report, parts, rules = RUNNER_CALLS[call]
-    return call_runner(gds, top, run_dir, options, DRC_PARTS, parts, rules, report)
+# DRC RUN
+FEOL_RULES = ("pSD.a", "pSD.b", "NW.b")
 
 
 @pytest.fixture(scope="module")
@@ -55,16 +46,13 @@ def junctions(tmp_path_factory):
     layout.write(str(gds))
 
     found = {case.name: {} for case in placed}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUNNER_CALLS)) as pool:
-        futures = {call: pool.submit(run_drc, gds, top.name, base / call, call) for call in RUNNER_CALLS}
-        for call, future in futures.items():
-            try:
-                split = split_by_case(future.result(), placed)
-            except DrcError as error:
-                pytest.fail(f"{call}: {error}")
-            for name, rules in split.items():
+    try:
+        for markers in call_side_by_side(gds, top.name, base, row_calls(FEOL_RULES), DRC_PARTS).values():
+            for name, rules in split_by_case(markers, placed).items():
                 for rule, boxes in rules.items():
                     found[name].setdefault(rule, []).extend(boxes)
+    except DrcError as error:
+        pytest.fail(str(error))
     return placed, found
 
 

@@ -1,5 +1,4 @@
 import collections
-import concurrent.futures
 import importlib.util
 import pathlib
 import subprocess
@@ -7,7 +6,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from kitdrc import DrcError, call_runner, counts, python_exe, read_markers, write_report
+from kitdrc import DrcError, call_side_by_side, counts, python_exe, read_markers, row_calls, write_report
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MAKE_ROWS = ROOT / "tests" / "cases" / "tap_row" / "make_rows.py"
@@ -71,19 +70,6 @@ CASES = {
 DrcRun = collections.namedtuple("DrcRun", "taps markers run_dir")
 
 
-# The extra rules (LU.a among them) run only when no table is named, so the FEOL and extra
-# rules come from one call and Metal1, the only BEOL layer of the rows, from a second one.
-RUNNER_CALLS = {
-    "feol": (["--no_density", "--no_beol"], "full", ("latchup", "sg13g2_maximal"), LATCHUP_RULES),
-    "metal1": (["--table=metal1"], "metal1", ("metal1",), ("M1.a", "M1.b")),
-}
-
-
-def run_drc(gds, top, run_dir, call):
-    options, report, parts, rules = RUNNER_CALLS[call]
-    return call_runner(gds, top, run_dir, options, DRC_PARTS, parts, rules, report)
-
-
 # KLayout start-up dominates each rule deck part, so the row pairs share one stacked layout and one pair of
 # runner calls, and every marker goes back to its pair by its y position.
 @pytest.fixture(scope="module")
@@ -99,16 +85,13 @@ def drc_runs(tmp_path_factory):
     bands = {case: (pair.y_min, pair.y_max) for case, pair in zip(CASES, pairs)}
 
     markers = {case: collections.defaultdict(list) for case in CASES}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUNNER_CALLS)) as pool:
-        futures = {call: pool.submit(run_drc, gds, top.name, base / call, call) for call in RUNNER_CALLS}
-        for call, future in futures.items():
-            try:
-                split = split_by_band(future.result(), bands)
-            except DrcError as error:
-                pytest.fail(f"{call}: {error}")
-            for case, found in split.items():
-                for rule, places in found.items():
+    try:
+        for found in call_side_by_side(gds, top.name, base, row_calls(LATCHUP_RULES), DRC_PARTS).values():
+            for case, split in split_by_band(found, bands).items():
+                for rule, places in split.items():
                     markers[case][rule] += places
+    except DrcError as error:
+        pytest.fail(str(error))
     return {case: DrcRun(pair.taps, dict(markers[case]), base) for case, pair in zip(CASES, pairs)}
 
 
