@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -164,6 +165,14 @@ def run_pixgen(pixgen, cell, folder, name, required, extra):
 def generate(pixgen, case, run):
     folder = run / case.name
     folder.mkdir(parents=True)
+    sources = source_digests(pixgen, case)
+    row = run_case(pixgen, case, run, folder)
+    outputs = (run / "gds" / f"{case.name}.gds", run / "lef" / f"{case.name}.lef") if row.get("routed") else ()
+    write_record(folder, sources, *outputs)
+    return row
+
+
+def run_case(pixgen, case, run, folder):
     row = {"cell": case.name, "misses": []}
     minimum = run_pixgen(pixgen, case, folder, "minimum", MINIMUM_FIGURES, ["--minimum"])
     if "error" in minimum:
@@ -191,6 +200,83 @@ def generate(pixgen, case, run):
         if row["sites"] != row["least"]:
             row["misses"].append(f"drawn in {row['sites']} sites, its least width is {row['least']}")
     return row
+
+
+# RUN RECORD
+# The record is written last, so a case folder without one holds an unfinished run.
+RECORD = "record.json"
+
+
+def digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise SuiteError(f"{shown(path)} cannot be read: {error}") from error
+
+
+def source_digests(pixgen, case, template=TEMPLATE):
+    """sha256 of pixgen, the template and every file of the case folder."""
+    files = {"pixgen": pixgen, "template": template}
+    try:
+        files.update((f"{case.name}/{path.name}", path) for path in sorted(case.iterdir()) if path.is_file())
+    except OSError as error:
+        raise SuiteError(f"case folder {shown(case)} cannot be read: {error}") from error
+    return {name: digest(path) for name, path in files.items()}
+
+
+def write_record(folder, sources, gds=None, lef=None):
+    record = {"sources": sources, "gds": gds and digest(gds), "lef": lef and digest(lef)}
+    (folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read_record(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except FileNotFoundError as error:
+        raise SuiteError(f"{shown(path)} is missing, so the routing suite has not finished this case "
+                         "(make routing-suite)") from error
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SuiteError(f"{shown(path)} cannot be read: {error}") from error
+    sources = record.get("sources") if isinstance(record, dict) else None
+    if (not isinstance(sources, dict) or not sources
+            or not all(isinstance(value, str) for value in sources.values())
+            or not all(isinstance(record.get(key), (str, type(None))) for key in ("gds", "lef"))):
+        raise SuiteError(f"{shown(path)} is garbled")
+    return record
+
+
+def routed_run(run, case, pixgen, template=TEMPLATE):
+    """The GDS, the two pixgen reports and the printed output of a case that the suite routed in the run
+    folder. Raises SuiteError where that run is missing, unfinished, garbled or did not route the case, and
+    where pixgen, the template or the case files have changed since."""
+    folder = Path(run) / case.name
+    record = read_record(folder / RECORD)
+    now = source_digests(pixgen, case, template)
+    changed = sorted(name for name in set(now) | set(record["sources"]) if now.get(name) != record["sources"].get(name))
+    if changed:
+        raise SuiteError(f"the routing suite's run of {case.name} in {shown(folder)} read another "
+                         f"{', '.join(changed)} than the present one, so it is stale (make routing-suite)")
+
+    reports = {}
+    for name, required in (("minimum", MINIMUM_FIGURES), ("layout", LAYOUT_FIGURES)):
+        figures = read_pixgen_report(folder / f"{name}.json", required)
+        if figures.get("cell") != case.name:
+            raise SuiteError(f"pixgen report {shown(folder / f'{name}.json')} is of cell {figures.get('cell')!r}")
+        if "error" in figures:
+            raise SuiteError(f"the routing suite's {name} run of {case.name} failed: {figures['error']}")
+        reports[name] = figures
+
+    gds = Path(run) / "gds" / f"{case.name}.gds"
+    if record["gds"] is None or not gds.is_file() or digest(gds) != record["gds"]:
+        raise SuiteError(f"{shown(gds)} is not the GDS that the routing suite's run of {case.name} wrote")
+    log = folder / "layout.log"
+    try:
+        lines = log.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SuiteError(f"{shown(log)} cannot be read: {error}") from error
+    if len(lines) < 2 or not lines[0].startswith("$ ") or lines[-1] != "exit 0":
+        raise SuiteError(f"{shown(log)} is not the log of a layout run that ended with exit 0")
+    return {"gds": gds, **reports, "output": "".join(line + "\n" for line in lines[1:-1])}
 
 
 # SIGNOFF VERDICTS

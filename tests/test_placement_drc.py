@@ -1,5 +1,8 @@
+import json
 import re
+import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -9,6 +12,10 @@ import pytest
 from kitdrc import DrcError, call_runner, counts, deck_tables, split_by_band
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import routing_suite as suite  # noqa: E402
+
 PIXGEN = ROOT / "build" / "cmake" / "pixgen"
 TEMPLATE = ROOT / "tech" / "template.toml"
 CELL_GDS = ROOT / "build" / "gds"
@@ -16,9 +23,10 @@ TAP_GDS = CELL_GDS / "TAP.gds"
 CELLS = {
     "INV_X1": ROOT / "cells" / "INV_X1",
     "NAND2_X1": ROOT / "cells" / "NAND2_X1",
-    "MUX2_X1": ROOT / "tests" / "cases" / "placement" / "MUX2_X1",
+    "MUX2_X1": ROOT / "tests" / "cases" / "routing" / "MUX2_X1",
 }
 ROUTED = ("INV_X1", "NAND2_X1")                  # drawn by make cells, bars and pins included
+SUITE_RUN = ROOT / "build" / "routing_suite"     # MUX2_X1 routed by make routing-suite
 PLACED = "MUX2_X1_PLACED"                         # MUX2_X1's first placement of the least width, unrouted
 MOVED = "MUX2_X1_PAD"                             # that placement with one pad a grid step inside Gat.b
 TOP = "PLACEMENT_STUDY"
@@ -73,7 +81,7 @@ DRAWN_LINE = re.compile(r"  placement: minimum ([1-9]\d*) sites, drawn ([1-9]\d*
 @pytest.fixture(scope="module")
 def minimum_sites():
     sites = {}
-    for cell in CELLS:
+    for cell in ROUTED:
         result = run_pixgen(cell, "--minimum")
         if result.returncode != 0:
             pytest.fail(f"pixgen --minimum on {cell} exited with {result.returncode}: {result.stderr.strip()}")
@@ -114,39 +122,157 @@ def test_drawn_sites_refuses_a_missing_garbled_or_second_line(stdout):
         drawn_sites(stdout)
 
 
+# ROUTING SUITE RUN
+def read_suite_run(run, pixgen=PIXGEN):
+    """GDS, least sites of `pixgen --minimum` and the (least, drawn) sites printed by the layout run of
+    MUX2_X1 in a routing suite run, which must have read the same pixgen, template and case files."""
+    try:
+        found = suite.routed_run(run, CELLS["MUX2_X1"], pixgen)
+    except suite.SuiteError as error:
+        raise DrcError(str(error)) from error
+    printed = drawn_sites(found["output"])
+    reported = found["layout"]["minimum_sites"], found["layout"]["sites"]
+    if printed != reported:
+        raise DrcError(f"the layout run of MUX2_X1 printed {printed} (least, drawn) sites and reported {reported}")
+    return found["gds"], found["minimum"]["minimum_sites"], printed
+
+
+REPORTS = {
+    "minimum": {"cell": "MUX2_X1", "devices": 12, "fingers": 12, "minimum_sites": 9, "rlimit": 97739071,
+                "seconds": 12.8},
+    "layout": {"cell": "MUX2_X1", "sites": 12, "minimum_sites": 9, "metal2_shapes": 6,
+               "pins": [{"name": "A0", "access": 2}], "seconds": 247.0},
+}
+
+
+def fake_suite_run(folder):
+    """A finished routing suite run of MUX2_X1, with stand-ins for pixgen and the GDS."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pixgen = folder / "pixgen"
+    pixgen.write_bytes(b"pixgen build\n")
+    run = folder / "run"
+    (run / "MUX2_X1").mkdir(parents=True)
+    (run / "gds").mkdir()
+    gds = run / "gds" / "MUX2_X1.gds"
+    gds.write_bytes(b"routed MUX2_X1\n")
+    for name, figures in REPORTS.items():
+        (run / "MUX2_X1" / f"{name}.json").write_text(json.dumps(figures))
+    (run / "MUX2_X1" / "layout.log").write_text(f"$ pixgen --cell tests/cases/routing/MUX2_X1\n{PRINTED}exit 0\n")
+    suite.write_record(run / "MUX2_X1", suite.source_digests(pixgen, CELLS["MUX2_X1"]), gds)
+    return run, pixgen
+
+
+def test_suite_run_is_read(tmp_path):
+    run, pixgen = fake_suite_run(tmp_path)
+    assert read_suite_run(run, pixgen) == (run / "gds" / "MUX2_X1.gds", 9, (9, 12))
+
+
+def test_missing_suite_run_fails(tmp_path):
+    pixgen = fake_suite_run(tmp_path)[1]
+    with pytest.raises(DrcError, match="record.json is missing, so the routing suite has not finished"):
+        read_suite_run(tmp_path / "elsewhere", pixgen)
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("layout.json", None, "cannot be read"),
+    ("minimum.json", None, "cannot be read"),
+    ("layout.json", '{"cell": "MUX2_X1", "sites":', "cannot be read"),
+    ("layout.json", json.dumps({**REPORTS["layout"], "sites": "12"}), "no whole figure sites"),
+    ("minimum.json", json.dumps({**REPORTS["minimum"], "cell": "MUX2_X2"}), "is of cell 'MUX2_X2'"),
+    ("layout.json", json.dumps({"cell": "MUX2_X1", "error": "MUX2_X1: net X cannot be joined", "seconds": 1.0}),
+     "layout run of MUX2_X1 failed: MUX2_X1: net X cannot be joined"),
+    ("record.json", '{"sources": {"pixgen": 3}, "gds": null}', "record.json is garbled"),
+    ("layout.log", f"$ pixgen\n{PRINTED}", "not the log of a layout run that ended with exit 0"),
+    ("layout.log", f"$ pixgen\n{PRINTED}exit 1\n", "not the log of a layout run that ended with exit 0"),
+    ("layout.log", "$ pixgen\nexit 0\n", "0 placement lines, one expected"),
+])
+def test_missing_or_garbled_suite_output_fails(tmp_path, name, text, message):
+    run, pixgen = fake_suite_run(tmp_path)
+    path = run / "MUX2_X1" / name
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(DrcError, match=re.escape(message)):
+        read_suite_run(run, pixgen)
+
+
+def test_printed_width_unlike_the_report_fails(tmp_path):
+    run, pixgen = fake_suite_run(tmp_path)
+    (run / "MUX2_X1" / "layout.json").write_text(json.dumps({**REPORTS["layout"], "sites": 13}))
+    with pytest.raises(DrcError, match=re.escape("printed (9, 12) (least, drawn) sites and reported (9, 13)")):
+        read_suite_run(run, pixgen)
+
+
+def test_suite_gds_changed_since_the_run_fails(tmp_path):
+    run, pixgen = fake_suite_run(tmp_path)
+    (run / "gds" / "MUX2_X1.gds").write_bytes(b"another MUX2_X1\n")
+    with pytest.raises(DrcError, match="is not the GDS that the routing suite's run of MUX2_X1 wrote"):
+        read_suite_run(run, pixgen)
+
+
+# A copy that differs only in its title line still counts as another cell source.
+def test_suite_run_of_another_cell_source_is_stale(tmp_path):
+    run, pixgen = fake_suite_run(tmp_path)
+    other = tmp_path / "other" / "MUX2_X1"
+    shutil.copytree(CELLS["MUX2_X1"], other)
+    netlist = other / "MUX2_X1.cdl"
+    netlist.write_text("* another title\n" + netlist.read_text().partition("\n")[2])
+    suite.write_record(run / "MUX2_X1", suite.source_digests(pixgen, other), run / "gds" / "MUX2_X1.gds")
+    with pytest.raises(DrcError, match=re.escape("read another MUX2_X1/MUX2_X1.cdl than the present one, so it "
+                                                 "is stale")):
+        read_suite_run(run, pixgen)
+
+
+def test_suite_run_of_another_pixgen_is_stale(tmp_path):
+    run, pixgen = fake_suite_run(tmp_path)
+    pixgen.write_bytes(b"pixgen rebuilt\n")
+    with pytest.raises(DrcError, match="read another pixgen than the present one"):
+        read_suite_run(run, pixgen)
+
+
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    """{row: (GDS path, None) or (None, pixgen message)}, and {row: (minimum, drawn) sites} of the rows that
-    pixgen routes here.
+def suite_run():
+    try:
+        return read_suite_run(SUITE_RUN), None
+    except DrcError as error:
+        return None, str(error)
+
+
+def routed_mux2(suite_run):
+    found, error = suite_run
+    if error:
+        pytest.fail(error)
+    return found
+
+
+@pytest.fixture(scope="module")
+def drawn(suite_run, tmp_path_factory):
+    """{row: (GDS path, None) or (None, message)}.
 
     INV_X1 and NAND2_X1 are the cells themselves, which pixgen draws at the least width with their fixed
-    routing. MUX2_X1 is routed here at the least width that routes, and its first placement of the least
-    width is drawn unrouted as well, for the moved pad."""
-    folder = tmp_path_factory.mktemp("placements")
-    placements, sites = {}, {}
-    for cell in CELLS:
-        if cell in ROUTED:
-            gds = CELL_GDS / f"{cell}.gds"
-            placements[cell] = (gds, None) if gds.is_file() else (None, f"{gds} is missing, run make cells first")
-            continue
-        for row, options in ((cell, []), (PLACED, ["--placement-only"])):
-            gds = folder / f"{row}.gds"
-            result = run_pixgen(cell, *options, "--gds", str(gds))
-            if result.returncode != 0 or not gds.is_file():
-                placements[row] = (None, f"pixgen {' '.join(options)} on {cell} exited with {result.returncode}: "
-                                         f"{result.stderr.strip()}")
-                continue
-            placements[row] = (gds, None)
-            if not options:
-                try:
-                    sites[row] = drawn_sites(result.stdout)
-                except DrcError as error:
-                    placements[row] = (None, str(error))
-    return placements, sites
+    routing. MUX2_X1 is taken as the routing suite routed it, at the least width that routes, and its first
+    placement of the least width is drawn here unrouted, for the moved pad."""
+    placements = {}
+    for cell in ROUTED:
+        gds = CELL_GDS / f"{cell}.gds"
+        placements[cell] = (gds, None) if gds.is_file() else (None, f"{gds} is missing, run make cells first")
+
+    found, error = suite_run
+    placements["MUX2_X1"] = (found[0], None) if found else (None, error)
+
+    gds = tmp_path_factory.mktemp("placements") / f"{PLACED}.gds"
+    result = run_pixgen("MUX2_X1", "--placement-only", "--gds", str(gds))
+    if result.returncode != 0 or not gds.is_file():
+        placements[PLACED] = (None, f"pixgen --placement-only on MUX2_X1 exited with {result.returncode}: "
+                                    f"{result.stderr.strip()}")
+    else:
+        placements[PLACED] = (gds, None)
+    return placements
 
 
 def placement_gds(drawn, row):
-    gds, error = drawn[0][row]
+    gds, error = drawn[row]
     if error:
         pytest.fail(error)
     return gds
@@ -167,16 +293,15 @@ def test_drawn_width_is_the_minimum(drawn, minimum_sites, cell):
     assert boundary_of(placement_gds(drawn, cell), cell) == (0, 0, width, TEMPLATE_VALUES["height"])
 
 
-def test_placement_is_drawn_at_the_minimum(drawn, minimum_sites):
-    width = minimum_sites["MUX2_X1"] * TEMPLATE_VALUES["site"]
+def test_placement_is_drawn_at_the_minimum(drawn, suite_run):
+    width = routed_mux2(suite_run)[1] * TEMPLATE_VALUES["site"]
     assert boundary_of(placement_gds(drawn, PLACED), "MUX2_X1") == (0, 0, width, TEMPLATE_VALUES["height"])
 
 
-def test_routed_width_is_the_one_printed(drawn, minimum_sites):
+def test_routed_width_is_the_one_printed(suite_run):
     """MUX2_X1 is drawn at the width pixgen prints, no narrower than the model's least width."""
-    gds = placement_gds(drawn, "MUX2_X1")
-    least, sites = drawn[1]["MUX2_X1"]
-    assert least == minimum_sites["MUX2_X1"] <= sites
+    gds, minimum, (least, sites) = routed_mux2(suite_run)
+    assert least == minimum <= sites
     assert boundary_of(gds, "MUX2_X1") == (0, 0, sites * TEMPLATE_VALUES["site"], TEMPLATE_VALUES["height"])
 
 

@@ -264,6 +264,55 @@ def test_whole_run_scores_every_case(run_folder, monkeypatch, capsys):
     assert (run_folder / "routing_suite.md").read_text().count("| NOR2_X1 |") == 1
 
 
+# RUN RECORD
+def test_whole_run_leaves_a_record_of_each_case(run_folder, monkeypatch, capsys):
+    code, out, err = run_suite(run_folder, monkeypatch, capsys, pixgen="MUX2_X1=refuse")
+    assert code == 0, err
+    pixgen = CASES / "pixgen"
+    found = suite.routed_run(run_folder, suite.CASES / "NOR2_X1", pixgen)
+    assert found["gds"] == run_folder / "gds" / "NOR2_X1.gds"
+    assert (found["minimum"]["minimum_sites"], found["layout"]["sites"], found["output"]) == (5, 5, "")
+    record = json.loads((run_folder / "NOR2_X1" / suite.RECORD).read_text())
+    assert set(record["sources"]) == {"pixgen", "template", "NOR2_X1/NOR2_X1.cdl", "NOR2_X1/NOR2_X1.cell.toml"}
+    assert record["lef"] == suite.digest(run_folder / "lef" / "NOR2_X1.lef")
+    with pytest.raises(suite.SuiteError, match="layout run of MUX2_X1 failed: MUX2_X1: net Y cannot be joined"):
+        suite.routed_run(run_folder, suite.CASES / "MUX2_X1", pixgen)
+    assert json.loads((run_folder / "MUX2_X1" / suite.RECORD).read_text())["gds"] is None
+
+
+# A case folder is stale once a file is changed, added or removed, and so it is once the template changes.
+@pytest.mark.parametrize("change", ["edit", "add", "remove", "template"])
+def test_changed_source_makes_a_run_stale(tmp_path, change):
+    case, run = tmp_path / "NOR2_X1", tmp_path / "run"
+    shutil.copytree(suite.CASES / "NOR2_X1", case)
+    template = tmp_path / "template.toml"
+    shutil.copy(suite.TEMPLATE, template)
+    (run / "NOR2_X1").mkdir(parents=True)
+    suite.write_record(run / "NOR2_X1", suite.source_digests(CASES / "pixgen", case, template))
+    changed = {"edit": "NOR2_X1/NOR2_X1.cdl", "add": "NOR2_X1/NOTES.txt", "remove": "NOR2_X1/NOR2_X1.cell.toml",
+               "template": "template"}[change]
+    if change == "edit":
+        (case / "NOR2_X1.cdl").write_text((case / "NOR2_X1.cdl").read_text() + "* one line more\n")
+    elif change == "add":
+        (case / "NOTES.txt").write_text("routed at 3 sites\n")
+    elif change == "remove":
+        (case / "NOR2_X1.cell.toml").unlink()
+    else:
+        template.write_text(template.read_text() + "\n")
+    with pytest.raises(suite.SuiteError, match=f"read another {changed} than the present one, so it is stale"):
+        suite.routed_run(run, case, CASES / "pixgen", template)
+
+
+@pytest.mark.parametrize("text", [None, "", "[]", '{"sources": {}}', '{"sources": {"pixgen": "ab"}, "gds": 3}'])
+def test_missing_or_garbled_record_fails(tmp_path, text):
+    (tmp_path / "NOR2_X1").mkdir()
+    if text is not None:
+        (tmp_path / "NOR2_X1" / suite.RECORD).write_text(text)
+    message = "is missing" if text is None else "cannot be read" if not text else "is garbled"
+    with pytest.raises(suite.SuiteError, match=message):
+        suite.routed_run(tmp_path, suite.CASES / "NOR2_X1", CASES / "pixgen")
+
+
 def test_unproven_least_width_is_a_miss(run_folder, monkeypatch, capsys):
     code, out, err = run_suite(run_folder, monkeypatch, capsys, pixgen="NOR3_X1=unproven")
     assert code == 0, err

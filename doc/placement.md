@@ -215,22 +215,27 @@ A few drawing details matter for DRC.
 
 The study checks that the least-width placement of each agreement cell can be drawn, and that MUX2_X1 is
 clean when it is routed. INV_X1 and NAND2_X1 are taken as `make cells` draws them (build/gds), because
-pixgen routes these cells at their least width. MUX2_X1 (tests/cases/placement/MUX2_X1) is drawn twice:
-routed by pixgen at the least width that routes (12 sites, against its least width of 9), and as its
-first placement of the least width alone, with `--placement-only`: diffusion, gate poly and pads,
-contacts, pSD and NWell, and Metal1 only as the straps over diffusion contacts and small covers over
-gate contacts. Each drawing is placed between two TAP cells in its own row, the rows are stacked 30 um
-apart and the kit's run_drc.py runs once over the stack in flat mode. Every marker goes back to its row
-by its y position, and a marker that lies in no single row fails the study.
+pixgen routes these cells at their least width. MUX2_X1 (tests/cases/routing/MUX2_X1) is taken twice.
+The routed cell is the one that the routing suite drew at the least width that routes (12 sites, against
+its least width of 9), so that CI routes MUX2_X1 once. The study draws the first placement of the least
+width alone, with `--placement-only`: diffusion, gate poly and pads, contacts, pSD and NWell, and Metal1
+only as the straps over diffusion contacts and small covers over gate contacts. Each drawing is placed
+between two TAP cells in its own row, the rows are stacked 30 um apart and the kit's run_drc.py runs once
+over the stack in flat mode. Every marker goes back to its row by its y position, and a marker that lies
+in no single row fails the study.
 
 - Every rule the runner runs counts and none is waived: the FEOL and BEOL tables, the extra rules of
   sg13g2_maximal, forbidden layers, off-grid, angle and pin checks. Only `--no_density` is given,
   because the density rules judge a whole chip's fill and give one marker over the whole layout.
 - The runner must leave a finished log of every part and a report that names the rules we rely on
   (Gat.b, Gat.d, Cnt.a, LU.a, M1.b, M1.d and others). A missing log or report fails the study.
+- The routing suite's run of MUX2_X1 must have read the pixgen, template and case files in use now, by
+  the sha256 of each that the suite records per case, and its GDS must be the one it recorded.
+  A missing, unfinished, garbled or stale run fails the study, and `make routing-suite` writes it again.
 - INV_X1, NAND2_X1 and the unrouted MUX2_X1 placement must be `pixgen --minimum` sites times 0.48 um
-  wide. The routed MUX2_X1 must be as wide as the drawn width that pixgen prints, which is no less than
-  the least width.
+  wide, where the figure for MUX2_X1 comes from the suite's run. The routed MUX2_X1 must be as wide as
+  the drawn width that the suite's layout run printed and reported, which is no less than the least
+  width.
 - INV_X1, NAND2_X1 and the routed MUX2_X1 must show no marker. The unrouted placement must show M1.d and
   nothing else: without routing, a gate contact's Metal1 can only be a small cover, because the pads leave
   no room to grow it along the contact row and the straps leave none across it.

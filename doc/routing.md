@@ -117,6 +117,12 @@ suite is a score. A case that does not route, is drawn wider than its least widt
 listed miss, and only a run that cannot be judged (a signoff error, a missing or garbled report, a routed
 case absent from it) fails the step. reports/routing_suite.md holds the table of a CI run.
 
+Each case gets a folder in build/routing_suite with pixgen's JSON report and log of both runs (minimum
+and layout), and its GDS and LEF go to the gds and lef folders beside it. A case folder ends with
+record.json, written after both runs, which holds the sha256 of the pixgen binary, the template and every
+file of the case, and of the GDS and LEF that were written. The placement study takes the routed MUX2_X1
+from there and fails when the record is missing or differs from the files in use.
+
 In the clean-clone CI run of commit a7340f6, 16 of the 18 cases route and all 16 are clean in the kit's
 DRC and LVS. MUX2_X1 routes at 12
 sites, OAI22_X1 at 8, XOR2_X1 and XNOR2_X1 at 10 (two past their least width) and AOI22_X1 at 7 (one
