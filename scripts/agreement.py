@@ -148,15 +148,44 @@ def print_table(rows, header=HEADER):
 
 # CELLS
 def solve_cell(solvers, build, template, cell, scratch):
-    found, shown, errors = {}, {}, []
+    """What each solver found, what it still told when it failed, and its error."""
+    found, shown, errors = {}, {}, {}
     for solver, run in solvers.items():
         try:
             found[solver] = shown[solver] = run(build, template, cell, scratch)
         except AgreementError as error:
-            errors.append(str(error))
+            errors[solver] = str(error)
             shown[solver] = error.found
-    sites = {solver: int(found[solver]["sites"]) for solver in solvers} if len(found) == len(solvers) else None
-    return shown, sites, errors
+    return found, shown, errors
+
+
+def least_sites(found, solvers):
+    if any(solver not in found for solver in solvers):
+        return None
+    return {solver: int(found[solver]["sites"]) for solver in solvers}
+
+
+def netlist_body(path):
+    """A CDL file without its title line where pixgen reads that line as a comment, as it does every line
+    that starts with * other than *.PININFO."""
+    text = path.read_bytes()
+    title, _, body = text.partition(b"\n")
+    title = title.lstrip(b" \t").lower()
+    return body if title.startswith(b"*") and not title.startswith(b"*.pininfo") else text
+
+
+# A suite cell is solved again unless a named cell of the same name has the same cell source and the same
+# netlist below the title line, which is all that pixgen reads of the folder.
+def same_cell(named, cell):
+    if named.name != cell.name:
+        return False
+    toml = f"{cell.name}.cell.toml"
+    cdl = cell / f"{cell.name}.cdl"
+    try:
+        return ((named / toml).read_bytes() == (cell / toml).read_bytes()
+                and netlist_body(named / cdl.name) == netlist_body(cdl))
+    except OSError:
+        return False
 
 
 # Every folder in the suite is a cell and must hold NAME.cdl and NAME.cell.toml.
@@ -173,13 +202,20 @@ def suite_cells(folder):
     return cells
 
 
-# A suite cell that fails or disagrees is printed as a listed miss and leaves the exit status alone.
-def run_suite(cells, solvers, arguments, scratch):
-    rows, verdicts, misses = [], [], []
+# A suite cell that fails or disagrees is printed as a listed miss and leaves the exit status alone. The
+# figures of a named cell that is the same cell are used again rather than solved twice.
+def run_suite(cells, solvers, arguments, scratch, solved):
+    rows, verdicts, misses, shared = [], [], [], []
     for cell in cells:
-        shown, sites, failed = solve_cell(solvers, arguments.build, arguments.template, cell, scratch)
+        named = next((path for path in solved if same_cell(path, cell)), None)
+        if named:
+            found, shown, errors = solved[named]
+            shared.append(f"{cell.name}: figures of {named} above, the same cell source and netlist")
+        else:
+            found, shown, errors = solve_cell(solvers, arguments.build, arguments.template, cell, scratch)
         rows.append(suite_row(cell.name, shown.get("z3"), shown.get("CP-SAT")))
-        misses += failed
+        misses += [errors[solver] for solver in solvers if solver in errors]
+        sites = least_sites(found, solvers)
         if sites and len(set(sites.values())) > 1:
             misses.append(verdict(cell.name, sites))
         elif sites:
@@ -189,7 +225,7 @@ def run_suite(cells, solvers, arguments, scratch):
     print(f"suite {arguments.suite}: {len(cells)} cells, z3 and CP-SAT")
     print_table(rows, SUITE_HEADER)
     print()
-    for line in verdicts:
+    for line in shared + verdicts:
         print(line)
     for line in misses:
         print(f"miss: {line}")
@@ -215,14 +251,16 @@ def main():
     cpsat = functools.partial(run_cpsat, solver=arguments.cpsat.resolve())
     solvers = {"z3": run_z3, "CP-SAT": cpsat, "pixenum": run_pixenum}
 
-    rows, verdicts, errors = [], [], []
+    rows, verdicts, errors, solved = [], [], [], {}
     disagree = False
     with tempfile.TemporaryDirectory(prefix="agreement-") as scratch:
         for cell in cells:
             cell = cell.resolve()
-            shown, sites, failed = solve_cell(solvers, arguments.build, arguments.template, cell, Path(scratch))
-            errors += failed
+            found, shown, failed = solve_cell(solvers, arguments.build, arguments.template, cell, Path(scratch))
+            solved[cell] = found, shown, failed
+            errors += failed.values()
             rows.append(row(cell.name, shown.get("z3"), shown.get("CP-SAT"), shown.get("pixenum")))
+            sites = least_sites(found, solvers)
             if sites:
                 verdicts.append(verdict(cell.name, sites))
                 disagree |= len(set(sites.values())) > 1
@@ -233,7 +271,7 @@ def main():
             print(line)
 
         if suite:
-            run_suite(suite, {"z3": run_z3, "CP-SAT": cpsat}, arguments, Path(scratch))
+            run_suite(suite, {"z3": run_z3, "CP-SAT": cpsat}, arguments, Path(scratch), solved)
 
     for error in errors:
         print(f"agreement: {error}", file=sys.stderr)

@@ -265,3 +265,73 @@ def test_suite_cell_without_its_files_fails(tmp_path, part):
     result = run_agreement(fake_build(tmp_path / "build"), suite=folder)
     assert result.returncode == 1
     assert f"suite cell SUITE_B1 has no {part}" in result.stderr
+
+
+# SUITE CELL THAT IS ALSO NAMED
+def named_and_suite(tmp_path, suite_title="* suite copy", device="MN0 Y A VSS VSS nmos", toml="[cell]\n"):
+    named = tmp_path / "named" / "DUP_X1"
+    named.mkdir(parents=True)
+    (named / "DUP_X1.cdl").write_text("* named copy\n.SUBCKT DUP_X1 A Y\nMN0 Y A VSS VSS nmos\n.ENDS\n")
+    (named / "DUP_X1.cell.toml").write_text("[cell]\n")
+    suite = suite_folder(tmp_path / "suite")
+    (suite / "DUP_X1").mkdir()
+    (suite / "DUP_X1" / "DUP_X1.cdl").write_text(f"{suite_title}\n.SUBCKT DUP_X1 A Y\n{device}\n.ENDS\n")
+    (suite / "DUP_X1" / "DUP_X1.cell.toml").write_text(toml)
+    return named, suite
+
+
+def solved_paths(calls, option):
+    return [line.split()[1] for line in calls.read_text().splitlines() if line.split()[0] == option]
+
+
+def test_named_cell_in_the_suite_is_solved_once(tmp_path):
+    named, suite = named_and_suite(tmp_path)
+    calls = tmp_path / "calls"
+    result = run_agreement(fake_build(tmp_path / "build"), cells=[named], suite=suite,
+                           answers={"AGREEMENT_CALLS": str(calls)})
+    assert result.returncode == 0, result.stderr
+    for option in ("--minimum", "--dump-problem"):
+        assert solved_paths(calls, option) == [str(named), *(str(suite / cell) for cell in SUITE_CELLS)]
+    lines = suite_lines(result.stdout)
+    assert lines[1] == f"suite {suite}: 3 cells, z3 and CP-SAT"
+    assert table_row("\n".join(lines), "DUP_X1") == ["DUP_X1", "4", "221660", "0.030", "s", "4", "OPTIMAL", "0.0120"]
+    assert f"DUP_X1: figures of {named} above, the same cell source and netlist" in lines
+    assert "DUP_X1: agree at 4 sites" in lines
+    assert result.stdout.count("DUP_X1: agree at 4 sites") == 2
+
+
+# One changed device line, a changed cell source, or a first line that pixgen reads, and the suite cell is
+# solved on its own.
+@pytest.mark.parametrize("change", [{"device": "MN0 Y A VSS VSS nmos w=1u"}, {"toml": "[cell]\nkind = \"logic\"\n"},
+                                    {"suite_title": "MN9 Y A VDD VDD pmos"}, {"suite_title": "*.PININFO A:I Y:O"}])
+def test_suite_cell_unlike_the_named_one_is_solved_again(tmp_path, change):
+    named, suite = named_and_suite(tmp_path, **change)
+    calls = tmp_path / "calls"
+    result = run_agreement(fake_build(tmp_path / "build"), cells=[named], suite=suite,
+                           answers={"AGREEMENT_CALLS": str(calls)})
+    assert result.returncode == 0, result.stderr
+    assert solved_paths(calls, "--minimum") == [str(named), str(suite / "DUP_X1"),
+                                                *(str(suite / cell) for cell in SUITE_CELLS)]
+    assert "figures of" not in result.stdout
+
+
+# The shared figures keep both comparisons, so a disagreement is named in both tables.
+@pytest.mark.parametrize("z3, cpsat, side", [(3, 4, "narrower"), (5, 4, "wider")])
+def test_shared_disagreement_fails_and_is_a_suite_miss(tmp_path, z3, cpsat, side):
+    named, suite = named_and_suite(tmp_path)
+    answers = {"AGREEMENT_PIXGEN_DUP_X1": f"sites {z3}", "AGREEMENT_CPSAT_DUP_X1": f"sites {cpsat}",
+               "AGREEMENT_PIXENUM_DUP_X1": f"sites {cpsat}"}
+    result = run_agreement(fake_build(tmp_path / "build"), cells=[named], suite=suite, answers=answers)
+    assert result.returncode == 1
+    assert f"DUP_X1: z3 {side} than CP-SAT and pixenum ({z3} against {cpsat} sites)" in result.stdout
+    assert f"miss: DUP_X1: z3 {side} than CP-SAT ({z3} against {cpsat} sites)" in suite_lines(result.stdout)
+
+
+def test_shared_failure_fails_and_is_a_suite_miss(tmp_path):
+    named, suite = named_and_suite(tmp_path)
+    answers = {"AGREEMENT_PIXGEN_DUP_X1": "exit 3", "AGREEMENT_PIXENUM_DUP_X1": "exit 4"}
+    result = run_agreement(fake_build(tmp_path / "build"), cells=[named], suite=suite, answers=answers)
+    assert result.returncode == 1
+    assert "DUP_X1: pixgen exited with 3" in result.stderr and "DUP_X1: pixenum exited with 4" in result.stderr
+    misses = [line for line in suite_lines(result.stdout) if line.startswith("miss: DUP_X1")]
+    assert len(misses) == 1 and misses[0].startswith("miss: DUP_X1: pixgen exited with 3")

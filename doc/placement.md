@@ -110,6 +110,12 @@ disagree, or on which either fails, is printed as a listed miss (a line starting
 fail the step. A suite folder that is missing, holds no cell or holds a cell without its two files fails
 the step before anything is solved.
 
+A suite cell that is also named on the command line is not solved twice. MUX2_X1 of the suite and of
+tests/cases/placement differ only in the CDL title line, which pixgen reads as a comment, so the suite
+table shows the z3 and CP-SAT figures of the named cell, and its verdict or miss comes from them. The
+figures are shared only when the names and the cell.toml files are the same and the CDL files are the
+same below a title line that pixgen reads as a comment (one that starts with * and is not *.PININFO).
+
 ## CP-SAT
 
 `pixgen --dump-problem FILE` writes the placement problem of a cell as JSON and draws nothing.
