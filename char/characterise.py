@@ -1,4 +1,6 @@
 import argparse
+import json
+import math
 import os
 import queue
 import re
@@ -299,19 +301,38 @@ def measure_transient(corner, job, point, waves, supplies):
 
 
 # RUNNER
+PROGRESS_LINES = 40             # at most this many progress lines for one call
+
+
+def progress_due(done, total):
+    """True where a progress line is printed: after every run up to PROGRESS_LINES runs, else every few runs."""
+    stride = math.ceil(total / PROGRESS_LINES)
+    return done == total or done % stride == 0
+
+
+def progress_line(done, total, cell, corner):
+    return f"characterise: {done} of {total} runs done, last {cell} at {corner}"
+
+
 class Pool:
     def __init__(self, count, work):
         self.workers = [spice.Worker(Path(work) / f"worker{number}") for number in range(count)]
 
-    def run(self, jobs, action):
-        """Run action(worker, job) for every job on the workers; the first failure stops the rest."""
+    def run(self, jobs, action, progress=None):
+        """Run action(worker, job) for every job on the workers; the first failure stops the rest.
+
+        progress(done, total, job) is called, one call at a time, after each job that succeeds.
+        """
         pending = queue.Queue()
         for number, job in enumerate(jobs):
             pending.put((number, job))
         results = [None] * len(jobs)
         failures = []
+        finished = threading.Lock()
+        done = 0
 
         def serve(worker):
+            nonlocal done
             while not failures:
                 try:
                     number, job = pending.get_nowait()
@@ -321,8 +342,14 @@ class Pool:
                     results[number] = action(worker, job)
                 except (spice.SpiceError, measure.MeasureError, CharError) as error:
                     failures.append((number, f"{job['what']}: {error}"))
+                    continue
                 except Exception as error:
                     failures.append((number, f"{job['what']}: {type(error).__name__}: {error}"))
+                    continue
+                with finished:
+                    done += 1
+                    if progress is not None:
+                        progress(done, len(jobs), job)
 
         threads = [threading.Thread(target=serve, args=(worker,)) for worker in self.workers]
         for thread in threads:
@@ -395,7 +422,11 @@ def characterise(cells, corners, pool):
                 raise measure.MeasureError(f"{point_label(point)}: {error}") from None
         return results
 
-    results = pool.run(jobs, action)
+    def progress(done, total, job):
+        if progress_due(done, total):
+            print(progress_line(done, total, job["cell"].name, job["corner"]["name"]), flush=True)
+
+    results = pool.run(jobs, action, progress)
     measured = []
     for job, result in zip(jobs, results):
         if job["type"] == "leakage":
@@ -407,26 +438,23 @@ def characterise(cells, corners, pool):
 
 
 # ASSEMBLY
-def assemble(cells, corner, measured):
-    mine = [(job, result) for job, result in measured if job["corner"] is corner]
-    library_cells = []
-    for cell in cells:
-        jobs = [(job, result) for job, result in mine if job["cell"] is cell]
-        leakage_states = []
-        for job, result in jobs:
-            if job["type"] == "leakage":
-                for state, power in result:
-                    if power < 0:
-                        raise CharError(f"{cell.name} at {corner['name']}: negative leakage in state {state}")
-                    leakage_states.append((boolexpr.when(state) if state else "", power))
-        mean = sum(power for _, power in leakage_states) / len(leakage_states)
-        entry = {"name": cell.name, "area": cell.area, "drive": cell.drive, "leakage": mean,
-                 "leakage_states": [(when, power) for when, power in leakage_states if when],
-                 "physical_only": cell.kind != "logic", "pins": []}
-        if cell.kind == "logic":
-            entry["pins"] = cell_pins(cell, corner, jobs)
-        library_cells.append(entry)
-    return library_cells
+def cell_entry(cell, corner, measured):
+    """The Liberty figures of one cell at one corner, as library_text takes them."""
+    jobs = [(job, result) for job, result in measured if job["corner"] is corner and job["cell"] is cell]
+    leakage_states = []
+    for job, result in jobs:
+        if job["type"] == "leakage":
+            for state, power in result:
+                if power < 0:
+                    raise CharError(f"{cell.name} at {corner['name']}: negative leakage in state {state}")
+                leakage_states.append((boolexpr.when(state) if state else "", power))
+    mean = sum(power for _, power in leakage_states) / len(leakage_states)
+    entry = {"name": cell.name, "area": cell.area, "drive": cell.drive, "leakage": mean,
+             "leakage_states": [(when, power) for when, power in leakage_states if when],
+             "physical_only": cell.kind != "logic", "pins": []}
+    if cell.kind == "logic":
+        entry["pins"] = cell_pins(cell, corner, jobs)
+    return entry
 
 
 def grid(values_by_point, what):
@@ -513,7 +541,8 @@ def cell_pins(cell, corner, jobs):
     return pins
 
 
-def library_for(corner, cells, measured, drives):
+def library_for(corner, entries):
+    drives = {entry["drive"] for entry in entries if not entry["physical_only"]} or {1}
     conditions = f"{corner['name']}_{corner['vdd']:.2f}V_{corner['temp']:g}C".replace(".", "p")
     about = (f"pixcount at {corner['name']}: process {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
              f"res {corner.get('res', 'typ')}, cap {corner.get('cap', 'typ')}")
@@ -524,8 +553,47 @@ def library_for(corner, cells, measured, drives):
         "delay_share": DELAY_SHARE, "slew_low": SLEW_LOW, "slew_high": SLEW_HIGH,
         "slews": SLEWS, "loads": {drive: scaled_loads(drive) for drive in sorted(drives)},
         "waveform": {"voltages": WAVEFORM_VOLTAGES, "times": waveform_times()},
-        "cells": assemble(cells, corner, measured),
+        "cells": entries,
     }
+
+
+# CELL RESULTS
+# Floats go through JSON as their shortest repr, which reads back to the same value, so a Liberty merged from
+# these files is byte for byte the one that a single run over every cell writes.
+def results_text(cell, corners, entries):
+    return json.dumps({"cell": cell, "corners": [{"corner": corner, "entry": entry}
+                                                 for corner, entry in zip(corners, entries)]}, indent=1) + "\n"
+
+
+def read_results(folder, name, corners):
+    """The entries of one cell at the given corners, from folder/NAME.json."""
+    path = Path(folder) / f"{name}.json"
+    try:
+        found = json.loads(path.read_text())
+    except OSError as error:
+        raise CharError(f"{name}: no results {path} ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise CharError(f"{name}: {path} is not JSON ({error})") from None
+    try:
+        if found["cell"] != name:
+            raise CharError(f"{name}: {path} holds the results of {found['cell']}")
+        stored = {item["corner"]["name"]: item for item in found["corners"]}
+        entries = []
+        for corner in corners:
+            item = stored.get(corner["name"])
+            if item is None:
+                raise CharError(f"{name}: {path} has no results at {corner['name']}")
+            if item["corner"] != corner:
+                raise CharError(f"{name}: {path} was measured at another {corner['name']} corner than the limits give")
+            if item["entry"]["name"] != name:
+                raise CharError(f"{name}: {path} holds an entry of {item['entry']['name']}")
+
+            # Render the cell alone, so that a damaged entry is named here and not in the merged library
+            library_text(library_for(corner, [item["entry"]]))
+            entries.append(item["entry"])
+    except (KeyError, TypeError, IndexError, ValueError) as error:
+        raise CharError(f"{name}: {path} is garbled ({type(error).__name__}: {error})") from None
+    return entries
 
 
 def write_all(texts):
@@ -557,37 +625,57 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    chosen = parser.add_mutually_exclusive_group()
+    chosen.add_argument("--results", type=Path, help="write each cell's figures to RESULTS/CELL.json, no Liberty")
+    chosen.add_argument("--merge", type=Path, metavar="RESULTS",
+                        help="write the Liberty from RESULTS/CELL.json of every cell, with no simulation")
     options = parser.parse_args(argv)
 
+    pool, wall = None, 0.0
     try:
         check_index("slew", SLEWS)
         check_index("load", LOADS)
         if options.jobs < 1:
             raise CharError("--jobs must be at least 1")
         corners = load_corners(options.limits, options.corners)
-        site = load_template(options.template)
-        cells = [Cell(name, options.cells_dir, options.extracted, site) for name in options.cells]
-        pool = Pool(options.jobs, options.work)
-        start = time.monotonic()
-        measured = characterise(cells, corners, pool)
-        wall = time.monotonic() - start
-        drives = {cell.drive for cell in cells if cell.kind == "logic"} or {1}
-        texts = {corner["name"]: library_text(library_for(corner, cells, measured, drives)) for corner in corners}
+        if options.merge:
+            entries = {name: read_results(options.merge, name, corners) for name in options.cells}
+        else:
+            site = load_template(options.template)
+            cells = [Cell(name, options.cells_dir, options.extracted, site) for name in options.cells]
+            pool = Pool(options.jobs, options.work)
+            start = time.monotonic()
+            measured = characterise(cells, corners, pool)
+            wall = time.monotonic() - start
+            entries = {cell.name: [cell_entry(cell, corner, measured) for corner in corners] for cell in cells}
+
+        if options.results:
+            texts = {options.results / f"{name}.json": results_text(name, corners, found)
+                     for name, found in entries.items()}
+        else:
+            texts = {}
+            for number, corner in enumerate(corners):
+                try:
+                    library = library_for(corner, [entries[name][number] for name in options.cells])
+                    texts[Path(options.out) / Path(corner["lib"][0]).name] = library_text(library)
+                except (KeyError, TypeError, IndexError, ValueError) as error:
+                    raise CharError(f"results at {corner['name']} are garbled "
+                                    f"({type(error).__name__}: {error})") from None
     except (CharError, spice.SpiceError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
 
     try:
-        written = write_all({Path(options.out) / Path(corner["lib"][0]).name: texts[corner["name"]]
-                             for corner in corners})
+        written = write_all(texts)
     except OSError as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
     for path in written:
         print(f"characterise: wrote {path}")
-    runs = pool.runs()
-    print(f"characterise: {runs} ngspice runs, {pool.seconds() / runs:.2f} s per run, "
-          f"{wall:.1f} s on {options.jobs} workers")
+    if pool is not None:
+        runs = pool.runs()
+        print(f"characterise: {runs} ngspice runs, {pool.seconds() / runs:.2f} s per run, "
+              f"{wall:.1f} s on {options.jobs} workers")
     return 0
 
 

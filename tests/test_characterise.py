@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -101,13 +102,17 @@ def test_cell_source_without_kind(tmp_path):
 # FAKE KIT
 @pytest.fixture
 def fake_kit(tmp_path):
-    folder = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    return make_fake_kit(tmp_path)
+
+
+def make_fake_kit(parent):
+    folder = parent / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (folder / "models").mkdir(parents=True)
     (folder / "models" / "cornerMOSlv.lib").write_text("")
     (folder / "osdi").mkdir()
     for name in spice.OSDI:
         (folder / "osdi" / name).write_text("")
-    return tmp_path / "kit"
+    return parent / "kit"
 
 
 # WORKER POOL
@@ -127,6 +132,31 @@ def test_pool_reports_first_job(tmp_path, fake_kit, monkeypatch, slow):
     jobs = [{"number": number, "what": f"job {number}"} for number in range(2)]
     with pytest.raises(characterise.CharError, match="^job 0: fault 0$"):
         pool.run(jobs, action)
+
+
+# PROGRESS
+def test_progress_line():
+    assert characterise.progress_line(7, 58, "NAND2_X1", "ss") == "characterise: 7 of 58 runs done, last NAND2_X1 at ss"
+
+
+@pytest.mark.parametrize("total, shown", [
+    (1, [1]),
+    (characterise.PROGRESS_LINES, list(range(1, characterise.PROGRESS_LINES + 1))),
+    (characterise.PROGRESS_LINES + 1,
+     list(range(2, characterise.PROGRESS_LINES + 1, 2)) + [characterise.PROGRESS_LINES + 1]),
+], ids=["one", "at_limit", "past_limit"])
+def test_progress_due(total, shown):
+    assert [done for done in range(1, total + 1) if characterise.progress_due(done, total)] == shown
+
+
+def test_pool_reports_progress_in_order(tmp_path, fake_kit, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit))
+    seen = []
+    jobs = [{"number": number, "what": f"job {number}"} for number in range(5)]
+    results = characterise.Pool(2, tmp_path / "work").run(jobs, lambda worker, job: job["number"],
+                                                          lambda done, total, job: seen.append((done, total)))
+    assert results == list(range(5))
+    assert seen == [(done, 5) for done in range(1, 6)]
 
 
 # FAKE NGSPICE RUNS
@@ -324,3 +354,66 @@ def test_fake_inverter_has_no_input_power(tmp_path, fake_kit):
     assert run_fake(tmp_path, fake_kit, "").returncode == 0
     cell = liberty_read.cell(liberty_read.read(tmp_path / "out" / "pixcount_tt.lib"), "INV_X1")
     assert cell.find("pin", "A").find_all("internal_power") == []
+
+
+# CELL RESULTS AND MERGE
+def merge(tmp_path, results, *cells):
+    return subprocess.run([sys.executable, str(SCRIPT), "--merge", str(results), "--cells", *cells, "--corners", "tt",
+                           "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+# Both cells are run once for the module, and every test takes its own copy of their results
+@pytest.fixture(scope="module")
+def made_results(tmp_path_factory):
+    top = tmp_path_factory.mktemp("merge")
+    kit = make_fake_kit(top)
+    for cell in ("INV_X1", "NAND2_X1"):
+        result = run_fake(top / cell, kit, "", "--cells", cell, "--results", top / "results")
+        assert result.returncode == 0, result.stderr
+        assert not (top / cell / "out").exists()
+    whole = run_fake(top / "whole", kit, "", "--cells", "INV_X1", "NAND2_X1")
+    assert whole.returncode == 0, whole.stderr
+    return top
+
+
+@pytest.fixture
+def cell_results(tmp_path, made_results):
+    return shutil.copytree(made_results / "results", tmp_path / "results")
+
+
+def test_merge_equals_one_run(tmp_path, made_results, cell_results):
+    merged = merge(tmp_path, cell_results, "INV_X1", "NAND2_X1")
+    assert merged.returncode == 0, merged.stderr
+    assert (tmp_path / "out" / "pixcount_tt.lib").read_bytes() == \
+        (made_results / "whole" / "out" / "pixcount_tt.lib").read_bytes()
+
+
+def test_progress_of_fake_run(tmp_path, fake_kit):
+    result = run_fake(tmp_path, fake_kit, "")
+    total = 1 + len(characterise.SLEWS)
+    lines = [line for line in result.stdout.splitlines() if " runs done, " in line]
+    assert [line.split(",")[0] for line in lines] == [f"characterise: {done} of {total} runs done"
+                                                       for done in range(1, total + 1)]
+    assert all(line.endswith("last INV_X1 at tt") for line in lines)
+
+
+def edit_results(path, edit):
+    found = json.loads(path.read_text())
+    edit(found)
+    path.write_text(json.dumps(found))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "no results"),
+    (lambda path: path.write_text(path.read_text()[:-20]), "is not JSON"),
+    (lambda path: edit_results(path, lambda found: found["corners"].clear()), "no results at tt"),
+    (lambda path: edit_results(path, lambda found: found["corners"][0]["corner"].update(vdd=1.3)),
+     "another tt corner"),
+    (lambda path: edit_results(path, lambda found: found.update(cell="INV_X1")), "holds the results of INV_X1"),
+    (lambda path: edit_results(path, lambda found: found["corners"][0]["entry"].pop("pins")), "garbled"),
+    (lambda path: edit_results(path, lambda found: found["corners"][0].pop("entry")), "garbled"),
+], ids=["missing", "truncated", "no_corner", "other_corner", "other_cell", "no_pins", "no_entry"])
+def test_merge_refuses(tmp_path, cell_results, damage, message):
+    damage(cell_results / "NAND2_X1.json")
+    result = merge(tmp_path, cell_results, "INV_X1", "NAND2_X1")
+    assert_failed(result, tmp_path, "NAND2_X1", message)
