@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -uo pipefail
 
-DEBIAN_PACKAGES=(build-essential cmake make libtomlplusplus-dev nlohmann-json3-dev libboost-graph-dev libgtest-dev)
+DEBIAN_PACKAGES=(build-essential cmake make ccache libtomlplusplus-dev nlohmann-json3-dev libboost-graph-dev libgtest-dev)
 PYTHON_PACKAGES=(pytest==9.2.0 z3-solver==5.5.0.0 numpy==2.4.6 ortools==9.15.6755)
 
 if [ -z "${PYTHON_EXE:-}" ] || [ ! -x "$PYTHON_EXE" ]; then
