@@ -14,7 +14,7 @@ So far the repository contains:
 - pixcmp, a netlist comparator on net-neighbourhood graphs, as a second opinion beside the kit's KLayout LVS deck,
 - the S/D orientation and shared-diffusion studies (scripts/sd_study.py), which run the kit's LVS deck and pixcmp on
   every source/drain orientation of INV_X1, NAND2_X1 and TAP and on a shared-diffusion case,
-- the GDS and LEF of INV_X1, NAND2_X1 and TAP,
+- the LEF of INV_X1, NAND2_X1 and TAP,
 - the characteriser (char/), which writes the Liberty of the three cells at tt and ss and the specify blocks of
   INV_X1 and NAND2_X1,
 - the TAP supply bench (benches/tap_supply.sp) and the sign-off configuration.
@@ -23,6 +23,16 @@ GDS is generated into build/ and never committed. pixgen writes it with its own 
 
 ## Build and test
 
+Three variables are read by the build:
+
+| variable | set to | used for |
+|---|---|---|
+| PDK_ROOT | the folder that holds ihp-sg13g2 | the kit's ngspice models in characterisation, its LEF in the routing suite, its DRC and LVS decks in the studies, and signoff |
+| PYTHON_EXE | a Python that holds klayout.db | every Python script and test, the PyPI packages (installed into it), and the z3 headers and library that CMake takes from its z3-solver wheel |
+| JOBS | a count, `nproc` by default | compile jobs, ngspice workers, and the parallel runs of ctest, the routing suite and the S/D study |
+
+PDK_ROOT and PYTHON_EXE must be set before `make`, and JOBS can be given on its command line (`make JOBS=3`).
+
 ```
 make          # build pixgen, write the GDS (build/gds), extract and characterise, and copy the LEF,
               # Liberty and Verilog into lef/, lib/ and cells/
@@ -30,9 +40,23 @@ make check    # unit tests, z3, CP-SAT and pixenum agreement, generation, the ro
               # characterisation into build/, the S/D study, pytest, then signoff run signoff/pixcount.toml
 ```
 
-Both commands first run scripts/packages.sh, which installs the Debian and PyPI packages that are missing
-(as root, with apt-get and pip) and does nothing when all are there, so `make` alone builds the library on
-a new machine. .ci/run runs the same script and then `make check`.
+`make` first runs scripts/packages.sh, which installs the Debian and PyPI packages that are missing (as root,
+with apt-get and pip), so `make` alone builds the library on a new machine. It runs the script again only after
+the script changes or after `make clean`, while `make check` and `make packages` run it every time. .ci/run
+runs the same script and then `make check`.
+
+Every library target is a file with its real prerequisites, so a second `make` does nothing, and a change to
+one cell redoes only that cell's GDS, LEF, extraction and characterisation, the merge of the Liberty and the
+specify blocks. The characteriser writes the figures of each cell to build/char/results/, and the Liberty of
+each corner is merged from them. The merged file is byte for byte the one that a single run over every cell
+writes. The committed Verilog is also the template that char/specify.py reads, so it is copied back from
+build/ only where the two differ, with the built file's time.
+
+The C++ compiles go through ccache, with its cache in build/ccache. signoff's faults rebuild pixgen from
+patched source in its copy of the project (`make fault-build`), which carries that cache, so only the
+patched file and pixgen.cpp are compiled again. pixgen.cpp misses because its PIX_SOURCE_DIR holds the
+copy's path. Each fault build prints the cache's hits, in its log under build/signoff/pixcount/faults/.
+ccache keeps its configuration and temporary files in build/ccache too, and writes nothing to $HOME.
 
 ## Sign-off
 
@@ -46,6 +70,7 @@ Every package used so far is the one the requirements name, so none stands in fo
 |---|---|
 | signoff | sign-off of the cells and, later, the block |
 | g++ 12, CMake | building pixgen |
+| ccache (Debian package) | compiler cache of the main build and of the fault builds in signoff's copy |
 | toml++, nlohmann-json, GoogleTest, Boost Graph (Debian packages) | template reading, JSON dumps, unit tests, router and pixcmp graphs |
 | z3-solver (PyPI) | the z3 headers and library that pixgen's placer links |
 | OR-Tools 9.15 (PyPI) | CP-SAT in solver/cpsat_place.py, the peer solver of the placement model |
@@ -70,6 +95,10 @@ Every package used so far is the one the requirements name, so none stands in fo
 | signoff/ | sign-off configurations of the library and of the routing suite, locked limits and pending list |
 | scripts/ | the agreement check of z3, CP-SAT and pixenum, the routing suite, the S/D study and its KLayout driver, the package step and the step timer |
 | tests/cases/ | test inputs we write, including the routing suite's cells and the planted fault patches |
-| tests/fixtures/ | test inputs taken from elsewhere |
-| doc/ | template notes and the design review table |
+| doc/ | notes on the template, placement, routing, characterisation and the LVS studies, and the design review table |
 | reports/ | short committed reports, each naming the run that made it |
+
+Every test input so far is written in the project. The KLayout netlists in tests/cases/pixcmp/ are what the
+kit's LVS deck extracts from our own INV_X1, two of them edited into faults, and the kit LEF in
+tests/cases/routing_suite/ is made up. Test inputs taken from elsewhere will go in tests/fixtures/, which is
+added with the first of them.
