@@ -17,6 +17,7 @@
 #include "lef.hpp"
 #include "place.hpp"
 #include "problem_json.hpp"
+#include "source_dir.hpp"
 #include "tmpl.hpp"
 
 #include <nlohmann/json.hpp>
@@ -54,7 +55,7 @@ void write_gds_through_klayout(const pix::CellLayout& cell, const pix::LayerMap&
     const std::string temporary = views.reserve(path, "gds");
     const std::string dump = temporary + ".dump.json";
     pix::write_dump(cell, layers, dump);
-    const std::string script = std::string(PIX_SOURCE_DIR) + "/src/gds_klayout.py";
+    const std::string script = std::string(pix::source_dir()) + "/src/gds_klayout.py";
     const std::string command = quoted(python) + " " + quoted(script) + " " + quoted(dump) + " " + quoted(temporary);
     const int status = std::system(command.c_str());
     fs::remove(dump);
