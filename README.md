@@ -54,8 +54,8 @@ build/ only where the two differ, with the built file's time.
 
 The C++ compiles go through ccache, with its cache in build/ccache. signoff's faults rebuild pixgen from
 patched source in its copy of the project (`make fault-build`), which carries that cache, so only the
-patched file and pixgen.cpp are compiled again. pixgen.cpp misses because its PIX_SOURCE_DIR holds the
-copy's path. Each fault build prints the cache's hits, in its log under build/signoff/pixcount/faults/.
+patched file and src/source_dir.cpp are compiled again. The second holds the path of the project folder,
+which differs in the copy, and is kept that small for this reason. Each fault build prints the cache's hits, in its log under build/signoff/pixcount/faults/.
 ccache keeps its configuration and temporary files in build/ccache too, and writes nothing to $HOME.
 
 ## Sign-off
