@@ -12,8 +12,8 @@ A device whose width exceeds its row's finger limit (0.72 for NMOS, 1.06 for PMO
 finger count is the least n, not below the schematic's ng, for which w/n is within the limit. Every
 finger is w/n wide, and a finger width off the manufacturing grid is an error that gives the CDL file
 and line, the device, its width and n. pixgen also refuses a gate net that is neither a port nor the
-source or drain of some device, because nothing would drive it. A finger has a gate net and two diffusion terminals. Unflipped, the source is on the left and the drain
-on the right. Flipped, the two swap.
+source or drain of some device, because nothing would drive it. A finger has a gate net and two diffusion
+terminals. Unflipped, the source is on the left and the drain on the right. Flipped, the two swap.
 
 ## Columns
 
