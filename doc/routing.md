@@ -123,14 +123,14 @@ record.json, written after both runs, which holds the sha256 of the pixgen binar
 file of the case, and of the GDS and LEF that were written. The placement study takes the routed MUX2_X1
 from there and fails when the record is missing or differs from the files in use.
 
-In the clean-clone CI run of commit a7340f6, 16 of the 18 cases route and all 16 are clean in the kit's
-DRC and LVS. MUX2_X1 routes at 12
-sites, OAI22_X1 at 8, XOR2_X1 and XNOR2_X1 at 10 (two past their least width) and AOI22_X1 at 7 (one
-past, where it was two). HITLATCH_X1 still routes at its least width of 9 sites, against 15 for
-sg13g2_dlhrq_1. EBUFN_X2 and DLHQ_X1 do not route at any width up to 3 past their least, and BUF_X2,
-AND2_X1, AOI21_X1 and OAI21_X1 are drawn one site past their least width. The abutment check fails pSD.a
-where two logic cells meet corner to corner across a row boundary with TAP cells in the other two
-corners, a fault of the template that signoff/pending lists.
+In the two-core clean-clone CI run of commit a1b1808, 16 of the 18 cases route and all 16 are clean in
+the kit's DRC, LVS and abutment. MUX2_X1 routes at 12 sites, OAI22_X1 at 8, XOR2_X1 and XNOR2_X1 at 10
+(two past their least width) and AOI22_X1 at 7 (one past). HITLATCH_X1 still routes at its least width
+of 9 sites, against 15 for sg13g2_dlhrq_1. EBUFN_X2 and DLHQ_X1 do not route at any width up to 3 past
+their least, and BUF_X2, AND2_X1, AOI21_X1 and OAI21_X1 are drawn one site past their least width. Up to
+commit a4f33c7 the abutment check failed pSD.a where two logic cells meet corner to corner across a row
+boundary with TAP cells in the other two corners. The template now closes that junction (template notes,
+section Row junctions).
 
 XNOR2_X1 had failed LVS in the run that first routed it, because its netlist named the NAND output y
 beside the output Y, and SPICE reads the two as one net. The case now names it nab, and the CDL reader
