@@ -3,7 +3,7 @@ import pathlib
 
 import pytest
 
-from kitdrc import DrcError, call_side_by_side, counts, read_markers, row_calls, write_report
+from kitdrc import DrcError, call_side_by_side, counts, row_calls
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MAKE_JUNCTIONS = ROOT / "tests" / "cases" / "junctions" / "make_junctions.py"
@@ -114,12 +114,3 @@ def test_marker_at_the_margin_passes_and_past_it_fails():
         with pytest.raises(DrcError, match="lies in 0 cases"):
             split_by_case({"pSD.a": [box]}, PLACED)
 
-
-def test_garbled_report_fails(tmp_path):
-    report = tmp_path / "garbled.lyrdb"
-    report.write_text("<report-database><categories>")
-    with pytest.raises(DrcError, match="cannot parse"):
-        read_markers(report, ("pSD.a",))
-    missing = write_report(tmp_path / "missing.lyrdb", ("pSD.b",), [])
-    with pytest.raises(DrcError, match="did not run"):
-        read_markers(missing, ("pSD.a",))

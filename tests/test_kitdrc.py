@@ -1,6 +1,7 @@
 import pytest
 
-from kitdrc import DrcError, call_runner, check_parts, counts, read_markers, runner_script, write_report
+from kitdrc import (DrcError, call_runner, call_side_by_side, check_parts, counts, read_markers, row_calls,
+                    runner_script, write_report)
 
 RULES = ("LU.a", "LU.b")
 PARTS = ("latchup", "sg13g2_maximal")
@@ -171,3 +172,10 @@ def test_missing_runner_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(DrcError, match="no DRC runner"):
         runner_script()
+
+
+# SIDE-BY-SIDE CALLS
+def test_failed_call_is_named(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(DrcError, match="^feol: PDK_ROOT is not set"):
+        call_side_by_side(tmp_path / "rows.gds", "ROWS", tmp_path, {"feol": row_calls(RULES)["feol"]}, 2)

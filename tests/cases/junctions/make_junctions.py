@@ -29,7 +29,6 @@ def template(path=TEMPLATE):
         "split": data["wells"]["split"],
         "psd_side": data["wells"]["psd_overhang"],
         "psd_top": data["wells"]["psd_overhang_top"],
-        "tap_sites": data["tap"]["sites"],
     }
 
 
@@ -107,17 +106,15 @@ def placement(x, width, y0, height, mirrored, flipped):
 def place_row(top, layout, cells, row, x0, y0, mirrored, frame):
     """Places TAP, the left cell ending at x0, a gap, the right cell and TAP; returns the x extent."""
     site, height = frame["site"], frame["height"]
-    tap = cells["T"]
-    tap_width = width_of(layout, tap)
-    left, right = cells[row.left], cells["R" if row.right == "L" else "T"]
-    left_width, right_width = width_of(layout, left), width_of(layout, right)
+    tap, left, right = cells["T"], cells[row.left], cells["R" if row.right == "L" else "T"]
+    tap_width, left_width, right_width = (width_of(layout, cell) for cell in (tap, left, right))
 
-    items = [(tap, -left_width - tap_width, False), (left, -left_width, False),
-             (right, row.gap * site, row.right == "L"), (tap, row.gap * site + right_width, False)]
-    for cell, x, flipped in items:
-        width = width_of(layout, cell)
+    items = [(tap, tap_width, -left_width - tap_width, False), (left, left_width, -left_width, False),
+             (right, right_width, row.gap * site, row.right == "L"),
+             (tap, tap_width, row.gap * site + right_width, False)]
+    for cell, width, x, flipped in items:
         top.insert(db.DCellInstArray(cell.cell_index(), placement(x0 + x, width, y0, height, mirrored, flipped)))
-    return x0 + items[0][1], x0 + items[-1][1] + tap_width
+    return x0 + items[0][2], x0 + items[-1][2] + tap_width
 
 
 def build(gds_folder, limit_cases=True, frame=None):
