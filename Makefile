@@ -38,7 +38,7 @@ VERILOG_COPIED := $(LOGIC_CELLS:%=$(BUILD)/cells/%/copied)
 ROUTING_REPORT := $(BUILD)/routing_suite/routing_suite.md
 
 .PHONY: all packages pixgen cells extract liberty verilog views tech check unit agreement routing-suite sd-study \
-        pytest signoff fault-build clean
+        interpolation pytest signoff fault-build clean
 .DELETE_ON_ERROR:
 
 # The steps run their own work in parallel (JOBS) and share run folders, so make runs one recipe at a time.
@@ -141,6 +141,7 @@ check:
 	@$(TIMED) "generation of $(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
 	@$(TIMED) "routing suite" $(MAKE) --no-print-directory routing-suite
 	@$(TIMED) "extraction and characterisation" $(MAKE) --no-print-directory verilog
+	@$(TIMED) "interpolation check" $(MAKE) --no-print-directory interpolation
 	@$(TIMED) "S/D study" $(MAKE) --no-print-directory sd-study
 	@$(TIMED) "pytest" $(MAKE) --no-print-directory pytest
 	@$(TIMED) "signoff run" $(MAKE) --no-print-directory signoff
@@ -158,6 +159,11 @@ routing-suite: $(ROUTING_REPORT)
 $(ROUTING_REPORT): $(PIXGEN) scripts/routing_suite.py $(wildcard $(ROUTING_SUITE)/*/*) signoff/routing_suite.toml \
     cells/TAP/TAP.cdl cells/TAP/TAP.cell.toml tech/template.toml tech/pixcount_site.lef
 	$(PYTHON) scripts/routing_suite.py --pixgen $(PIXGEN) --cases $(ROUTING_SUITE) --jobs $(JOBS)
+
+# The rebuilt tables against ngspice between their entries. A miss fails unless signoff/pending lists it.
+interpolation: $(LIBERTY) $(EXTRACTED)
+	$(PYTHON) char/interpolation.py --cells $(LOGIC_CELLS) --corners $(CORNERS) --lib-dir $(BUILD)/lib \
+	  --work $(BUILD)/interpolation --report $(BUILD)/interpolation/report.md --jobs $(JOBS)
 
 # The kit's LVS deck and pixcmp on every S/D variant, and on the shared-diffusion case
 sd-study: $(GDS) $(CMAKE_DONE)

@@ -1,0 +1,3 @@
+* INV_X1 ports for runs on the fake ngspice
+.subckt INV_X1 A Y VDD VSS
+.ends

@@ -37,7 +37,8 @@ PDK_ROOT and PYTHON_EXE must be set before `make`, and JOBS can be given on its 
 make          # build pixgen, write the GDS (build/gds), extract and characterise, and copy the LEF,
               # Liberty and Verilog into lef/, lib/ and cells/
 make check    # unit tests, z3, CP-SAT and pixenum agreement, generation, the routing suite, extraction and
-              # characterisation into build/, the S/D study, pytest, then signoff run signoff/pixcount.toml
+              # characterisation into build/, the interpolation check, the S/D study, pytest, then
+              # signoff run signoff/pixcount.toml
 ```
 
 `make` first runs scripts/packages.sh, which installs the Debian and PyPI packages that are missing (as root,
@@ -90,7 +91,7 @@ Every package used so far is the one the requirements name, so none stands in fo
 | cells/NAME/ | CDL schematic, cell source (function, placement and routing choices) and Verilog of each cell |
 | lef/ | generated LEF, committed |
 | lib/ | generated Liberty at tt and ss, committed |
-| char/ | characteriser, Liberty reader, specify writer and kit comparison |
+| char/ | characteriser, Liberty reader, specify writer, kit comparison and the interpolation check |
 | benches/ | stated benches for cells without logic |
 | signoff/ | sign-off configurations of the library and of the routing suite, locked limits and pending list |
 | scripts/ | the agreement check of z3, CP-SAT and pixenum, the routing suite, the S/D study and its KLayout driver, the package step and the step timer |
