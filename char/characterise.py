@@ -23,10 +23,14 @@ class CharError(Exception):
 
 
 # GRID
-# The kit's input slew and load indices of sg13g2_stdcell (ns and pF); loads scale with drive.
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-INDEX_SIZE = 7
+# The kit's input slew and load indices of sg13g2_stdcell (ns and pF), which ours hold among their entries
+KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# Delay and slew bend most at light loads and fast inputs, where the kit's intervals are too wide for the tables
+# to hold between their entries, so 0.05 ns and 0.004 and 0.01 pF are added. Loads scale with drive.
+SLEWS = (0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 DELAY_SHARE = 0.5
 SLEW_LOW = 0.2
@@ -43,13 +47,16 @@ SETTLE_NS_PER_PF = 40.0        # about eight time constants of an X1 output at s
 POINTS_PER_EDGE = 10
 
 
-def check_index(name, values):
-    if len(values) != INDEX_SIZE:
-        raise CharError(f"{name} index holds {len(values)} values, expected {INDEX_SIZE}")
+def check_index(name, values, kit):
+    if len(values) < 2:
+        raise CharError(f"{name} index holds {len(values)} values, at least 2 are needed")
     if values[0] <= 0:
         raise CharError(f"{name} index starts at {values[0]}, which is not positive")
     if any(later <= earlier for earlier, later in zip(values, values[1:])):
         raise CharError(f"{name} index does not increase")
+    missing = [entry for entry in kit if entry not in values]
+    if missing:
+        raise CharError(f"{name} index lacks the kit's entries {', '.join(f'{entry:g}' for entry in missing)}")
     return tuple(values)
 
 
@@ -459,9 +466,9 @@ def cell_entry(cell, corner, measured):
 
 def grid(values_by_point, what):
     rows = []
-    for i in range(INDEX_SIZE):
+    for i in range(len(SLEWS)):
         row = []
-        for j in range(INDEX_SIZE):
+        for j in range(len(LOADS)):
             if (i, j) not in values_by_point:
                 raise CharError(f"{what}: no value at slew[{i}] load[{j}]")
             row.append(values_by_point[(i, j)])
@@ -492,7 +499,7 @@ def input_power(entries, what):
         rows.append(row)
     if rows:
         rows.append({"when": "", **{edge: [measure.worst([(row["when"], row[edge][i]) for row in rows])[1]
-                                           for i in range(INDEX_SIZE)] for edge in ("rise", "fall")}})
+                                           for i in range(len(SLEWS))] for edge in ("rise", "fall")}})
     return rows
 
 
@@ -633,8 +640,8 @@ def main(argv=None):
 
     pool, wall = None, 0.0
     try:
-        check_index("slew", SLEWS)
-        check_index("load", LOADS)
+        check_index("slew", SLEWS, KIT_SLEWS)
+        check_index("load", LOADS, KIT_LOADS)
         if options.jobs < 1:
             raise CharError("--jobs must be at least 1")
         corners = load_corners(options.limits, options.corners)

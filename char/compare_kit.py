@@ -7,13 +7,12 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
     __package__ = "char"
 
-from char import liberty_read
+from char import liberty_read, specify
 
 KIT_LIBERTY = {
     "tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
     "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
 }
-POINT = (2, 2)                 # the grid point of the Verilog delays
 
 
 def kit_liberty(corner):
@@ -25,20 +24,22 @@ def kit_liberty(corner):
     return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBERTY[corner]
 
 
-def figures(library, cell_name, output, related):
-    """Delay, slew, input capacitance and leakage of one arc, in ps, fF and pW."""
+def figures(library, cell_name, output, related, slew=specify.SLEW, load=specify.LOAD):
+    """Delay, slew, input capacitance and leakage of one arc at slew (ns) and load (pF), in ps, fF
+    and pW."""
     cell = liberty_read.cell(library, cell_name)
     timing = [group for group in cell.find("pin", output).find_all("timing")
               if group.attributes.get("related_pin") == related]
     if len(timing) != 1:
         raise liberty_read.LibertyError(library.source, cell.line,
                                         f"{cell_name}: {len(timing)} arcs from {related} to {output}, expected 1")
+    point = {"input_net_transition": slew, "total_output_net_capacitance": load}
     values = {}
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        slews, loads, rows = liberty_read.table(timing[0].find(kind))
-        values[kind] = rows[POINT[0]][POINT[1]] * 1000
-    values["slew_ps"] = slews[POINT[0]] * 1000
-    values["load_ff"] = loads[POINT[1]] * 1000
+        where = f"cell {cell_name}, pin {output}, {kind}"
+        values[kind] = specify.lookup(timing[0].find(kind), where, point) * 1000
+    values["slew_ps"] = slew * 1000
+    values["load_ff"] = load * 1000
     values["capacitance"] = float(cell.find("pin", related).attributes["capacitance"]) * 1000
     values["leakage"] = float(cell.attributes["cell_leakage_power"])
     values["area"] = float(cell.attributes["area"])
@@ -69,12 +70,16 @@ def main(argv=None):
     parser.add_argument("--input", required=True)
     parser.add_argument("--lib-dir", default="lib")
     parser.add_argument("--corners", nargs="+", default=list(KIT_LIBERTY))
+    parser.add_argument("--slew", type=float, default=specify.SLEW, help="input slew (ns)")
+    parser.add_argument("--load", type=float, default=specify.LOAD,
+                        help="output load of both cells (pF)")
     options = parser.parse_args(argv)
     try:
         for corner in options.corners:
             ours = figures(liberty_read.read(Path(options.lib_dir) / f"pixcount_{corner}.lib"),
-                           options.cell, options.output, options.input)
-            kit = figures(liberty_read.read(kit_liberty(corner)), options.kit_cell, options.output, options.input)
+                           options.cell, options.output, options.input, options.slew, options.load)
+            kit = figures(liberty_read.read(kit_liberty(corner)), options.kit_cell, options.output,
+                          options.input, options.slew, options.load)
             print(table(ours, kit, options.cell, options.kit_cell, corner))
             print()
     except (liberty_read.LibertyError, ValueError, OSError) as error:

@@ -45,6 +45,10 @@ class Writer:
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
+def template_name(kind, library, loads, drive):
+    return f"{kind}_{len(library['slews'])}x{len(loads)}_x{drive}"
+
+
 def library_text(library):
     """Liberty text of one corner; library is the dictionary that char/characterise.py assembles."""
     corner = library["corner"]
@@ -94,13 +98,14 @@ def library_text(library):
     out.close()
     out.table("normalized_driver_waveform", "driver_waveform", library["slews"], waveform["voltages"],
               waveform["times"])
-    out.open("power_lut_template", "passive_power_7")
+    passive = f"passive_power_{len(library['slews'])}"
+    out.open("power_lut_template", passive)
     out.attribute("variable_1", "input_transition_time")
     out.line(f"index_1 ({numbers(library['slews'])});")
     out.close()
     for drive, loads in library["loads"].items():
         for kind, name in (("lu_table_template", "delay"), ("power_lut_template", "power")):
-            out.open(kind, f"{name}_7x7_x{drive}")
+            out.open(kind, template_name(name, library, loads, drive))
             out.attribute("variable_1", "input_net_transition" if name == "delay" else "input_transition_time")
             out.attribute("variable_2", "total_output_net_capacitance")
             out.line(f"index_1 ({numbers(library['slews'])});")
@@ -135,7 +140,7 @@ def library_text(library):
                     if row["when"]:
                         out.attribute("when", row["when"], quoted=True)
                     for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-                        out.table(kind, "passive_power_7", library["slews"], None, [row[edge]])
+                        out.table(kind, passive, library["slews"], None, [row[edge]])
                     out.close()
             else:
                 out.attribute("function", pin["function"], quoted=True)
@@ -146,14 +151,15 @@ def library_text(library):
                     out.attribute("timing_sense", arc["sense"])
                     out.attribute("timing_type", "combinational")
                     for kind in TABLES:
-                        out.table(kind, f"delay_7x7_x{cell['drive']}", library["slews"], pin["loads"],
-                                  arc[kind])
+                        out.table(kind, template_name("delay", library, pin["loads"], cell["drive"]),
+                                  library["slews"], pin["loads"], arc[kind])
                     out.close()
                 for arc in pin["arcs"]:
                     out.open("internal_power")
                     out.attribute("related_pin", arc["related"], quoted=True)
                     for kind in ("rise_power", "fall_power"):
-                        out.table(kind, f"power_7x7_x{cell['drive']}", library["slews"], pin["loads"], arc[kind])
+                        out.table(kind, template_name("power", library, pin["loads"], cell["drive"]),
+                                  library["slews"], pin["loads"], arc[kind])
                     out.close()
             out.close()
         out.close()

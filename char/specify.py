@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -9,14 +10,16 @@ if __package__:
 else:
     import liberty_read                           # run as char/specify.py
 
-GRID_POINT = {"input_net_transition": 2, "total_output_net_capacitance": 2}   # zero-based
+SLEW = 0.174                                      # ns
+LOAD = 0.039                                      # pF at X1, scaled by drive
+TOLERANCE = 1e-6                                  # relative, for index entries
 TIME_UNIT = "1ns"                                 # the cells' timescale is 1ns/1ps
+LOAD_UNIT = ["1", "pf"]                           # capacitive_load_unit (1,pf)
 TITLE = "// SPECIFY BLOCK"
 WRITER = "// Written by char/specify.py"
 HEADER = (f"{TITLE}\n"
-          f"{WRITER} from the tt Liberty (cell_rise and cell_fall at slew index "
-          f"{GRID_POINT['input_net_transition']}, load index "
-          f"{GRID_POINT['total_output_net_capacitance']}).\n")
+          f"{WRITER} from the tt Liberty (cell_rise and cell_fall at slew {SLEW:g} ns "
+          f"and load {LOAD:g} pF at X1, scaled by drive).\n")
 
 MODULE = re.compile(r"\s*module\s+([A-Za-z_][\w$]*)")
 ENDMODULE = re.compile(r"\s*endmodule\b")
@@ -33,22 +36,43 @@ def fail(group, message, line=None):
     return liberty_read.LibertyError(group.source, line or group.line, message)
 
 
-def delay(table_group, cell_name, pin_name):
-    where = f"cell {cell_name}, pin {pin_name}, {table_group.kind}"
+def shown(value):
+    return f"{value:.10g}"
+
+
+def lookup(table_group, where, point):
+    """The value of a table at point, which gives an index entry for each template variable."""
     if table_group.args == ["scalar"]:
         raise fail(table_group, f"{where}: a scalar table has no grid point to pick")
     index_1, index_2, rows = liberty_read.table(table_group)
     shape = liberty_read.template(table_group)
     variables = [shape.attributes.get(f"variable_{number}") for number in (1, 2)]
-    if sorted(filter(None, variables)) != sorted(GRID_POINT):
+    if sorted(filter(None, variables)) != sorted(point):
         raise fail(table_group, f"{where}: template {shape.args[0]} must run over "
-                                f"{' and '.join(GRID_POINT)}")
+                                f"{' and '.join(point)}")
 
-    first, second = (GRID_POINT[variable] for variable in variables)
-    if len(index_1) <= first or len(index_2) <= second:
-        raise fail(table_group, f"{where}: the table is {len(index_1)} x {len(index_2)}, "
-                                f"so index {first}, {second} is outside it")
-    return rows[first][second]
+    # entries by value, no interpolation
+    positions = []
+    for number, variable, index in ((1, variables[0], index_1), (2, variables[1], index_2)):
+        wanted = point[variable]
+        found = [position for position, entry in enumerate(index)
+                 if math.isclose(entry, wanted, rel_tol=TOLERANCE)]
+        if not found:
+            raise fail(table_group, f"{where}: {variable} {shown(wanted)} is not an entry of "
+                                    f"index_{number} ({', '.join(map(shown, index))})")
+        if len(found) > 1:
+            raise fail(table_group, f"{where}: {variable} {shown(wanted)} matches "
+                                    f"{len(found)} entries of index_{number}")
+        positions.append(found[0])
+    return rows[positions[0]][positions[1]]
+
+
+def drive(cell, cell_name):
+    match = re.search(r"_X(\d+)$", cell_name)
+    if not match or int(match.group(1)) < 1:
+        raise fail(cell, f"cell {cell_name}: the name must end in _X<drive>, with a drive of "
+                         f"1 or more, to scale the load of the delays")
+    return int(match.group(1))
 
 
 def paths(library, cell_name):
@@ -56,6 +80,10 @@ def paths(library, cell_name):
     time_unit = library.attributes.get("time_unit")
     if time_unit != TIME_UNIT:
         raise fail(library, f"time_unit must be {TIME_UNIT}, found {time_unit or 'none'}")
+    load_unit = library.complex.get("capacitive_load_unit")
+    if load_unit != [LOAD_UNIT]:
+        found = " ".join(f"({','.join(args)})" for args in load_unit) if load_unit else "none"
+        raise fail(library, f"capacitive_load_unit must be ({','.join(LOAD_UNIT)}), found {found}")
 
     name = library.args[0] if library.args else ""
     if not name.endswith("_tt"):
@@ -87,13 +115,15 @@ def paths(library, cell_name):
             if "related_pin" not in timing.attributes:
                 raise fail(timing, f"cell {cell_name}, pin {pin_name}: no related_pin")
 
+            point = {"input_net_transition": SLEW,
+                     "total_output_net_capacitance": LOAD * drive(cell, cell_name)}
             delays = []
             for kind in ("cell_rise", "cell_fall"):
                 tables = timing.find_all(kind)
                 if len(tables) != 1:
                     raise fail(timing, f"cell {cell_name}, pin {pin_name}: {len(tables) or 'no'} "
                                        f"{kind} tables, exactly one is needed")
-                delays.append(delay(tables[0], cell_name, pin_name))
+                delays.append(lookup(tables[0], f"cell {cell_name}, pin {pin_name}, {kind}", point))
 
             related_pins = timing.attributes["related_pin"].split()
             if not related_pins:

@@ -109,3 +109,9 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
      - Each is an error that names the file, the line or key and the cause, and leaves the old views as they were. pixgen writes every view to a temporary file and renames them into place together. Syntax errors in a cell source or template give the line and column, and a fold off the grid names the CDL line, the device, its width and the finger count.
      - Cdl.FloatingGateNamesLineDeviceAndNet and Cdl.GateOnPortOrTerminalIsDriven, CellSource.FunctionReadsOnlyPinsOfTheCell, the Template cases (every key at zero, negative and its least legal value), the FileSet cases, Layout.OffGridFoldNamesTheNetlist, and the command-line cases in tests/test_pixgen.py, each with a case just inside the limit that passes. pixenum does not check for floating gates.
      - closed
+   * - R5-1
+     - The kit's 7 x 7 indices missed 5% or 2 ps between entries, up to 4.4 times, below 0.0234 pF.
+     - high
+     - Entries at 0.05 ns and 0.004 and 0.01 pF.
+     - char/interpolation.py in make check.
+     - closed

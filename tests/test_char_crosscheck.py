@@ -98,7 +98,7 @@ def test_capacitance_agrees_with_small_signal_sweep(tmp_path):
 
 # NAND2_X1 INPUT POWER WITH Y HELD
 NAND2_NETLIST = ROOT / "build" / "extracted" / "NAND2_X1.spice"
-POWER_SLEW = 2                                    # slew index of the compared entry
+POWER_SLEW_NS = 0.174                             # slew of the compared entry
 POWER_WINDOW_NS = 3.0
 # After A rises, n1 charges through MN0 in weak inversion for many ns, so the energy of the rise depends on the
 # window. The characteriser's windows at this slew run from 0.8 ns to 13 ns, and its greatest is that of the longest.
@@ -133,8 +133,9 @@ def test_input_power_agrees_with_single_edges(tmp_path):
     assert len(groups) == 1
     slews, _, rise = liberty_read.table(groups[0].find("rise_power"))
     _, _, fall = liberty_read.table(groups[0].find("fall_power"))
-    rise, fall = rise[0][POWER_SLEW], fall[0][POWER_SLEW]
+    entry = slews.index(POWER_SLEW_NS)
+    rise, fall = rise[0][entry], fall[0][entry]
     assert abs(rise - fall) > 2 * POWER_TOLERANCE * max(abs(rise), abs(fall))
 
-    assert own_energy(tmp_path, slews[POWER_SLEW], input_rising=True) == pytest.approx(rise, rel=POWER_TOLERANCE)
-    assert own_energy(tmp_path, slews[POWER_SLEW], input_rising=False) == pytest.approx(fall, rel=POWER_TOLERANCE)
+    assert own_energy(tmp_path, POWER_SLEW_NS, input_rising=True) == pytest.approx(rise, rel=POWER_TOLERANCE)
+    assert own_energy(tmp_path, POWER_SLEW_NS, input_rising=False) == pytest.approx(fall, rel=POWER_TOLERANCE)

@@ -27,23 +27,30 @@ FAULT_LOAD = 3                                    # load[3] of that row
 INDEX = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64]
 
 
-@pytest.mark.parametrize("values", [INDEX, [1e-9] + INDEX[1:], list(characterise.SLEWS),
-                                    list(characterise.LOADS)], ids=["doubling", "tiny_first", "slews", "loads"])
-def test_index_passes(values):
-    assert characterise.check_index("slew", values) == tuple(values)
+@pytest.mark.parametrize("values, kit", [
+    (INDEX, INDEX),
+    (INDEX[:2], ()),
+    (INDEX + [1.28], INDEX),
+    ([1e-9] + INDEX[1:], INDEX[1:]),
+    (list(characterise.SLEWS), characterise.KIT_SLEWS),
+    (list(characterise.LOADS), characterise.KIT_LOADS),
+], ids=["doubling", "two", "eight", "tiny_first", "slews", "loads"])
+def test_index_passes(values, kit):
+    assert characterise.check_index("slew", values, kit) == tuple(values)
 
 
-@pytest.mark.parametrize("values", [
-    INDEX[:6],
-    INDEX + [1.28],
-    [0.0] + INDEX[1:],
-    [-0.01] + INDEX[1:],
-    [0.01, 0.02, 0.02, 0.08, 0.16, 0.32, 0.64],
-    [0.01, 0.04, 0.02, 0.08, 0.16, 0.32, 0.64],
-], ids=["six", "eight", "zero_first", "negative_first", "repeated", "decreasing"])
-def test_index_fails(values):
+@pytest.mark.parametrize("values, kit", [
+    (INDEX[:1], ()),
+    (INDEX[:6], INDEX),
+    ([0.01, 0.02, 0.04, 0.0801, 0.16, 0.32, 0.64], INDEX),
+    ([0.0] + INDEX[1:], ()),
+    ([-0.01] + INDEX[1:], ()),
+    ([0.01, 0.02, 0.02, 0.08, 0.16, 0.32, 0.64], ()),
+    ([0.01, 0.04, 0.02, 0.08, 0.16, 0.32, 0.64], ()),
+], ids=["one", "kit_entry_left_out", "kit_entry_moved", "zero_first", "negative_first", "repeated", "decreasing"])
+def test_index_fails(values, kit):
     with pytest.raises(characterise.CharError):
-        characterise.check_index("slew", values)
+        characterise.check_index("slew", values, kit)
 
 
 # CORNERS
@@ -240,7 +247,8 @@ def test_real_inverter(tmp_path):
     library = liberty_read.read(tmp_path / "out" / "pixcount_tt.lib")
     timing = liberty_read.cell(library, "INV_X1").find("pin", "Y").find("timing")
     slews, loads, rows = liberty_read.table(timing.find("cell_rise"))
-    assert (len(slews), len(loads), len(rows)) == (7, 7, 7)
+    assert (slews, loads) == (list(characterise.SLEWS), list(characterise.LOADS))
+    assert [len(row) for row in rows] == [len(loads)] * len(slews)
     for row in rows:
         assert all(later > earlier for earlier, later in zip(row, row[1:])), row
 
@@ -272,16 +280,16 @@ def test_input_read_by_no_function():
 def own_entries(when, rise, fall, heavy=0):
     """A full grid for one state, with the given rise and fall at load[heavy] and less at every other load."""
     return [(when, i, j, {"rise": rise[i] - (j != heavy) * 0.01, "fall": fall[i] - (j != heavy) * 0.01})
-            for i in range(characterise.INDEX_SIZE) for j in range(characterise.INDEX_SIZE)]
+            for i in range(len(characterise.SLEWS)) for j in range(len(characterise.LOADS))]
 
 
-LOW = [0.1] * characterise.INDEX_SIZE
-HIGH = [0.2] * characterise.INDEX_SIZE
-CROSSED = [0.3, 0.1, 0.3, 0.1, 0.3, 0.1, 0.3]
-UNCROSSED = [0.1, 0.3, 0.1, 0.3, 0.1, 0.3, 0.1]
+LOW = [0.1] * len(characterise.SLEWS)
+HIGH = [0.2] * len(characterise.SLEWS)
+CROSSED = [(0.3, 0.1)[i % 2] for i in range(len(characterise.SLEWS))]
+UNCROSSED = [(0.1, 0.3)[i % 2] for i in range(len(characterise.SLEWS))]
 
 
-@pytest.mark.parametrize("heavy", [0, characterise.INDEX_SIZE - 1])
+@pytest.mark.parametrize("heavy", [0, len(characterise.LOADS) - 1])
 def test_input_power_takes_greatest_load(heavy):
     rows = characterise.input_power(own_entries("!B", LOW, HIGH, heavy), "test")
     assert rows == [{"when": "!B", "rise": LOW, "fall": HIGH}, {"when": "", "rise": LOW, "fall": HIGH}]
@@ -293,7 +301,7 @@ def test_input_power_takes_greatest_state(order):
     entries = [entry for when, rise, fall in states for entry in own_entries(when, rise, fall)]
     rows = characterise.input_power(entries, "test")
     assert [row["when"] for row in rows] == [when for when, _, _ in states] + [""]
-    assert rows[-1]["rise"] == [0.3] * characterise.INDEX_SIZE
+    assert rows[-1]["rise"] == [0.3] * len(characterise.SLEWS)
     assert rows[-1]["fall"] == HIGH
 
 
@@ -302,7 +310,8 @@ def test_input_power_of_no_state():
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda entries: entries[:-1], r"when !B: no value at slew\[6\] load\[6\]"),
+    (lambda entries: entries[:-1], rf"when !B: no value at slew\[{len(characterise.SLEWS) - 1}\] "
+                                   rf"load\[{len(characterise.LOADS) - 1}\]"),
     (lambda entries: entries + entries[:1], r"when !B: two values at slew\[0\] load\[0\]"),
     (lambda entries: [("", *entry[1:]) for entry in entries], "no when"),
 ], ids=["missing", "twice", "no_when"])

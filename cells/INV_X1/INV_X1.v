@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   not (Y, A);
 
   // SPECIFY BLOCK
-  // Written by char/specify.py from the tt Liberty (cell_rise and cell_fall at slew index 2, load index 2).
+  // Written by char/specify.py from the tt Liberty (cell_rise and cell_fall at slew 0.174 ns and load 0.039 pF at X1, scaled by drive).
   specify
     (A => Y) = (0.198, 0.175);
   endspecify

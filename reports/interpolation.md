@@ -1,34 +1,34 @@
 # Liberty tables between their entries
 
-Written by char/interpolation.py (`char/interpolation.py --cells INV_X1 NAND2_X1 --corners tt ss --lib-dir lib --work build/interpolation --report build/interpolation/report.md --jobs 6`) on lib/pixcount_tt.lib (sha256 6c5e55cfc84c), lib/pixcount_ss.lib (sha256 857bd7c464c2).
+Written by char/interpolation.py (`char/interpolation.py --cells INV_X1 NAND2_X1 --corners tt ss --lib-dir build/lib --work build/interpolation --report build/interpolation/report.md --jobs 6`) on build/lib/pixcount_tt.lib (sha256 ecc22600f6a6), build/lib/pixcount_ss.lib (sha256 c49221ffcfc8).
 
 Each point is the ngspice figure of the extracted netlist against the table's bilinear value, allowed 5% of the smaller of the two or 2 ps. Share is the error over its allowance, so a share above 1 is a miss. The points are every slew of the index and every midpoint of its intervals, each against every load of the index, every midpoint of its intervals and 3 and 6 fF, less the grid entries themselves. Power tables are not checked between their entries.
 
-3504 points in 24 tables, 712 missing.
+5112 points in 24 tables, 0 missing.
 
 | corner | arc | table | points | misses | worst slew (ns) | worst load (pF) | ngspice (ps) | Liberty (ps) | error (ps) | share |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | INV_X1 A to Y | cell_fall | 146 | 37 | 0.4851 | 0.006 | 134.9 | 112.5 | -22.4 | 3.98 |
-| tt | INV_X1 A to Y | cell_rise | 146 | 37 | 1.8852 | 0.006 | 225.9 | 185.7 | -40.2 | 4.33 |
-| tt | INV_X1 A to Y | fall_transition | 146 | 31 | 0.4851 | 0.006 | 106.5 | 92.1 | -14.4 | 3.13 |
-| tt | INV_X1 A to Y | rise_transition | 146 | 30 | 0.4851 | 0.006 | 118.8 | 102.4 | -16.4 | 3.20 |
-| tt | NAND2_X1 A to Y | cell_fall | 146 | 32 | 0.4851 | 0.006 | 169.1 | 148.0 | -21.1 | 2.85 |
-| tt | NAND2_X1 A to Y | cell_rise | 146 | 36 | 1.8852 | 0.006 | 235.2 | 198.0 | -37.3 | 3.76 |
-| tt | NAND2_X1 A to Y | fall_transition | 146 | 28 | 0.4851 | 0.006 | 130.1 | 116.3 | -13.8 | 2.38 |
-| tt | NAND2_X1 A to Y | rise_transition | 146 | 30 | 0.4851 | 0.006 | 125.1 | 111.2 | -14.0 | 2.51 |
-| tt | NAND2_X1 B to Y | cell_fall | 146 | 29 | 0.9519 | 0.006 | 228.3 | 201.2 | -27.2 | 2.70 |
-| tt | NAND2_X1 B to Y | cell_rise | 146 | 35 | 1.8852 | 0.006 | 261.9 | 230.1 | -31.7 | 2.76 |
-| tt | NAND2_X1 B to Y | fall_transition | 146 | 20 | 1.8852 | 0.006 | 260.7 | 238.6 | -22.1 | 1.85 |
-| tt | NAND2_X1 B to Y | rise_transition | 146 | 29 | 0.4851 | 0.006 | 127.2 | 113.5 | -13.7 | 2.41 |
-| ss | INV_X1 A to Y | cell_fall | 146 | 35 | 0.9519 | 0.006 | 258.0 | 214.7 | -43.3 | 4.04 |
-| ss | INV_X1 A to Y | cell_rise | 146 | 34 | 1.8852 | 0.006 | 338.9 | 278.2 | -60.7 | 4.37 |
-| ss | INV_X1 A to Y | fall_transition | 146 | 31 | 0.9519 | 0.006 | 205.6 | 177.7 | -27.8 | 3.13 |
-| ss | INV_X1 A to Y | rise_transition | 146 | 32 | 0.9519 | 0.006 | 221.4 | 190.8 | -30.6 | 3.21 |
-| ss | NAND2_X1 A to Y | cell_fall | 146 | 26 | 0.9519 | 0.006 | 316.8 | 276.8 | -40.0 | 2.89 |
-| ss | NAND2_X1 A to Y | cell_rise | 146 | 29 | 1.8852 | 0.006 | 359.4 | 304.9 | -54.6 | 3.58 |
-| ss | NAND2_X1 A to Y | fall_transition | 146 | 27 | 0.9519 | 0.006 | 245.3 | 218.9 | -26.5 | 2.42 |
-| ss | NAND2_X1 A to Y | rise_transition | 146 | 30 | 0.9519 | 0.006 | 232.3 | 206.6 | -25.8 | 2.50 |
-| ss | NAND2_X1 B to Y | cell_fall | 146 | 23 | 1.8852 | 0.006 | 450.6 | 396.8 | -53.8 | 2.71 |
-| ss | NAND2_X1 B to Y | cell_rise | 146 | 28 | 1.8852 | 0.006 | 390.7 | 343.2 | -47.6 | 2.77 |
-| ss | NAND2_X1 B to Y | fall_transition | 146 | 15 | 1.8852 | 0.006 | 327.1 | 297.8 | -29.3 | 1.97 |
-| ss | NAND2_X1 B to Y | rise_transition | 146 | 28 | 0.9519 | 0.006 | 234.4 | 208.9 | -25.4 | 2.43 |
+| tt | INV_X1 A to Y | cell_fall | 213 | 0 | 0.9519 | 0.0167 | 288.7 | 278.6 | -10.1 | 0.73 |
+| tt | INV_X1 A to Y | cell_rise | 213 | 0 | 1.8852 | 0.0025 | 149.9 | 144.4 | -5.5 | 0.76 |
+| tt | INV_X1 A to Y | fall_transition | 213 | 0 | 1.8852 | 0.0167 | 350.3 | 339.8 | -10.5 | 0.62 |
+| tt | INV_X1 A to Y | rise_transition | 213 | 0 | 0.9519 | 0.0167 | 253.4 | 245.5 | -7.9 | 0.64 |
+| tt | NAND2_X1 A to Y | cell_fall | 213 | 0 | 0.9519 | 0.0167 | 349.6 | 338.8 | -10.7 | 0.63 |
+| tt | NAND2_X1 A to Y | cell_rise | 213 | 0 | 1.8852 | 0.0167 | 396.0 | 381.7 | -14.3 | 0.75 |
+| tt | NAND2_X1 A to Y | fall_transition | 213 | 0 | 0.9519 | 0.0167 | 271.8 | 264.2 | -7.6 | 0.57 |
+| tt | NAND2_X1 A to Y | rise_transition | 213 | 0 | 0.0733 | 0.006 | 41.9 | 43.1 | +1.2 | 0.60 |
+| tt | NAND2_X1 B to Y | cell_fall | 213 | 0 | 1.8852 | 0.0167 | 468.2 | 454.3 | -13.9 | 0.61 |
+| tt | NAND2_X1 B to Y | cell_rise | 213 | 0 | 0.9519 | 0.0167 | 312.7 | 302.3 | -10.3 | 0.68 |
+| tt | NAND2_X1 B to Y | fall_transition | 213 | 0 | 1.8852 | 0.0167 | 353.6 | 344.8 | -8.8 | 0.51 |
+| tt | NAND2_X1 B to Y | rise_transition | 213 | 0 | 1.8852 | 0.0167 | 393.7 | 382.5 | -11.2 | 0.59 |
+| ss | INV_X1 A to Y | cell_fall | 213 | 0 | 1.8852 | 0.0167 | 553.6 | 533.7 | -19.9 | 0.74 |
+| ss | INV_X1 A to Y | cell_rise | 213 | 0 | 1.8852 | 0.0167 | 558.0 | 536.8 | -21.2 | 0.79 |
+| ss | INV_X1 A to Y | fall_transition | 213 | 0 | 0.0733 | 0.006 | 42.4 | 43.8 | +1.4 | 0.67 |
+| ss | INV_X1 A to Y | rise_transition | 213 | 0 | 1.8852 | 0.0167 | 471.3 | 456.1 | -15.2 | 0.67 |
+| ss | NAND2_X1 A to Y | cell_fall | 213 | 0 | 1.8852 | 0.0167 | 656.3 | 635.6 | -20.7 | 0.65 |
+| ss | NAND2_X1 A to Y | cell_rise | 213 | 0 | 1.8852 | 0.0167 | 571.7 | 550.8 | -20.9 | 0.76 |
+| ss | NAND2_X1 A to Y | fall_transition | 213 | 0 | 1.8852 | 0.0167 | 511.8 | 497.4 | -14.4 | 0.58 |
+| ss | NAND2_X1 A to Y | rise_transition | 213 | 0 | 1.8852 | 0.0167 | 482.3 | 467.8 | -14.5 | 0.62 |
+| ss | NAND2_X1 B to Y | cell_fall | 213 | 0 | 1.8852 | 0.0167 | 662.1 | 642.1 | -20.0 | 0.62 |
+| ss | NAND2_X1 B to Y | cell_rise | 213 | 0 | 1.8852 | 0.0167 | 592.3 | 572.0 | -20.3 | 0.71 |
+| ss | NAND2_X1 B to Y | fall_transition | 213 | 0 | 1.8852 | 0.007 | 340.4 | 332.0 | -8.4 | 0.50 |
+| ss | NAND2_X1 B to Y | rise_transition | 213 | 0 | 1.8852 | 0.0167 | 484.0 | 469.6 | -14.4 | 0.61 |
