@@ -4,7 +4,6 @@ import hashlib
 import json
 import math
 import os
-import re
 import sys
 import time
 import tomllib
@@ -228,7 +227,7 @@ def timeline(arc, waveform, slew, load):
 
 def input_wave(waveform, slew, vdd, t1, t2):
     """PWL points (ns, V) of an input that rises at t1 and falls at t2 along the driver waveform."""
-    slews, voltages, _ = waveform
+    _, voltages, _ = waveform
     times = waveform_at(waveform, slew)
     points = [(0.0, 0.0)]
     points += [(t1 + moment, vdd * level) for moment, level in zip(times, voltages)]

@@ -11,6 +11,7 @@ import pytest
 
 from char import interpolation, liberty_read, measure, spice
 from char.characterise import load_corners
+from test_characterise import make_fake_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "interpolation"
@@ -350,16 +351,6 @@ def test_read_point_refuses_nan(name):
 
 
 # COMMAND LINE
-def make_fake_kit(parent):
-    folder = parent / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (folder / "models").mkdir(parents=True)
-    (folder / "models" / "cornerMOSlv.lib").write_text("")
-    (folder / "osdi").mkdir()
-    for name in spice.OSDI:
-        (folder / "osdi" / name).write_text("")
-    return parent / "kit"
-
-
 def run(tmp_path, *options, **environment):
     return subprocess.run([sys.executable, str(SCRIPT), "--corners", "tt", "--work", str(tmp_path / "work"),
                            "--report", str(tmp_path / "report.md"), "--jobs", "2", *map(str, options)],
