@@ -40,8 +40,8 @@ The rows DR1 to DR11 are the findings of the design review of the plan (the pixc
    * - DR5
      - On two cores, characterisation alone (about 3,400 runs at 1.1 s) takes 32 minutes and CI about 70 minutes, against the 60-minute limit.
      - high
-     - The budget is set for two cores. One transient per grid point covers both edges and every output, constraints use a secant search of about 6 runs, a fault that touches C++ configures a fresh build folder, and .ci/run prints the time of each step. Each ngspice run holds the seven transients of one slew row, because loading the kit's models takes about 0.3 s of every run.
-     - reports/ci_times.md with measured step times from a CI run on two cores. Characterisation of INV_X1 and TAP took 0.71 s per run of seven grid points on two cores, about 0.10 s per grid point against the 0.4 s of the plan. The run of commit 6d11e8d took 562 s on two cores, with z3, CP-SAT and pixenum in 14 s, the S/D study in 12 s and the two faults so far in 107 s. The run of commit a1b1808 took 1231 s on two cores. Its fault builds take every file but the patched one and src/source_dir.cpp from the compiler cache that signoff's copy carries, and the two faults took 150 s. Its routing suite took 477 s against the 6 minutes of the budget, because pixgen still routes placements that cannot route.
+     - The budget is set for two cores. One transient per grid point covers both edges and every output, constraints use a secant search of about 6 runs, a fault that touches C++ configures a fresh build folder, and .ci/run prints the time of each step. Each ngspice run holds the transients of one slew row, because loading the kit's models takes about 0.3 s of every run.
+     - reports/ci_times.md with measured step times from a CI run on two cores. Characterisation of INV_X1 and TAP took 0.71 s per run of seven grid points on two cores, about 0.10 s per grid point against the 0.4 s of the plan. The run of commit 6d11e8d took 562 s on two cores, with z3, CP-SAT and pixenum in 14 s, the S/D study in 12 s and the two faults so far in 107 s. The run of commit a1b1808 took 1231 s on two cores. Its fault builds take every file but the patched one and src/source_dir.cpp from the compiler cache that signoff's copy carries, and the two faults took 150 s. Its routing suite took 477 s against the 6 minutes of the budget, because pixgen still routes placements that cannot route. The run of commit b07d761 took 1507 s, with the interpolation check, which the budget has no line for, in 61 s.
      - characterisation, pixenum, the S/D study and two faults measured, other steps open
    * - DR6
      - PMOS Activ may reach y = 2.67 um while NWell and pSD stopped at the top edge, 0.27 um away, so a cell checked alone or a pair of rows fails NW.c (0.31) and pSD.i (0.30).

@@ -18,7 +18,7 @@ Delay and slew tables are 8 x 9. Their indices hold every entry of the kit's ind
 | input slew (ns) | 0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
 | load at X1 (pF) | 0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
-The added entries are needed because STA reads a table only by bilinear interpolation, and delay and slew bend strongly in load below 0.0234 pF, most of all at slow inputs, where the output edge overlaps the input ramp. That interval holds every net of up to about eight X1 inputs. On the kit's entries alone the tables were optimistic there by up to 4.4 times the 5% or 2 ps that a table must hold (see Between the entries).
+STA reads a table only by bilinear interpolation, and delay and slew bend strongly in load below 0.0234 pF, most of all at slow inputs, where the output edge overlaps the input ramp. That interval holds every net of up to about eight X1 inputs, and the kit's entries alone are too far apart there for the tables to hold 5% or 2 ps between them (see Between the entries). The slew 0.05 ns is added for the same reason at light loads.
 
 Delay is measured at 50% of the swing, and slew between 20% and 80%. The input is a straight ramp over slew / 0.6, and the Liberty carries it as its normalized_driver_waveform, which signoff uses when it simulates again.
 
@@ -69,7 +69,7 @@ signoff also simulates this power again, but only as the sum of a rise and a fal
 
 signoff judges each table at one grid point and at any sharp bend, and the cross-checks above are at grid points too, so char/interpolation.py holds the tables between their entries. `make check` runs it on the rebuilt Liberty of every logic cell at tt and ss.
 
-- The points are every slew of the index and every midpoint of its intervals, each against every load of the index, every midpoint of its intervals and the loads of one and two X1 inputs (3 and 6 fF), less the grid entries themselves.
+- The points are every slew of the index and every midpoint of its intervals, each against every load of the index, every midpoint of its intervals and the loads of one and two X1 inputs (3 and 6 fF), less the grid entries themselves. A fixed load below a table's first load (3 fF at X4 and above) is left out, and no point outside the indices is checked.
 - Each point is simulated on the extracted netlist with the Liberty's driver waveform, interpolated along its slew index, and a lumped load. Delay and slew are timed by ngspice's own `.meas` at the Liberty's thresholds.
 - Where several states of the other inputs sensitise an arc, the slowest is taken, as in the tables.
 - A point holds when the table's bilinear value is within 5% of the smaller of the two figures, or within 2 ps.
@@ -77,7 +77,7 @@ signoff judges each table at one grid point and at any sharp bend, and the cross
 
 Its tests compare the check's figures at a grid point of INV_X1 with the Liberty entries there (within 2%), and its bilinear value with OpenSTA's lookup under the lumped_cap delay calculator (within 0.1 ps). Power tables are not checked between their entries.
 
-reports/interpolation.md holds the last run (`make interpolation`, on the Liberty committed with this note). Every one of the 5112 points holds, and the worst is ss INV_X1 cell_rise at slew 1.885 ns and 16.7 fF, 0.79 of its allowance. On the kit's 7 x 7 indices, 712 of 3504 points missed, all at loads below 0.0234 pF, the worst 4.37 times the allowance (ss INV_X1 cell_rise at 1.885 ns and 6 fF, 338.9 ps in ngspice against 278.2 ps from the table).
+reports/interpolation.md holds the last run (`make interpolation`, on the Liberty committed with this note). Every one of the 5112 points holds, and the worst is ss INV_X1 cell_rise at slew 1.885 ns and 16.7 fF, 0.79 of its allowance.
 
 ## Verilog
 
