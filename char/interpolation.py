@@ -37,7 +37,6 @@ SETTLE_NS = 0.5
 SETTLE_TRANSITIONS = 10         # the output settles in this many of its table transitions past the ramp
 STEPS_PER_EDGE = 10
 SMALLEST_STEP_NS = 5e-4
-SETTLE_SHARE = 0.01             # share of the swing from the rail at the end of an edge window
 
 DEFAULT_ROW = "own:interpolation"
 
@@ -308,9 +307,9 @@ def read_point(values, number, vdd, derate):
                                            f"of the output's {edge}")
         end = values[f"{prefix}_end"]
         rail = vdd if edge == "rise" else 0.0
-        if abs(end - rail) > SETTLE_SHARE * vdd:
+        if abs(end - rail) > measure.SETTLE_SHARE * vdd:
             raise measure.MeasureError(f"output ends its {edge} at {end:.4g} V, not within "
-                                       f"{SETTLE_SHARE:.0%} of {rail:g} V")
+                                       f"{measure.SETTLE_SHARE:.0%} of {rail:g} V")
         delay = values[f"{prefix}_delay"] * 1e9
         slew = values[f"{prefix}_slew"] * 1e9
         if slew <= 0:
@@ -363,9 +362,10 @@ def slowest(results):
 
 def compare(arcs, worst):
     """Rows of every checked point: arc key, table, slew, load, ngspice, table value, error, share, state."""
+    order = {key: position for position, key in enumerate(arcs)}
     rows = []
-    for (key, slew, load, kind), (when, simulated) in sorted(worst.items(), key=lambda item: (
-            arcs[item[0][0]]["order"], item[0][1:])):
+    for (key, slew, load, kind), (when, simulated) in sorted(worst.items(),
+                                                             key=lambda item: (order[item[0][0]], item[0][1:])):
         arc = arcs[key]
         table = bilinear(arc["slews"], arc["loads"], arc["tables"][kind], slew, load, f"{key[1]}, {kind}")
         error, share = judge(simulated, table)
@@ -469,7 +469,7 @@ def main(argv=None):
                     if key in arcs:
                         raise CheckError(f"{arc['name']} at {corner['name']}: two timing groups of one arc")
                     arcs[key] = arc
-                    arc.update({"key": key, "order": len(arcs)})
+                    arc["key"] = key
                     jobs += jobs_for(corner, arc, waveform, netlist, ports, pins)
         if not jobs:
             raise CheckError("no point to check")
